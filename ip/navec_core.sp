@@ -1,0 +1,32 @@
+* navec switch core
+
+.subckt navec_core DIN RFOUT VCAS VDRVI VSS
+
+* last driver stage, taper 3.5 from the driver, sized for 40 ps edges into M1
+XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=450 nf=45
++ ad=66.7 as=66.7 pd=473.3 ps=473.3
+XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=20
++ ad=29 as=31.9 pd=205.8 ps=226.4
+
+* M1, thin-oxide switch: 1.1 ohm on, 0.3 V drop at the 274 mA peak shared with M2
+XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1800 nf=180
++ ad=261 as=263.9 pd=1852 ps=1873
+
+* M2, thick-oxide cascode: saturation current 1.3x the peak at ss, output capacitance 2.6 pF of Cp
+XM2 RFOUT VCAS S2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6400 nf=640
++ ad=928 as=930.9 pd=6586 ps=6606
+
+* Cp make-up: two MIMs in series, each 1.4 pF, so that each sees about half the drain swing
+XCP1A RFOUT CPM sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+XCP2A CPM VSS sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+
+* midpoint DC path, 10 kohm: 130 ns against the enable edges, 0.1% of Cp's reactance at f0
+XRCP CPM VSS VSS sky130_fd_pr__res_high_po_0p35 L=11.5
+
+* wire estimates
+CWG1 G1 VSS 60f
+CWS2 S2 VSS 120f
+CWD RFOUT VSS 80f
+CWIN DIN VSS 20f
+
+.ends navec_core
