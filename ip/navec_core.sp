@@ -1,12 +1,12 @@
 * navec switch core
 
-.subckt navec_core DIN RFOUT VCAS VDRVI VSS
+.subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=24
 
-* last driver stage, taper 3.5 from the driver, sized for 40 ps edges into M1
-XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=450 nf=45
-+ ad=66.7 as=66.7 pd=473.3 ps=473.3
-XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=20
-+ ad=29 as=31.9 pd=205.8 ps=226.4
+* last driver stage, taper 3.2 from the driver; p 640 um holds the rising edge at M1 near 60 ps
+XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=640 nf=64
++ ad=92.8 as=95.7 pd=658.6 ps=679.1
+XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=280 nf=28
++ ad=40.6 as=43.5 pd=288.1 ps=308.7
 
 * M1, thin-oxide switch: 1.1 ohm on, 0.3 V drop at the 274 mA peak shared with M2
 XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1800 nf=180
@@ -16,9 +16,9 @@ XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1800 nf=180
 XM2 RFOUT VCAS S2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6400 nf=640
 + ad=928 as=930.9 pd=6586 ps=6606
 
-* Cp make-up: two MIMs in series, each 1.4 pF, so that each sees about half the drain swing
-XCP1A RFOUT CPM sky130_fd_pr__cap_mim_m3_1 W=26 L=26
-XCP2A CPM VSS sky130_fd_pr__cap_mim_m3_1 W=26 L=26
+* Cp make-up: two MIMs in series, so that each sees about half the drain swing; lmim is set by the load-pull
+XCP1 RFOUT CPM sky130_fd_pr__cap_mim_m3_1 W=30 L={lmim}
+XCP2 CPM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L={lmim}
 
 * midpoint DC path, 10 kohm: 130 ns against the enable edges, 0.1% of Cp's reactance at f0
 XRCP CPM VSS VSS sky130_fd_pr__res_high_po_0p35 L=11.5

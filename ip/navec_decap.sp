@@ -2,12 +2,14 @@
 
 .subckt navec_decap VDRV VDRVI VSS
 
-* raw VDRV, thick-oxide gate capacitance, about 300 pF; L 5 keeps the channel's series resistance near 0.3 ohm
-XCR VSS VDRV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5 W=10000 nf=100
-+ ad=1450 as=1479 pd=10030 ps=10230
+* raw VDRV, thick-oxide gate capacitance, about 145 pF
+* L is 2 um rather than 5 because the channel's series resistance grows with L squared: about 0.07 ohm
+* against 0.5 ohm, next to 0.56 ohm of reactance at f0. The kit's quasi-static model does not show it.
+XCR VSS VDRV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=25000 nf=250
++ ad=3625 as=3654 pd=25072 ps=25273
 
-* local rail, about 100 pF, thick oxide so that it survives the raw rail until navec_rail separates them
-XCI VSS VDRVI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5 W=3300 nf=33
-+ ad=493 as=493 pd=3410 ps=3410
+* local rail, about 48 pF, thick oxide so that it survives the raw rail until navec_rail separates them
+XCI VSS VDRVI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8300 nf=83
++ ad=1218 as=1218 pd=8424 ps=8424
 
 .ends navec_decap

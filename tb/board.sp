@@ -4,17 +4,11 @@
 * Bondwires are 1 nH and 0.1 ohm each; RFOUT uses four in parallel.
 
 .param f0 = 1.95e9
-.param w0 = {2*pi*f0}
+.param w0 = {6.283185307*f0}
 
-* output network, set by the load-pull
-.param lfeed = 2.2n
-.param cser = 2.2p
-.param lser = 2.2n
-.param ltrap = 1.0n
-.param ctrap = 1.665p
-.param cshunt = 0.5p
-
+* output network defaults are the load-pull's choice; the load-pull passes its own
 .subckt board RFIN RFOUT EN VDRV VSS RFSRC ENSRC VDRVSRC VDDPA OUT
++ lfeed=0.956n cser=10p lser=2.124n ltrap=2n ctrap=0.8327p cshunt=1.269p
 
 * RF source, 50 ohm
 Rsrc RFSRC rfb 50

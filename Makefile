@@ -1,0 +1,47 @@
+# navec
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RUN_BENCHES := pa function ctrl idle startup stress
+
+.PHONY: run test unit signoff pending loadpull clean
+
+# whole circuit at tt, one bench at a time
+run:
+	@mkdir -p build
+	@for bench in $(RUN_BENCHES); do \
+		echo "== $$bench at tt"; \
+		signoff sim signoff/navec.toml $$bench --corner tt || exit 1; \
+	done
+	@for bench in $(RUN_BENCHES); do \
+		cat build/signoff/navec.sim.$$bench/spec/table.md | sed -n '3,$$p'; \
+	done > build/run_table.body
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@sort -u build/run_table.body
+
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		log=build/signoff_$$(basename $$config .toml).log; \
+		signoff run $$config > $$log 2>&1 || status=1; \
+		cat $$log; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+loadpull:
+	$(PYTHON) tb/loadpull.py
+
+clean:
+	rm -rf build

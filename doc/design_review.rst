@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reading the specification, the locked limits
+and ratings, and the plan, with hand calculation and one numerically solved ideal-switch waveform.
+No circuit was simulated in that review. Each finding below is carried into the first circuit, and the
+last column names the bench, row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - At 50% duty the peak switch current is fixed by Cp. An M2 wide enough to hold Cp saturates at
+       78 to 107 mA of a 147 mA peak at ss, and Pout falls 3 to 5 dB.
+     - Duty near 42%, VCAS at 0.97 VDRV from the raw rail, M1 drop at most 0.1 V at the peak, M2
+       saturation current at least 1.3 times the peak.
+     - stack bench (rows stack_isat, stack_coss, stack_drop); rows pout and pae at ss_hot and ss_cold
+   * - F2
+     - serious
+     - A series resonator of Q = 20 parts rejects the second harmonic by at most about 1.5 Q, so H2
+       is at best -29 dBc.
+     - A 2f0 trap at the output in tb/board.sp, included in the load-pull.
+     - row h2 at every corner; doc/loadpull.rst
+   * - F3
+     - serious
+     - With a feedback-only match the input inverter stops loading the pad once it limits, and its
+       gate swings -0.5 to 2.3 V.
+     - Shunt res_high_po termination to an AC ground, DC block, feedback stage of several hundred
+       ohms of input resistance.
+     - input bench (s11_db, vgate_max_v); row stress
+   * - F4
+     - serious
+     - The first budget did not add up: switch, feed-inductor and network losses give about
+       15.7 dBm at tt.
+     - Budgets rebuilt from a loss stack; Pout target 17 dBm at tt; stretch rows not expected.
+     - rows pout, pae, pdc, ctrl_span
+   * - F5
+     - serious
+     - VDRV reaches 1.98 V at the fast corners, above the 1.95 V rating of thin oxide.
+     - navec_rail for every thin-oxide block; thick oxide or MIM on the raw VDRV.
+     - Open: navec_rail is not built, so VDRVI is VDRV and row stress misses at ff_hot and
+       ff_cold. Listed in signoff/pending.
+   * - F6
+     - serious
+     - Drive arriving after EN, or returning after a gap, starts the network from rest with the
+       cascode on, and the first off phase rings the drain to about 8 V.
+     - VCAS held at 0 and discharged fast while EN or DRV_OK is low, then ramped over 100 to 200 ns.
+     - stress bench sequences; row stress
+   * - F7
+     - serious
+     - A rest-off offset set by sizing shrinks by 0.4 V from tt to ss_cold, so mismatch can leave M1
+       resting on.
+     - Offset as a fixed fraction of the replica's trip voltage; DRV_OK as a second guard.
+     - rows idle_mismatch, rest_level, rest_level_mismatch
+   * - F8
+     - minor
+     - Cp returned to VDRV or VCAS puts 5.3 to 5.4 V across one MIM.
+     - Two MIMs in series with a res_high_po path from their midpoint to VSS.
+     - row stress (capacitors)
+   * - F9
+     - minor
+     - Benches that start from EN low must run past the bias settling, and all RF runs together
+       exceed the CI time.
+     - RF benches start with EN high where the row allows; stress runs in short sequences.
+     - CI run time, listed with each run in the datasheet
+   * - F10
+     - minor
+     - M2 injects 6 to 7 pC into VCAS each cycle, more than a 17 to 32 pF node can hold within
+       0.2 V.
+     - At least 60 pF on VCAS, a 100 to 200 ns ramp, divider current up to 0.3 mA.
+     - pa bench (vcas_ripple_v, row vcas_ripple); row startup
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 26
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - A short RF gap or EN-low pulse could restart M1 while VCAS is still up, if DRV_OK and the VCAS
+       discharge are slower than the gap.
+     - The driver holds M1 off while EN or DRV_OK is low. DRV_OK falls within a few cycles of lost
+       drive and rises only after a qualification delay that is longer than the VCAS discharge, so a
+       restart always begins with VCAS at 0 and ramps it.
+     - stress bench, RF gaps of 1 to 30 ns and EN-low pulses of 1 to 100 ns (row stress_restart);
+       driver bench (row drvok_fall)
+   * - R2
+     - The idle rows pass even with the rest-off bias on the wrong side of the trip point, because
+       DRV_OK holds M2 off with no drive.
+     - The idle bench also prints M1's resting gate and the first inverter's ungated resting output.
+     - rows rest_gate, rest_level and rest_level_mismatch
+   * - R3
+     - The untrimmed rail's reference spread could put VDRVI over the thin-oxide rating at ff with
+       VDRV at 1.98 V, and no row sees it.
+     - navec_rail must hold its peak VDRVI, with the reference spread over mismatch and the ripple,
+       within the rating at ff_hot and ff_cold.
+     - Open: navec_rail is not built. Listed in signoff/pending.

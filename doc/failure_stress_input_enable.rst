@@ -1,0 +1,28 @@
+Input gate overstress at enable
+===============================
+
+What failed
+-----------
+
+The stress bench failed at tt in the sequences that enable the input stage with RF running
+(``en_rise`` and every EN-low pulse). The input inverter's p-channel device
+(``xpa.xinput.xamp.xp``) reached a Vgs of 2.27 to 2.35 V against the 1.95 V rating of thin
+oxide. In steady state the same device peaks at 1.76 V.
+
+Cause
+-----
+
+While EN is low, the input stage holds OUT low, so the feedback resistor holds the gate node
+``gin`` at 0 V DC. The termination passes the RF on, and ``gin`` swings from -0.86 to 0.86 V.
+When EN rises, the header pulls the inverter's source to VDRVI within a few hundred
+picoseconds, before the DC block has charged ``gin`` up to the trip point. For about 1.5 ns the
+gate then swings to -0.55 V under a 1.72 V source. Every EN-low pulse ends with the same
+enable, since OUT is pulled low again while EN is low.
+
+Fix
+---
+
+Open. The gate's resting level must stay near its operating point while the stage is off, or
+the header must turn on no faster than ``gin`` can settle, so that the gate never leaves the
+rails by more than the oxide allows. The stress bench covers the case in ``en_rise`` and in the
+EN-low sequences.

@@ -1,0 +1,162 @@
+* navec driver
+
+* first inverter, shared by the signal path and its replica
+.subckt navec_driver_stage IN OUT VDRVI VSS
+
+* 6 um n: fast enough at ss_cold with 0.5 V of overdrive; trip mismatch well below the 170 mV rest offset
+XP OUT IN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=13.2 nf=2
++ ad=1.914 as=3.828 pd=13.78 ps=27.56
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
+
+.ends navec_driver_stage
+
+* rest-off divider, k = 3/4 of the replica's trip voltage
+.subckt navec_driver_divider VM VB VSS
+
+* four matched 40 kohm units, one above VB and three below; 5 uA barely loads the replica
+XR1 VM VB VSS sky130_fd_pr__res_high_po_0p35 L=39
+XR2 VB D1 VSS sky130_fd_pr__res_high_po_0p35 L=39
+XR3 D1 D2 VSS sky130_fd_pr__res_high_po_0p35 L=39
+XR4 D2 VSS VSS sky130_fd_pr__res_high_po_0p35 L=39
+
+.ends navec_driver_divider
+
+* replica of the first inverter and the divider; the replica's gate and drain meet at the caller
+.subckt navec_driver_restbias GATE DRAIN VB ENI ENB VDRVI VSS
+
+* header and footer, wide so that their drop shifts the trip by a few mV only
+XRH rhd ENB VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=26 nf=4
++ ad=3.77 as=5.655 pd=27.16 ps=40.74
+XRF rft ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+Xreplica GATE DRAIN rhd rft navec_driver_stage
+Xdivider DRAIN VB VSS navec_driver_divider
+
+* filter VB against the RF that returns through the bias resistor
+XCB VB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+.ends navec_driver_restbias
+
+.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS
+
+* edge rounding, about 25 ps, so that the rest offset moves the crossings by a useful time
+XRS IN p VSS sky130_fd_pr__res_high_po_1p41 L=1.5
+XCS p VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+* coupling capacitor, about 0.2 pF against 40 fF on g1
+XCC p g1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* rest-off bias: replica trip vm, divided to vb, fed to g1 through 50 kohm
+Xrestbias vm vm vb ENI ENB VDRVI VSS navec_driver_restbias
+XRB vb g1 VSS sky130_fd_pr__res_high_po_0p35 L=50
+
+* first inverter, no power-down: g1 falls to 0 with vb while disabled, so it draws nothing
+Xfirst g1 s1 VDRVI VSS navec_driver_stage
+
+* taper, about 3 a stage to the core's last stage, p/n near 3: at ss_cold the slow rising edges would
+* otherwise eat the short M1-on pulses
+XP1 a s1 VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2
++ ad=1.74 as=3.48 pd=12.58 ps=25.16
+XN1 a s1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate: b = s1 or not DRV_OK, so that M1 stays off without qualified drive
+XP2A b a VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=4
++ ad=4.35 as=6.525 pd=31.16 ps=46.74
+XP2B b okg VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=4
++ ad=4.35 as=6.525 pd=31.16 ps=46.74
+XN2A b a n2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
+XN2B n2 okg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+XP3 c b VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=84 nf=12
++ ad=12.18 as=14.21 pd=87.48 ps=102.1
+XN3 c b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4
++ ad=4.06 as=6.09 pd=29.16 ps=43.74
+
+XP4 DIN c VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=200 nf=28
++ ad=29 as=31.07 pd=208.1 ps=223
+XN4 DIN c VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=12
++ ad=13.05 as=15.22 pd=93.48 ps=109.1
+
+* detect s1 low within the last 1.5 ns (xl low)
+XNL xl a VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRL VDRVI xl VSS sky130_fd_pr__res_high_po_0p35 L=49
+XCL xl VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+
+* detect s1 high within the last 1.5 ns (xh high); the footer cuts the resistor's current while disabled
+XPH xh a VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRH xh xhf VSS sky130_fd_pr__res_high_po_0p35 L=99
+XFH xhf ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+XPHB xhb xh VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1.1 nf=1
++ ad=0.319 as=0.319 pd=2.78 ps=2.78
+XNHB xhb xh VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* toggling: s1 was both low and high lately
+XPT1 t1 xl VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1
++ ad=0.638 as=0.638 pd=4.98 ps=4.98
+XPT2 toggle xhb t1 VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1
++ ad=0.638 as=0.638 pd=4.98 ps=4.98
+XNT1 toggle xl VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNT2 toggle xhb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XPTB idle toggle VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1
++ ad=0.638 as=0.638 pd=4.98 ps=4.98
+XNTB idle toggle VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* qualify: charge y through 77 kohm into 0.5 pF while toggling (about 30 ns to trip), reset at once when idle
+XPY yc idle VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRY yc y VSS sky130_fd_pr__res_high_po_0p35 L=76
+XNY y idle VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCY y VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+
+XPYB yb y VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1.1 nf=1
++ ad=0.319 as=0.319 pd=2.78 ps=2.78
+XNYB yb y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* DRV_OK = toggling, qualified and enabled
+XPK1 k1 idle VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
+XPK2 k2 yb k1 VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
+XPK3 DRV_OK ENB k2 VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
++ ad=0.87 as=1.74 pd=6.58 ps=13.16
+XNK1 DRV_OK idle VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK2 DRV_OK yb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNK3 DRV_OK ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* DRV_OK runs to navec_bias, so the gate sees a buffered copy
+XPO okb DRV_OK VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1
++ ad=0.638 as=0.638 pd=4.98 ps=4.98
+XNO okb DRV_OK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPG okg okb VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=2
++ ad=1.305 as=2.61 pd=9.58 ps=19.16
+XNG okg okb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire estimates
+CWG1 g1 VSS 5f
+CWS1 s1 VSS 5f
+CWB b VSS 10f
+CWC c VSS 20f
+CWDIN DIN VSS 30f
+CWOK DRV_OK VSS 30f
+
+.ends navec_driver

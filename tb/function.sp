@@ -1,0 +1,21 @@
+* navec switched on with RF running
+
+.include $ROOT/ip/navec.sp
+.include $ROOT/tb/board.sp
+
+* RF from the start, enable rises at 20 ns with 100 ps edges
+Vrf rfsrc 0 sin(0 1.589 1.95e9)
+Ven ensrc 0 pwl(0 0 20n 0 20.1n {vdd})
+Vdrv vdrvsrc 0 {vdd}
+Vpa vddpa 0 {vddpa}
+
+Xpa rfin rfout en vdrv vss navec
+Xboard rfin rfout en vdrv vss rfsrc ensrc vdrvsrc vddpa out board
+
+.control
+set num_threads=1
+save v(out) v(xpa.vcas) v(xpa.drv_ok)
+tran 2p 420n 0 2p
+wrdata function.txt v(out) v(xpa.vcas) v(xpa.drv_ok)
+.endc
+.end

@@ -1,0 +1,21 @@
+* navec full power
+
+.include $ROOT/ip/navec.sp
+.include $ROOT/tb/board.sp
+
+* 8 dBm available at 1.95 GHz, enable high from the start
+Vrf rfsrc 0 sin(0 1.589 1.95e9)
+Ven ensrc 0 {vdd}
+Vdrv vdrvsrc 0 {vdd}
+Vpa vddpa 0 {vddpa}
+
+Xpa rfin rfout en vdrv vss navec
+Xboard rfin rfout en vdrv vss rfsrc ensrc vdrvsrc vddpa out board
+
+.control
+set num_threads=1
+save v(out) i(vpa) i(vdrv) v(xpa.vcas) v(rfout) v(vss)
+tran 2p 400n 360n 2p
+wrdata pa.txt v(out) i(vpa) i(vdrv) v(xpa.vcas) v(rfout) v(vss)
+.endc
+.end

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+# navec full-power figures
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import measure  # noqa: E402
+
+F0 = 1.95e9
+PIN_W = 10 ** (8 / 10) / 1000
+RLOAD = 50.0
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddpa = float(os.environ["SIGNOFF_VDDPA"])
+    wave = measure.read_wrdata(os.path.join(folder, "pa.txt"), 12)
+    t = wave[:, 0]
+
+    # judge the last 20 periods
+    t_stop = t[-1]
+    t_start = t_stop - 20 / F0
+    print(f"# pa: {wave.shape[0]} points, window {t_start * 1e9:.2f} to {t_stop * 1e9:.2f} ns")
+    out1 = measure.harmonic(t, wave[:, 1], F0, 1, t_start, t_stop)
+    out2 = measure.harmonic(t, wave[:, 1], F0, 2, t_start, t_stop)
+    pout = abs(out1) ** 2 / (2 * RLOAD)
+    ipa = -measure.average(t, wave[:, 3], t_start, t_stop)
+    idrv = -measure.average(t, wave[:, 5], t_start, t_stop)
+    pdc = vddpa * ipa + vdd * idrv
+
+    window = (t >= t_start) & (t <= t_stop)
+    vcas = wave[window, 7]
+    drain = wave[window, 9] - wave[window, 11]
+
+    print(f"pout_dbm = {measure.power_dbm(pout):.4f}")
+    print(f"pae_pct = {measure.pae_pct(pout, pdc, PIN_W):.4f}")
+    print(f"h2_dbc = {20 * math.log10(abs(out2) / abs(out1)):.4f}")
+    print(f"pdc_mw = {1e3 * pdc:.4f}")
+    print(f"ipa_ma = {1e3 * ipa:.4f}")
+    print(f"idrv_ma = {1e3 * idrv:.4f}")
+    print(f"vcas_v = {vcas.mean():.4f}")
+    print(f"vcas_ripple_v = {vcas.max() - vcas.min():.4f}")
+    print(f"vdrain_peak_v = {drain.max():.4f}")
+
+
+if __name__ == "__main__":
+    main()
