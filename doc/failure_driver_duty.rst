@@ -5,41 +5,74 @@ What failed
 -----------
 
 The driver bench meets the duty window of 0.40 to 0.45 at tt only. At ss_cold the duty at M1's
-gate is 0.33 and at ff_hot it is 0.46. At ss_cold the drive detector also qualifies late
-(42 ns after EN against the 40 ns limit, and later than 40 ns after an RF restart).
+gate is 0.33 to 0.37 and at ff_hot it is 0.46. The rising edge at M1's gate is 105 ps at ss_cold
+against 60 ps, and the drive detector qualifies in 22 ns (ff_cold, RF restart) to above 40 ns
+(ss_cold), against a window of 25 to 60 ns.
 
 =========  ======  ==================  ==================
 Corner     duty    drvok_rise_ns (EN)  drvok_rise_rf_ns
 =========  ======  ==================  ==================
 tt         0.44    34.9                31.1
 ss_cold    0.33    42.0                above 40
-ff_hot     0.46    25.6                25.0
+ff_hot     0.46    27.7                25.0
+ff_cold    0.45    24.6                21.8
 =========  ======  ==================  ==================
 
 Cause
 -----
 
-The first inverter sees the AC-coupled output of the input stage, biased below its trip point by
-a quarter of the replica's trip voltage. The crossing of that waveform sets the duty at s1 within
-0.04 across corners. The loss comes after s1. At ss_cold (1.62 V, -40 C) the p-channel devices
-are so weak that every inverter's rising output is slower than its falling one, and with edges of
-80 to 110 ps against M1-on pulses of about 200 ps the short high pulses (at a, c and M1's gate)
-lose more than the short low pulses gain. Block runs give, from g1 to M1's gate, a loss of 0.11 at
-ss_cold, none at tt and a gain of 0.02 at ff_hot. The same slow pulses make the first inverter's
-output marginal at ss_cold, so the toggle detector sees the drive a few nanoseconds later.
+You can follow the loss stage by stage. The table gives the fraction of the period in which each
+node is in its M1-on state, from steady runs with the RF on from the start, read 60 ns after EN.
+
+=========  ====================  ======  ======  ======  ======  ======  ======
+Corner     g1 above the trip     s1 low  a high  b low   c high  DIN low M1 gate
+=========  ====================  ======  ======  ======  ======  ======  ======
+tt         0.433                 0.414   0.408   0.416   0.411   0.434   0.445
+ss_cold    0.424                 0.387   0.333   0.357   0.313   0.365   0.365
+ss_hot     0.424                 0.390   0.373   0.367   0.350   0.376   0.392
+ff_hot     0.437                 0.424   0.434   0.428   0.440   0.447   0.464
+ff_cold    0.434                 0.427   0.418   0.431   0.425   0.446   0.451
+=========  ====================  ======  ======  ======  ======  ======  ======
+
+The rest offset holds the crossing at g1 within 0.013 over the corners. The spread comes after
+it. At ss_cold (1.62 V, -40 C) the p-channel devices are weak, so every rising output is slower
+than the falling one, and the stages whose high output is the M1-on pulse (a and c) shorten it by
+0.05 each. The stages in between (b and DIN) lengthen their low pulses by less, because their
+loads and input edges differ. The first inverter adds a further 0.02 at ss_cold, since the rest
+offset leaves it less overdrive on the M1-on side.
 
 Tried
 -----
 
 A low-pass before the coupling capacitor, to set the duty by the rest offset against a defined
 slope, made the spread worse, because its RC moves by 25% over the corners in the same direction
-as the transistors. A p/n ratio near 3 in the taper and a wider first inverter recovered 0.03 at
-ss_cold. A taper of 2.5 a stage lost more, because the first inverter's load grew.
+as the transistors.
+
+Wider p-channel devices in stages a and c (1.5 times) cut the spread from 0.10 to 0.03 (0.485 at
+ss_cold to 0.517 at ff_hot), but they raise the duty at every corner by 0.05 to 0.12. Every knob
+left to bring it down again acts more strongly at ss_cold than at ff_hot, because it works
+through a delay that is longest at ss_cold. A larger rest offset (a third of the trip instead
+of a quarter) lowered ss_cold by 0.087 and ff_hot by only 0.032. Wider n-channel devices in the
+same stages lowered ss_cold by 0.11 and ff_hot by 0.06. No pair of these knobs reaches the window
+at both ends.
+
+A trim loop was then tried on a copy of the driver: DIN averaged over 6 ns, compared with 3/5 of
+VDRVI by an n-channel pair whose one drain pulls vb down through 20 kohm and 6.4 pF, with the
+p-channel devices of a and c 1.4 times wider so that the open-loop duty sits above the window at
+every corner. The pair can only lower vb, so the rest bias without drive stays at a quarter below
+the trip, as before. The loop rang (vb at tt moved from 0.73 V to 0.52 V and back to 0.59 V within
+250 ns), because the 12 ns of the bias resistor into the coupling capacitor and the averaging
+filter sit too close to the dominant pole at a loop gain of about 8 at ss_cold. At 250 ns the
+duty read 0.40 at ss_cold, 0.42 at ss_hot, 0.46 at tt, 0.45 at ff_hot and 0.44 at ff_cold, not yet
+settled. This cut is not in the driver.
 
 Fix
 ---
 
-Open. A duty that holds at every corner needs either a chain whose rising and falling delays
-track, or a loop that sets the rest offset from the measured duty at DIN (a resistor-divider
-average against 0.58 VDRVI) with a clamp that keeps the rest offset below trip when the drive
-stops. The driver bench prints duty, edges and the detector times at every corner.
+Open. The loop needs its dominant pole about ten times below the 12 ns of the bias path (for
+example a larger capacitor on the trim node, or a transconductor with a capacitive output) and a
+pair that steers more sharply at ss_cold, so that it leaves vb alone when the duty is already in
+the window. Its phase margin must then be shown by a run that breaks the loop at the trim node,
+since the duty is not a small-signal path that the stab bench can see. The driver bench prints
+duty, edges and the detector times at every corner, and runs 70 ns past the RF restart so that a
+qualification up to 60 ns is still measured.

@@ -2,7 +2,9 @@
 
 .subckt navec_bias VCAS DRV_OK ENI ENB VDRV VSS
 
-* combine ENI and DRV_OK: STOP0 is their NAND
+* ENB is not used, since the NAND on ENI already holds VCAS off while disabled
+
+* stop unless both ENI and DRV_OK are high
 XNP1 STOP0 ENI VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 XNP2 STOP0 DRV_OK VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=2
@@ -12,7 +14,7 @@ XNN1 STOP0 ENI STACK VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2
 XNN2 STACK DRV_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2
 + ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* buffer STOP0 into the switch and discharge gates, about 2.3 pF
+* buffer STOP0 onto about 2.3 pF of switch and discharge gates
 XBP1 RUN STOP0 VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=80 nf=2
 + ad=11.6 as=23.2 pd=80.58 ps=161.2
 XBN1 RUN STOP0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=1
@@ -22,19 +24,19 @@ XBP2 STOP RUN VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=320 nf=8
 XBN2 STOP RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=4
 + ad=14.5 as=21.75 pd=101.2 ps=151.7
 
-* divider switch, about 50 ohms on, counted in the top leg
+* switch the divider, about 50 ohms on and counted in the top leg
 XSW TOP STOP VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=300 nf=6
 + ad=43.5 as=58 pd=301.7 ps=402.3
 
-* divider, 0.97 VDRV at about 120 uA; the top leg and the decoupling set the ramp
+* divide VDRV to 0.97 at about 120 uA; the top leg into the decoupling sets the 145 ns ramp
 XRT TOP VCAS VSS sky130_fd_pr__res_high_po_5p73 L=6.0
 XRB VCAS VSS VSS sky130_fd_pr__res_high_po_0p35 L=13.98
 
-* discharge, about 70 mA in saturation at ss: 112 pF from 1.75 V to below 1 V in about 1.5 ns
+* discharge VCAS below 1 V within 3.5 ns of ENI or DRV_OK falling at ss
 XDIS VCAS STOP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1100 nf=22
 + ad=159.5 as=174 pd=1106 ps=1207
 
-* VCAS decoupling, 56 x 1.8 pF: M2 moves about 17 pC in and out each cycle, so the ripple stays near 0.15 V
+* decouple VCAS with 56 x 1.8 pF: M2 moves about 20 pC in and out each cycle at ff
 XCV01 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCV02 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCV03 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
@@ -92,7 +94,7 @@ XCV54 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCV55 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCV56 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* more decoupling under the MIM array, about 35 pF once VCAS passes the threshold
+* add about 35 pF under the MIM array, so that the ripple stays near 0.15 V at ff
 XCM VSS VCAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=6000 nf=60
 + ad=870 as=899 pd=6017 ps=6218
 

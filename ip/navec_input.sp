@@ -26,10 +26,14 @@ XCB RFIN GIN sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 * or the RF already on the gate overstresses the p-channel device at enable
 XRG ENB HG VSS sky130_fd_pr__res_high_po_0p35 L=100
 
+* slow footer turn-off, about 3 ns: the driver must hold M1 off before this stage stops, because a
+* stage that stops first can stretch the last on-phase and ring the drain over M2's rating
+XRFG ENI FG VSS sky130_fd_pr__res_high_po_0p35 L=100
+
 * header and footer, twice the inverter so that they cost little drive
 XH HD HG VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=4
 + ad=5.22 as=7.83 pd=37.16 ps=55.74
-XF FT ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2
+XF FT FG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * inverter, strong enough to swing OUT rail to rail into the driver's shaping network
@@ -39,7 +43,7 @@ XN OUT GIN FT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * hold OUT low while disabled; GIN follows through the feedback resistor
-XPD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
+XPD OUT HG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire estimate

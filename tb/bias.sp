@@ -105,7 +105,7 @@ dc Ven 0 2 1m
 let vdd = v(vsrc)[0]
 meas dc entrip when v(ENI)=0.5*vdd rise=1
 let ipin = -i(Ven)
-meas dc ien find ipin at=1.62
+meas dc ien find ipin at=$&vdd
 let ien_pulldown_ua = ien*1e6
 let en_trip_v = entrip
 echo "en_trip_v = $&en_trip_v"

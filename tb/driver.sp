@@ -8,7 +8,8 @@
 .param ten = 2n
 .param toff = {150*period}
 .param ton = {185*period}
-.param tstop = {ton + 40n}
+* run 70 ns past the restart, so that a qualification up to 60 ns is still measured
+.param tstop = {ton + 70n}
 
 Xpa RFIN RFOUT EN VDRV VSS navec
 Xboard RFIN RFOUT EN VDRV VSS RFSRC ENSRC VDRVSRC VDDPA OUT board

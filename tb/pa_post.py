@@ -32,7 +32,7 @@ def main():
     pdc = vddpa * ipa + vdd * idrv
 
     window = (t >= t_start) & (t <= t_stop)
-    vcas = wave[window, 7]
+    vcas = wave[window, 7] - wave[window, 11]
     drain = wave[window, 9] - wave[window, 11]
 
     print(f"pout_dbm = {measure.power_dbm(pout):.4f}")

@@ -67,7 +67,10 @@ def main():
 
     # time from enable to qualified drive
     drv_ok = crossing(t, wave[:, COLUMN_DRV_OK], vdd / 2, T_ENABLE, falling=False)
-    print(f"drvok_ns = {(drv_ok - T_ENABLE) * 1e9:.2f}")
+    if math.isfinite(drv_ok):
+        print(f"drvok_ns = {(drv_ok - T_ENABLE) * 1e9:.2f}")
+    else:
+        failed.append("DRV_OK")
 
     # VCAS ripple, and the chip's VDRV droop while enabled
     window = (t >= final_start) & (t <= final_stop)

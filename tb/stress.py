@@ -385,6 +385,13 @@ def main():
         (device, check, _, peak, rating), margin = worst([(key, value) for key, value in margins.items() if key[2] == sequence])
         print(f"margin_{sequence}_v = {margin:.4f}")
         print(f"# worst: {device} {check} {sequence} {peak:.4f} {rating:g}")
+
+    # restarts after RF gaps and EN-low pulses, judged on their own
+    restarts = [(key, value) for key, value in margins.items() if key[2].startswith(("rf_gap", "en_low"))]
+    (device, check, sequence, peak, rating), margin = worst(restarts)
+    print(f"margin_restart_v = {margin:.4f}")
+    print(f"# worst restart: {device} {check} {sequence} {peak:.4f} {rating:g}")
+
     (device, check, sequence, peak, rating), margin = worst(margins)
     print(f"# worst: {device} {check} {sequence} {peak:.4f} {rating:g}")
     print(f"margin_v = {margin:.4f}")

@@ -1,0 +1,64 @@
+# navec
+
+navec is a single-ended Class-E power amplifier in SKY130 for the transmitter of a low-power radio SoC
+sending constant-envelope GFSK or GMSK. It delivers at least 15 dBm into 50 ohms at 1.95 GHz, and its
+output power is set by its drain supply VDDPA (0.6 to 1.8 V). It carries a published single-stage GaAs
+HBT Class-E to CMOS. The HBT becomes a cascoded switch (nfet_01v8 under nfet_g5v0d10v5), the base
+overdrive becomes an inverter driver whose power counts against PAE, and the off-chip shunt capacitor
+becomes the switch's own output capacitance plus a pair of cap_mim_m3_1 capacitors, on a Class-E load
+with a finite DC-feed inductor.
+
+## Block diagram
+
+```
+ VDRV 1.8 V +-10% --+--------------------+-----------------+--------------------+
+                    |  (VDRVI = VDRV)     |                 |                    |
+ RFIN --bond--[navec_input]------[navec_driver]---DIN---[navec_core]--RFOUT--bond--+--Lfeed--VDDPA
+  50 ohm, 8 dBm  termination,     AC coupling, rest-off    last stage, M1,         |
+                 R-feedback       bias, taper, DRV_OK      M2, Cp (MIM pair)       +--series L, 2f0 trap,
+                 inverter                 |                    |                      shunt C--50 ohm
+                                          +--DRV_OK--[navec_bias]--VCAS               (off-core, Q = 20)
+ EN ----[navec_enable]--ENI/ENB to every block
+ VSS ---downbonds to the board          [navec_decap] thick-oxide decoupling of VDRV and VDRVI
+```
+
+| Port | Kind | Use |
+|---|---|---|
+| RFIN | input | 1.95 GHz sine, 8 dBm available from 50 ohms, terminated and AC-coupled on chip |
+| RFOUT | output | Drain of M2. The off-core feed inductor brings VDDPA here, and the load network takes the power |
+| EN | input | 1.8 V CMOS enable, high for on. An open pin is pulled low, which is off |
+| VDRV | supply | 1.8 V plus or minus 10% for every block |
+| VSS | ground | Common ground, returned to the board through many downbonds |
+
+VDDPA has no pin of its own. It reaches the core only through the feed inductor, so the VDDPA current
+is the drain current. The local rail navec_rail, which will keep thin oxide below its rating at the
+fast corners, is not built yet, so VDRVI is VDRV in this release.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+You need the sign-off command `signoff`, which is installed on the project's machines and is the
+project's sign-off. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the pending list, signoff/pending, which `make test` prints at its end.
+
+| Command | What it does |
+|---|---|
+| `make run` | Simulates the whole circuit at tt through `signoff sim`, one bench at a time, and prints its results table |
+| `make test` | Runs the tests of the measurement code, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make loadpull` | Sweeps the load, Cp and the duty of the switch core at tt and writes doc/loadpull.rst and doc/loadpull.png (about 25 minutes on 3 threads) |
+
+CI runs `.ci/run`, which installs the packages that these commands use and then calls `make test`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| ip/ | One subcircuit a file, and the top navec.sp |
+| tb/ | Benches, the board network board.sp, the locked ratings, and the scripts that benches run |
+| model/ | Measurement code (harmonics, power, PAE, the square-law fit, the worst pick) |
+| signoff/ | The locked limits, the configuration navec.toml with the project's own rows, and pending |
+| tests/ | Tests of the measurement code, with inputs in tests/cases/ |
+| doc/ | Design review, load-pull record, design failure notes |
