@@ -5,15 +5,15 @@ What failed
 -----------
 
 The driver bench meets the duty window of 0.40 to 0.45 at tt only. At ss_cold the duty at M1's
-gate is 0.33 to 0.37 and at ff_hot it is 0.46. The rising edge at M1's gate is 105 ps at ss_cold
-against 60 ps, and the drive detector qualifies in 22 ns (ff_cold, RF restart) to above 40 ns
-(ss_cold), against a window of 25 to 60 ns.
+gate is 0.365 and at ff_hot it is 0.46. The rising edge at M1's gate is 83 ps at ss_cold against
+60 ps, and the drive detector qualifies in 22 ns (ff_cold, RF restart) to 47 ns (ss_cold, EN),
+against a window of 25 to 60 ns.
 
 =========  ======  ==================  ==================
 Corner     duty    drvok_rise_ns (EN)  drvok_rise_rf_ns
 =========  ======  ==================  ==================
 tt         0.44    34.9                31.1
-ss_cold    0.33    42.0                above 40
+ss_cold    0.365   47.3                40.5
 ff_hot     0.46    27.7                25.0
 ff_cold    0.45    24.6                21.8
 =========  ======  ==================  ==================

@@ -25,15 +25,20 @@ en_low_1ns         6.28                 4.95
 Cause
 -----
 
-A separate run of the same circuit (EN low for 3 ns after 400 ns of steady operation) shows
-the drain at 7.5 V about 1.8 ns after EN falls, against 4.2 V in steady state. ENI forces DIN
-high within a nanosecond, so M1 stops at whatever RF phase EN happens to fall. The feed
-inductor's current then flows into Cp and rings the drain up while VCAS is still near 1.5 V.
-The VCAS hold-off and ramp protect the start of switching, but nothing protects its stop.
+A separate run of the same circuit (EN low after 330 ns of steady operation) shows why. The
+input stage's footer was switched straight from ENI, so the stage stopped within a few hundred
+picoseconds of EN falling, while the driver's gating still waited for DRV_OK to fall through
+ENB. In that gap the stage's output sat at a level that kept M1 on for longer than a normal
+on-phase. The feed inductor's current rose to 298 mA against 230 mA in steady state, and when M1
+finally turned off that current rang the drain up to 5.6 V in this run and to 7.5 V at other
+phases of EN.
 
 Fix
 ---
 
-Open. The feed inductor's current must be brought down before M1 stops for good, for example by
-letting M1 keep switching while VCAS ramps down after EN falls, so that M2 limits the current
-over several tens of cycles. The stress bench covers the case in every EN-low sequence.
+The input stage now keeps running for about 3 ns after ENI falls: its footer's gate is driven
+through a res_high_po of about 86 kohm, and its output pull-down follows the slow header gate. The
+driver's gating therefore stops M1 first, which can only shorten the last on-phase. In the same
+run the drain then peaks at 4.58 V with a Vgd of 3.0 V. In the stress run at tt after the fix, M2
+is no longer the worst device of any EN-low sequence; the least margin there is now a thin-oxide
+device of the driver, which stays open in signoff/pending.

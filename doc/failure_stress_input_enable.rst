@@ -22,7 +22,9 @@ enable, since OUT is pulled low again while EN is low.
 Fix
 ---
 
-Open. The gate's resting level must stay near its operating point while the stage is off, or
-the header must turn on no faster than ``gin`` can settle, so that the gate never leaves the
-rails by more than the oxide allows. The stress bench covers the case in ``en_rise`` and in the
-EN-low sequences.
+The header's gate is now driven from ENB through a res_high_po of about 86 kohm, so the header
+turns on over about 7 ns, after ``gin`` has charged to its operating point. The input bench's peak
+gate-source voltage at enable fell from 2.29 V to 1.78 V at tt. In the stress run at tt after the
+fix, ``xp`` no longer appears among the worst devices; the pull-down ``xpd`` still reaches a Vgd of
+2.01 V in ``en_rise``, which stays open with the other thin-oxide overshoots (see the stress row in
+signoff/pending).

@@ -1,6 +1,6 @@
 * navec switch core
 
-.subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=24
+.subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=20
 
 * last driver stage, taper 3.2 from the driver; p 640 um holds the rising edge at M1 near 60 ps
 XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=640 nf=64

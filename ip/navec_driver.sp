@@ -71,6 +71,11 @@ XN2A b a n2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
 XN2B n2 okg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
 
+* hold n2 at VSS while DRV_OK is low: left floating, it takes the charge of XN2B turning off and
+* sits 0.2 V below VSS, putting b to n2 over the thin-oxide rating; 1 um costs b a few tens of mV
+XN2K n2 okb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 XP3 c b VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=84 nf=12
 + ad=12.18 as=14.21 pd=87.48 ps=102.1
 XN3 c b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4
@@ -87,12 +92,14 @@ XNL xl a VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 XRL VDRVI xl VSS sky130_fd_pr__res_high_po_0p35 L=49
 XCL xl VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
-* detect s1 high within the last 1.5 ns (xh high); the footer cuts the resistor's current while disabled
-XPH xh a VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+* detect s1 high within the last 1.5 ns (xh high)
+* Cut the resistor's current with a header rather than a footer: behind an open footer, xh floats
+* while the input stage still runs after EN falls, and each edge of a pumps it above VDRVI.
+XHH xhh ENB VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPH xh a xhh VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRH xh xhf VSS sky130_fd_pr__res_high_po_0p35 L=99
-XFH xhf ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRH xh VSS VSS sky130_fd_pr__res_high_po_0p35 L=99
 
 XPHB xhb xh VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1.1 nf=1
 + ad=0.319 as=0.319 pd=2.78 ps=2.78
@@ -128,12 +135,21 @@ XNYB yb y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DRV_OK = toggling, qualified and enabled
-XPK1 k1 idle VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+* Stack the pull-up in the order its inputs turn off, ENB first at the rail and yb last at the
+* output: each internal node then drains to DRV_OK, which is already low, before a gate edge can
+* pump it above VDRVI.
+XPK3 k1 ENB VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
-XPK2 k2 yb k1 VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+XPK1 k2 idle k1 VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
-XPK3 DRV_OK ENB k2 VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
+XPK2 DRV_OK yb k2 VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
+
+* hold k1 and k2 to VDRVI with about 0.2 pF each, so that a gate edge while both neighbours are off
+* moves them by tens of mV: the detector's glitch at enable can turn XPK1 on and off again with
+* yb still high, which left k2 0.28 V above VDRVI
+XCK1 k1 VDRVI sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCK2 k2 VDRVI sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XNK1 DRV_OK idle VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNK2 DRV_OK yb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
