@@ -40,5 +40,5 @@ The input stage now keeps running for about 3 ns after ENI falls: its footer's g
 through a res_high_po of about 86 kohm, and its output pull-down follows the slow header gate. The
 driver's gating therefore stops M1 first, which can only shorten the last on-phase. In the same
 run the drain then peaks at 4.58 V with a Vgd of 3.0 V. In the stress run at tt after the fix, M2
-is no longer the worst device of any EN-low sequence; the least margin there is now a thin-oxide
-device of the driver, which stays open in signoff/pending.
+is no longer the worst device of any EN-low sequence. The thin-oxide devices of the driver that
+then led are treated in "Thin-oxide overshoot in the driver and input stage".

@@ -25,6 +25,6 @@ Fix
 The header's gate is now driven from ENB through a res_high_po of about 86 kohm, so the header
 turns on over about 7 ns, after ``gin`` has charged to its operating point. The input bench's peak
 gate-source voltage at enable fell from 2.29 V to 1.78 V at tt. In the stress run at tt after the
-fix, ``xp`` no longer appears among the worst devices; the pull-down ``xpd`` still reaches a Vgd of
-2.01 V in ``en_rise``, which stays open with the other thin-oxide overshoots (see the stress row in
-signoff/pending).
+fix, ``xp`` no longer appears among the worst devices. The pull-down ``xpd`` still reached a Vgd of
+2.01 V in ``en_rise``. A wider pull-down fixed that, as described in "Thin-oxide overshoot in the
+driver and input stage".

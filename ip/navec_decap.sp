@@ -12,4 +12,11 @@ XCR VSS VDRV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=25000 nf=250
 XCI VSS VDRVI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8300 nf=83
 + ad=1218 as=1218 pd=8424 ps=8424
 
+* damping branch on the raw VDRV: 200 pF through 2.4 ohm, close to sqrt(L/C) of the 1 nH bondwire
+* against the 193 pF above, so that the 360 MHz supply ring after each enable or drive change dies
+* within a cycle instead of adding to the logic's overshoot
+XRD VDRV DMP sky130_fd_pr__res_generic_po w=20 l=1
+XCD VSS DMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=5 W=13800 nf=138
++ ad=2001 as=2030 pd=13840 ps=14040
+
 .ends navec_decap

@@ -71,8 +71,8 @@ XN2A b a n2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
 XN2B n2 okg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
 + ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* hold n2 at VSS while DRV_OK is low: left floating, it takes the charge of XN2B turning off and
-* sits 0.2 V below VSS, putting b to n2 over the thin-oxide rating; 1 um costs b a few tens of mV
+* Hold n2 at VSS while DRV_OK is low. Left floating, it takes the charge of XN2B turning off and
+* sits 0.2 V below VSS, which puts b to n2 over the thin-oxide rating; 1 um costs b a few tens of mV.
 XN2K n2 okb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -97,8 +97,9 @@ XCL xl VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * while the input stage still runs after EN falls, and each edge of a pumps it above VDRVI.
 XHH xhh ENB VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPH xh a xhh VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 um: a's rising edge kicks less charge into xh, which sits at VDRVI with little capacitance
+XPH xh a xhh VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRH xh VSS VSS sky130_fd_pr__res_high_po_0p35 L=99
 
 XPHB xhb xh VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1.1 nf=1
@@ -145,11 +146,11 @@ XPK1 k2 idle k1 VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
 XPK2 DRV_OK yb k2 VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2
 + ad=0.87 as=1.74 pd=6.58 ps=13.16
 
-* hold k1 and k2 to VDRVI with about 0.2 pF each, so that a gate edge while both neighbours are off
-* moves them by tens of mV: the detector's glitch at enable can turn XPK1 on and off again with
-* yb still high, which left k2 0.28 V above VDRVI
+* Tie k1 and k2 to VDRVI with about 0.2 pF each. The detector glitches once at an enable without RF
+* and turns XPK1 on and off with yb still high; alone, k2 was left 0.28 V above VDRVI.
 XCK1 k1 VDRVI sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCK2 k2 VDRVI sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
 XNK1 DRV_OK idle VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNK2 DRV_OK yb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1

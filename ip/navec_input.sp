@@ -43,8 +43,9 @@ XN OUT GIN FT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * hold OUT low while disabled; GIN follows through the feedback resistor
-XPD OUT HG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um keeps OUT within about 0.1 V of VSS against the RF that the feedback resistor passes from GIN
+XPD OUT HG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * wire estimate
 CWOUT OUT VSS 20f

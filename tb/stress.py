@@ -392,6 +392,12 @@ def main():
     print(f"margin_restart_v = {margin:.4f}")
     print(f"# worst restart: {device} {check} {sequence} {peak:.4f} {rating:g}")
 
+    # the cascode alone over the same restarts
+    cascode = [(key, value) for key, value in restarts if key[0] == "xpa.xcore.xm2"]
+    (device, check, sequence, peak, rating), margin = worst(cascode)
+    print(f"margin_m2_restart_v = {margin:.4f}")
+    print(f"# worst cascode restart: {device} {check} {sequence} {peak:.4f} {rating:g}")
+
     (device, check, sequence, peak, rating), margin = worst(margins)
     print(f"# worst: {device} {check} {sequence} {peak:.4f} {rating:g}")
     print(f"margin_v = {margin:.4f}")

@@ -52,6 +52,16 @@ every failing item is on the pending list, signoff/pending, which `make test` pr
 
 CI runs `.ci/run`, which installs the packages that these commands use and then calls `make test`.
 
+## Blocks not built yet
+
+navec_rail, the local rail of every thin-oxide block, comes with the corner work. Until it exists,
+VDRVI is VDRV, and thin oxide sees 1.98 V at the fast corners against its 1.95 V rating. The rail
+must hold VDRVI at most 1.92 V at ff including its ripple, and within 50 mV of VDRV at tt and ss.
+Because its bandgap is untrimmed, its peak VDRVI must also stay within 1.95 V over mismatch samples
+at ff_hot and ff_cold with VDRV at 1.98 V, so its nominal level must leave room for the reference's
+spread and the ripple. The drawn core, the Python model and the planted faults are not built yet
+either. Each of these stands in signoff/pending.
+
 ## Files
 
 | Folder | Contents |
