@@ -91,11 +91,12 @@ Cases from a second reading of the plan
    * - R1
      - A short RF gap or EN-low pulse could restart M1 while VCAS is still up, if DRV_OK and the VCAS
        discharge are slower than the gap.
-     - The driver holds M1 off while EN or DRV_OK is low. DRV_OK falls within a few cycles of lost
-       drive and rises only after a qualification delay that is longer than the VCAS discharge, so a
-       restart always begins with VCAS at 0 and ramps it.
-     - stress bench, RF gaps of 1 to 30 ns and EN-low pulses of 1 to 100 ns (row stress_restart);
-       driver bench (row drvok_fall)
+     - The driver holds M1 off while EN or DRV_OK is low. DRV_OK falls within 3 ns of lost drive
+       and rises only after a qualification delay of 22 to 50 ns, longer than the VCAS discharge,
+       so a restart always begins with VCAS at 0 and ramps it. The input stage runs on for about
+       3 ns after EN falls, so the driver stops M1 first and never stretches its last on-phase.
+     - stress bench, RF gaps of 1 to 30 ns and EN-low pulses of 1 to 100 ns (rows m2_restart and
+       stress_restart); driver bench (row drvok_fall)
    * - R2
      - The idle rows pass even with the rest-off bias on the wrong side of the trip point, because
        DRV_OK holds M2 off with no drive.

@@ -70,3 +70,8 @@ ss_cold    +0.142      ``xinput.xamp.xp`` Vgs, rf_gap_1ns
 The margin at tt is small. What is left is the VDRV ringing after a restart, added to the normal
 overshoot of logic edges. Damping of the VDRV decoupling would restore the margin. A local MIM on
 the driver cannot do it, since it adds capacitance but no damping.
+
+A damping branch was then added to navec_decap: about 200 pF of thick-oxide gate capacitance in
+series with 2.4 ohm of res_generic_po, close to the square root of L/C for the 1 nH bondwire and
+the 193 pF of plain decoupling. With it, ``signoff sim signoff/navec.toml stress --corner tt`` gives
+margin_v = +0.023 V, and the cascode keeps 0.37 V of margin over every restart.

@@ -36,7 +36,56 @@ fast corners, is not built yet, so VDRVI is VDRV in this release.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: every block on SKY130 transistors with junction areas
+and estimated wire loads, the off-core network of tb/board.sp, and no layout extracted. They are
+from one run of `signoff run signoff/navec.toml` on 2026-12-23 (850 s for the benches on 8 cores),
+whose verdict was SIGNOFF OPEN. VDDPA is 1.8 V and the input is 8 dBm available unless a row says
+otherwise.
+
+| Row | Limit | tt | Worst | Status |
+|---|---|---|---|---|
+| Output power | at least 15 dBm | 18.07 dBm | 15.57 dBm at ss_cold | met |
+| PAE, driver supply and input counted | at least 25% | 35.2% | 25.3% at ss_hot | met |
+| Second harmonic | at most -30 dBc | -32.9 dBc | -30.0 dBc at ss_cold | met |
+| Total DC power at tt | at most 170 mW | 164.3 mW | | met |
+| Switch-on with RF running (function) | at least 15 dBm | 18.07 dBm | 15.56 dBm at ss_cold | met |
+| Supply-control span, VDDPA 0.6 to 1.8 V | at least 8 dB | 10.36 dB | | met |
+| Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.066 dB | | met |
+| VDDPA current, EN low | at most 20 uA | 18 pA | 1.7 nA at ss_hot | met |
+| VDDPA current, enabled with no drive | at most 20 uA | 18 pA | 1.7 nA at ss_hot | met |
+| Voltage stress margin, every device and sequence | at least 0 V | +0.023 V | -0.152 V at ff_cold | missed at ff (no navec_rail yet) |
+| Least phase margin | at least 45 deg | 77.6 deg | 75.8 deg at ss_hot | met |
+| Start-up, enable to settled biases | at most 1000 ns | 293 ns | 377 ns at ss_hot | met |
+| Pout over 10 mismatch samples at tt | at least 15 dBm | | 18.06 dBm | met |
+| No-drive VDDPA current over 30 mismatch samples at tt | at most 20 uA | | 18 pA | met |
+| Stretch: Pout at tt | at least 18 dBm | 18.07 dBm | | met |
+| Stretch: PAE at tt | at least 40% | 35.2% | | missed, not expected |
+| Model rows | | | | not built yet |
+
+The project's own rows hold the block budgets and the cases found in review. All are met at every
+corner except these, which stand in signoff/pending: switch duty (0.368 at ss_cold and 0.463 at
+ff_hot against 0.40 to 0.45), the rising edge at M1's gate (85 ps at ss_cold against 60 ps), and
+M1's drop at the peak current (0.127 V at ss_hot against 0.1 V). The cascode M2 keeps 0.37 V of
+margin over every RF gap and EN-low pulse, and the first driver inverter rests at 0.99 of VDRV with
+no drive over 30 mismatch samples, so M1 rests off.
+
+### Runs
+
+Each figure comes from one bench; each RF bench is one transient of the whole circuit at one
+corner. Times are wall-clock seconds of one `signoff sim` of that bench at tt on this machine, on
+one thread a run.
+
+| Bench | Simulated | Time at tt |
+|---|---|---|
+| pa | 400 ns | about 110 s a run; 11 runs at tt with the mismatch samples took 273 s on 8 cores |
+| function | 420 ns | 95 s |
+| ctrl | 540 ns | 134 s |
+| idle | 700 ns, no RF | 2 s |
+| startup | 900 ns | 114 s |
+| stress | 4 transients, 12 sequences | 300 s on two threads |
+| driver | short transient of the whole circuit with an RF gap | 30 s |
+| input, bias | short transients | 15 s, 25 s |
+| stab, stack | AC, operating points and a 25 ns switching run | 1 s, 3 s |
 
 ## Commands
 
