@@ -27,7 +27,7 @@ last column names the bench, row or run that covers it.
      - A series resonator of Q = 20 parts rejects the second harmonic by at most about 1.5 Q, so H2
        is at best -29 dBc.
      - A 2f0 trap at the output in tb/board.sp, included in the load-pull.
-     - row h2 at every corner; doc/loadpull.rst
+     - row h2 at every corner; the load-pull record, "Load-pull of the switch core"
    * - F3
      - serious
      - With a feedback-only match the input inverter stops loading the pad once it limits, and its
@@ -79,6 +79,9 @@ last column names the bench, row or run that covers it.
 
 Cases from a second reading of the plan
 ---------------------------------------
+
+These cases were also found by reading. The timing figures in the fix of R1 come from the driver
+bench in ``signoff run signoff/navec.toml`` on 2026-12-23, on the schematic.
 
 .. list-table::
    :header-rows: 1

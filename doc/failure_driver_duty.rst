@@ -1,6 +1,13 @@
 Switch duty across corners
 ==========================
 
+Every figure here comes from the schematic. The first table is from the driver bench
+(``signoff sim signoff/navec.toml driver --corner C``). The stage-by-stage table and the figures
+under Tried come from one-off copies of the driver bench with extra probes, or of the driver, that
+were not kept in the project. In ``signoff run signoff/navec.toml`` on 2026-12-23, after the changes
+of "Thin-oxide overshoot in the driver and input stage", the duty is 0.445 at tt, 0.395 at ss_hot, 0.368 at ss_cold,
+0.463 at ff_hot and 0.451 at ff_cold, and the rising edge at ss_cold is 85 ps.
+
 What failed
 -----------
 

@@ -1,6 +1,9 @@
 Slow enable edges
 =================
 
+Every figure here comes from the schematic, from the block bench tb/bias.sp
+(``signoff sim signoff/navec.toml bias --corner C``) at each corner.
+
 What failed
 -----------
 

@@ -1,6 +1,9 @@
 Input stage with no gain
 ========================
 
+Every figure here comes from the schematic, from the input bench at tt
+(``signoff sim signoff/navec.toml input --corner tt``).
+
 What failed
 -----------
 

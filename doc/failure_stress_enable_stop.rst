@@ -1,6 +1,11 @@
 Drain ringing when EN falls
 ===========================
 
+Every figure here comes from the schematic. The table is from the stress bench at tt
+(``signoff sim signoff/navec.toml stress --corner tt``) while the blocks were still first cuts. The
+waveform figures are from a one-off transient of the pa bench's circuit with EN falling at 330 ns,
+whose deck was not kept in the project.
+
 What failed
 -----------
 

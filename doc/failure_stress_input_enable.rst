@@ -1,6 +1,9 @@
 Input gate overstress at enable
 ===============================
 
+Every figure here comes from the schematic, from the stress bench and the input bench at tt
+(``signoff sim signoff/navec.toml stress --corner tt`` and ``... input --corner tt``).
+
 What failed
 -----------
 

@@ -1,6 +1,12 @@
 Thin-oxide overshoot in the driver and input stage
 ==================================================
 
+Every figure here comes from the schematic. The tt figures are from the stress bench
+(``signoff sim signoff/navec.toml stress --corner tt``). The ss_hot and ss_cold figures of the
+table after the fix come from the same tb/stress.py run outside signoff on a copy of signoff's ss
+headers, not from ``signoff sim``; the figures with the damping branch are from ``signoff run
+signoff/navec.toml`` on 2026-12-23.
+
 What failed
 -----------
 
@@ -74,4 +80,7 @@ the driver cannot do it, since it adds capacitance but no damping.
 A damping branch was then added to navec_decap: about 200 pF of thick-oxide gate capacitance in
 series with 2.4 ohm of res_generic_po, close to the square root of L/C for the 1 nH bondwire and
 the 193 pF of plain decoupling. With it, ``signoff sim signoff/navec.toml stress --corner tt`` gives
-margin_v = +0.023 V, and the cascode keeps 0.37 V of margin over every restart.
+margin_v = +0.023 V, and the cascode keeps 0.37 V of margin over every restart. In ``signoff run
+signoff/navec.toml`` on 2026-12-23 the margin is +0.21 V at ss_hot and +0.16 V at ss_cold, and
+-0.135 V at ff_hot and -0.152 V at ff_cold, where VDRV is 1.98 V on thin oxide until navec_rail
+exists.

@@ -1,6 +1,10 @@
 VCAS discharge too slow
 =======================
 
+Every figure here comes from the schematic, from the block bench tb/bias.sp and
+the start-up bench tb/startup.sp (``signoff sim signoff/navec.toml bias --corner C`` and
+``... startup --corner C``).
+
 What failed
 -----------
 

@@ -1,6 +1,9 @@
 VCAS ripple in the whole circuit
 ================================
 
+Every figure here comes from the schematic, from the start-up bench
+(``signoff sim signoff/navec.toml startup --corner C``) and the block bench tb/bias.sp.
+
 What failed
 -----------
 

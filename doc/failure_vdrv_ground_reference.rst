@@ -1,6 +1,9 @@
 Supply droop read against the wrong ground
 ==========================================
 
+Every figure here comes from the schematic, from the start-up bench
+(``signoff sim signoff/navec.toml startup --corner C``).
+
 What failed
 -----------
 

@@ -6,15 +6,20 @@ import os
 import numpy as np
 
 
+def _pair(x, y, names):
+    x = np.asarray(x, dtype=float).ravel()
+    y = np.asarray(y, dtype=float).ravel()
+    if x.size != y.size:
+        raise ValueError(f"{names} lengths differ ({x.size} and {y.size})")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{names} hold NaN or infinite values")
+    return x, y
+
+
 def _signal(t, v):
-    t = np.asarray(t, dtype=float).ravel()
-    v = np.asarray(v, dtype=float).ravel()
-    if t.size != v.size:
-        raise ValueError(f"time and value lengths differ ({t.size} and {v.size})")
+    t, v = _pair(t, v, "time and value")
     if t.size < 2:
         raise ValueError("a signal needs at least 2 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("signal holds NaN or infinite values")
     if np.any(np.diff(t) < 0):
         raise ValueError("time is not monotonic")
     if t[-1] <= t[0]:
@@ -150,6 +155,23 @@ def _settle(t, v, final, band):
     return float(t[last] + fraction * (t[last + 1] - t[last]))
 
 
+def crossing(t, v, level, t_after, rising=True):
+    """First time after t_after at which v crosses level upward (or downward); nan if never."""
+    t, v = _signal(t, v)
+    level = _number(level, "level")
+    t_after = _number(t_after, "t_after")
+    keep = np.flatnonzero(t > t_after)
+    above = v[keep] > level
+    if rising:
+        change = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        change = np.flatnonzero(above[:-1] & ~above[1:])
+    if change.size == 0:
+        return math.nan
+    i = keep[change[0]]
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
 def average(t, v, t_start, t_stop):
     """Time average of v over t_start to t_stop, by trapezoid."""
     t, v = _signal(t, v)
@@ -185,14 +207,9 @@ def pae_pct(pout_w, pdc_w, pin_w):
 
 def fit_square_law(vdd, pout_dbm):
     """Fit Pout = a (VDD - Vk)^2 by least squares in dB; return vk, scale_w (a), span_db and fit_err_db."""
-    vdd = np.asarray(vdd, dtype=float).ravel()
-    measured = np.asarray(pout_dbm, dtype=float).ravel()
-    if vdd.size != measured.size:
-        raise ValueError(f"supply and power lengths differ ({vdd.size} and {measured.size})")
+    vdd, measured = _pair(vdd, pout_dbm, "supply and power")
     if vdd.size < 3:
         raise ValueError("a square-law fit needs at least 3 points")
-    if not (np.all(np.isfinite(vdd)) and np.all(np.isfinite(measured))):
-        raise ValueError("fit input holds NaN or infinite values")
     if np.unique(vdd).size < 3:
         raise ValueError("a square-law fit needs at least 3 distinct supplies")
 

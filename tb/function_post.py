@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # navec switch-on figures
 
+import math
 import os
 import sys
 
@@ -28,10 +29,10 @@ def main():
     print(f"pout_dbm = {measure.power_dbm(abs(out1) ** 2 / (2 * RLOAD)):.4f}")
 
     # time from enable to DRV_OK and to the output within 1 dB of its end value
-    ok = np.flatnonzero((t > T_ENABLE) & (wave[:, 5] > vdd / 2))
-    if ok.size == 0:
+    drv_ok = measure.crossing(t, wave[:, 5], vdd / 2, T_ENABLE)
+    if math.isnan(drv_ok):
         raise SystemExit("DRV_OK never rose after enable")
-    print(f"drvok_ns = {(t[ok[0]] - T_ENABLE) * 1e9:.2f}")
+    print(f"drvok_ns = {(drv_ok - T_ENABLE) * 1e9:.2f}")
     grid = np.arange(T_ENABLE + 1 / F0, t_stop, 1 / F0)
     envelope = np.sqrt(2 * measure.cycle_average(t, wave[:, 1] ** 2, F0, grid))
     final = envelope[-1]

@@ -21,17 +21,6 @@ COLUMN_EN = 9
 COLUMN_DRV_OK = 11
 
 
-def crossing(t, v, level, t_after, falling):
-    """First time after t_after at which v crosses level in the given direction."""
-    keep = np.flatnonzero(t > t_after)
-    above = v[keep] > level
-    change = np.flatnonzero(above[:-1] & ~above[1:]) if falling else np.flatnonzero(~above[:-1] & above[1:])
-    if change.size == 0:
-        return math.nan
-    i = keep[change[0]]
-    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -66,7 +55,7 @@ def main():
         print(f"settle_{name}_ns = {figures[name]:.2f}")
 
     # time from enable to qualified drive
-    drv_ok = crossing(t, wave[:, COLUMN_DRV_OK], vdd / 2, T_ENABLE, falling=False)
+    drv_ok = measure.crossing(t, wave[:, COLUMN_DRV_OK], vdd / 2, T_ENABLE)
     if math.isfinite(drv_ok):
         print(f"drvok_ns = {(drv_ok - T_ENABLE) * 1e9:.2f}")
     else:
@@ -80,8 +69,8 @@ def main():
     print(f"vdrvi_droop_pct = {droop:.3f}")
 
     # discharge of VCAS below 1 V after the EN pin falls
-    en_low = crossing(t, wave[:, COLUMN_EN], vdd / 2, T_DISABLE, falling=True)
-    vcas_low = crossing(t, wave[:, NODES["vcas"]], 1.0, T_DISABLE, falling=True)
+    en_low = measure.crossing(t, wave[:, COLUMN_EN], vdd / 2, T_DISABLE, rising=False)
+    vcas_low = measure.crossing(t, wave[:, NODES["vcas"]], 1.0, T_DISABLE, rising=False)
     if math.isfinite(en_low) and math.isfinite(vcas_low):
         print(f"vcas_discharge_ns = {(vcas_low - en_low) * 1e9:.3f}")
     else:

@@ -120,6 +120,21 @@ def test_settle_time():
     assert measure.settle_time(t, v, 1.0, 0.01, 150e-9) == pytest.approx(150e-9)
 
 
+def test_crossing_picks_the_asked_edge():
+    # a 1 V pulse from 10 ns to 30 ns with 2 ns edges, on an uneven grid
+    t = np.sort(np.concatenate((np.linspace(0, 50e-9, 301), [11.3e-9, 29.1e-9])))
+    v = np.interp(t, [0, 10e-9, 12e-9, 28e-9, 30e-9, 50e-9], [0, 0, 1, 1, 0, 0])
+    assert measure.crossing(t, v, 0.5, 0.0) == pytest.approx(11e-9, rel=1e-6)
+    assert measure.crossing(t, v, 0.5, 0.0, rising=False) == pytest.approx(29e-9, rel=1e-6)
+    assert measure.crossing(t, v, 0.25, 0.0) == pytest.approx(10.5e-9, rel=1e-6)
+    assert math.isnan(measure.crossing(t, v, 0.5, 20e-9))
+    assert math.isnan(measure.crossing(t, v, 1.5, 0.0))
+    with pytest.raises(ValueError):
+        measure.crossing(t, v[:-1], 0.5, 0.0)
+    with pytest.raises(ValueError):
+        measure.crossing(t, np.where(t > 20e-9, np.nan, v), 0.5, 0.0)
+
+
 # power figures
 
 def test_power_dbm():
