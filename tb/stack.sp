@@ -13,20 +13,16 @@ Vdrv5 vdrvsrc5 0 {vdd}
 Vsense drain5 core5 0
 Rrf5 rfin5 0 1meg
 Ren5 en5 0 1meg
-Xswitch din5 core5 vcas5 vdrv5 vss5 navec_core
+Vground ground5 vss5 0
+Xswitch din5 core5 vcas5 vdrv5 ground5 navec_core
 Xboard rfin5 drain5 en5 vdrv5 vss5 0 0 vdrvsrc5 vddpa5 out5 board
 
-* switch on, drain forced
+* switch on, drain forced; swept for the knee
 Vdrv vdrv 0 {vdd}
 Vcas vcas 0 {0.97*vdd}
 Vdin din 0 0
 Vd drain 0 0.1
 Xon din drain vcas vdrv 0 navec_core
-
-* switch on, drain current forced to the peak
-Vdin2 din2 0 0
-Ipeak vdrv drain2 0.2
-Xpeak din2 drain2 vcas vdrv 0 navec_core
 
 * switch off, drain capacitance
 Vdin3 din3 vdrv 0
@@ -42,14 +38,41 @@ Xc1 mim mid sky130_fd_pr__cap_mim_m3_1 W=30 L=1
 Xc2 mid 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=1
 Rm mid 0 10k
 
+* Start the solver near the answer. With M1 off, S2 is held only by junction leakage, which is too
+* small at -40 C for gmin or source stepping.
+.nodeset v(xswitch.s2)={0.97*vdd - 0.3} v(xoff.s2)={0.97*vdd - 0.3} v(xsmall.s2)={0.97*vdd - 0.3}
+.nodeset v(xon.s2)=0.04
+
+.csparam vdd = {vdd}
+
 .control
 set num_threads=1
 
-* peak switch current over the last 10 periods
+* bias point of the forced instances, before any sweep
+op
+let vs2_on_v = v(xon.s2)
+echo "vs2_on_v = $&vs2_on_v"
+
+* Take the peak switch current from the core's ground pin while G1 is high. The drain current also
+* charges Cp in the off phase and peaks there, far above the switch's own peak.
 tran 2p 24.6n 19.5n 2p
-meas tran ipk max i(vsense) from=19.5n to=24.6n
+let gate_on = (v(xswitch.g1) - v(vss5)) gt 0.9*$&vdd
+let iswitch = i(vground) * gate_on * (time ge 19.5n)
+let ipk = vecmax(iswitch)
+let vdrain5 = v(core5) - v(vss5)
+let peak = 0
+let k = 0
+let points = length(iswitch)
+dowhile k < points
+  if iswitch[$&k] ge ipk
+    let peak = k
+  end
+  let k = k + 1
+end
+let vd_at_ipk_v = vdrain5[$&peak]
 let ipk_ma = 1000*ipk
 echo "ipk_ma = $&ipk_ma"
+echo "vd_at_ipk_v = $&vd_at_ipk_v"
 set ipk = $&ipk_ma
 set ipk_a = $&ipk
 
@@ -58,12 +81,53 @@ op
 let ron_ohm = 0.1/(-i(vd))
 echo "ron_ohm = $&ron_ohm"
 
-* M2 saturation current with the drain at 3 V
-alter vd dc = 3
-op
-let isat_ma = -1000*i(vd)
+* Take M2's saturation current at the knee, where the stack's conductance has fallen to a tenth of its
+* on-conductance. A drain of 3 V adds DIBL and channel-length modulation and overstates it.
+dc vd 0 3 0.005
+let idrain = -i(vd)
+let gdrain = deriv(idrain)
+let gon = gdrain[1]
+let knee = 0
+let k = 1
+let points = length(gdrain)
+dowhile k < points
+  if knee eq 0
+    if gdrain[$&k] < 0.1*gon
+      let knee = k
+    end
+  end
+  let k = k + 1
+end
+if knee eq 0
+  echo "stack: no knee below 3 V"
+  quit 1
+end
+let vknee_v = v(drain)[$&knee]
+let isat_ma = 1000*idrain[$&knee]
+let isat3_ma = 1000*idrain[points - 1]
+echo "vknee_v = $&vknee_v"
 echo "isat_ma = $&isat_ma"
+echo "isat3_ma = $&isat3_ma"
 set isat = $&isat_ma
+
+* M1 drop at the peak switch current, from the drain sweep
+let drop = v(xon.s2)
+let k = 1
+let m1_drop_v = -1
+dowhile k < points
+  if m1_drop_v < 0
+    if idrain[$&k] ge $ipk_a
+      let j = k - 1
+      let m1_drop_v = drop[$&j] + (drop[$&k] - drop[$&j]) * ($ipk_a - idrain[$&j]) / (idrain[$&k] - idrain[$&j])
+    end
+  end
+  let k = k + 1
+end
+if m1_drop_v < 0
+  echo "stack: the sweep never reaches the peak current"
+  quit 1
+end
+echo "m1_drop_v = $&m1_drop_v"
 
 * drain capacitance at VDDPA; M2's share leaves out the MIM pair and the drain wire estimate
 ac lin 1 1.95e9 1.95e9
@@ -79,12 +143,6 @@ echo "isat_ratio = $&isat_ratio"
 echo "coss_pf = $&coss_pf"
 echo "cp_pf = $&cp_pf"
 echo "coss_frac = $&coss_frac"
-
-* M1 drop at the peak switch current
-alter ipeak dc = $ipk_a
-op
-let m1_drop_v = v(xpeak.s2)
-echo "m1_drop_v = $&m1_drop_v"
 
 .endc
 .end
