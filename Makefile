@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUN_BENCHES := pa function ctrl idle startup stress
 
-.PHONY: run test unit signoff pending loadpull clean
+.PHONY: run test unit signoff pending loadpull crossings clean
 
 # whole circuit at tt, one bench at a time
 run:
@@ -42,6 +42,10 @@ pending:
 
 loadpull:
 	$(PYTHON) tb/loadpull.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) tb/crossings.py
 
 clean:
 	rm -rf build

@@ -80,7 +80,7 @@ last column names the bench, row or run that covers it.
 Cases from a second reading of the plan
 ---------------------------------------
 
-These cases were also found by reading. The timing figures in the fix of R1 come from the driver
+These cases were also found by reading. The timing figures in the fix of P1 come from the driver
 bench in ``signoff run signoff/navec.toml`` on 2026-12-23, on the schematic.
 
 .. list-table::
@@ -91,7 +91,7 @@ bench in ``signoff run signoff/navec.toml`` on 2026-12-23, on the schematic.
      - Failing case
      - Fix
      - Covered by
-   * - R1
+   * - P1
      - A short RF gap or EN-low pulse could restart M1 while VCAS is still up, if DRV_OK and the VCAS
        discharge are slower than the gap.
      - The driver holds M1 off while EN or DRV_OK is low. DRV_OK falls within 3 ns of lost drive
@@ -100,12 +100,12 @@ bench in ``signoff run signoff/navec.toml`` on 2026-12-23, on the schematic.
        3 ns after EN falls, so the driver stops M1 first and never stretches its last on-phase.
      - stress bench, RF gaps of 1 to 30 ns and EN-low pulses of 1 to 100 ns (rows m2_restart and
        stress_restart); driver bench (row drvok_fall)
-   * - R2
+   * - P2
      - The idle rows pass even with the rest-off bias on the wrong side of the trip point, because
        DRV_OK holds M2 off with no drive.
      - The idle bench also prints M1's resting gate and the first inverter's ungated resting output.
      - rows rest_gate, rest_level and rest_level_mismatch
-   * - R3
+   * - P3
      - The untrimmed rail's reference spread could put VDRVI over the thin-oxide rating at ff with
        VDRV at 1.98 V, and no row sees it.
      - navec_rail must hold its peak VDRVI, with the reference spread over mismatch and the ripple,

@@ -15,7 +15,8 @@ Xboard rfin rfout en vdrv vss rfsrc ensrc vdrvsrc vddpa out board
 .control
 set num_threads=1
 save v(out) i(vpa) i(vdrv) v(xpa.vcas) v(rfout) v(vss)
-tran 2p 400n 360n 2p
+* VCAS settles to 0.2% of its final value only after 500 ns at ss_hot, so judge 520 to 560 ns
+tran 2p 560n 520n 2p
 wrdata pa.txt v(out) i(vpa) i(vdrv) v(xpa.vcas) v(rfout) v(vss)
 .endc
 .end

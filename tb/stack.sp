@@ -29,18 +29,16 @@ Vdin3 din3 vdrv 0
 Vd3 drain3 0 {vddpa} ac 1
 Xoff din3 drain3 vcas vdrv 0 navec_core
 
-* switch off with a 1 um MIM pair, and that pair alone, to split out M2's share
-Vdin4 din4 vdrv 0
-Vd4 drain4 0 {vddpa} ac 1
-Xsmall din4 drain4 vcas vdrv 0 navec_core lmim=1
+* the core's MIM pair alone (W 30 um, L 20 um each), to split out M2's share of Cp; what is left
+* counts M2 and the drain's wiring together
 Vm mim 0 {vddpa} ac 1
-Xc1 mim mid sky130_fd_pr__cap_mim_m3_1 W=30 L=1
-Xc2 mid 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=1
+Xc1 mim mid sky130_fd_pr__cap_mim_m3_1 W=30 L=20
+Xc2 mid 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=20
 Rm mid 0 10k
 
 * Start the solver near the answer. With M1 off, S2 is held only by junction leakage, which is too
 * small at -40 C for gmin or source stepping.
-.nodeset v(xswitch.s2)={0.97*vdd - 0.3} v(xoff.s2)={0.97*vdd - 0.3} v(xsmall.s2)={0.97*vdd - 0.3}
+.nodeset v(xswitch.s2)={0.97*vdd - 0.3} v(xoff.s2)={0.97*vdd - 0.3}
 .nodeset v(xon.s2)=0.04
 
 .csparam vdd = {vdd}
@@ -129,12 +127,11 @@ if m1_drop_v < 0
 end
 echo "m1_drop_v = $&m1_drop_v"
 
-* drain capacitance at VDDPA; M2's share leaves out the MIM pair and the drain wire estimate
+* drain capacitance at VDDPA, and M2's share without the MIM pair
 ac lin 1 1.95e9 1.95e9
 let cp = real(imag(-i(vd3))/(2*3.141592653589793*1.95e9))
-let csmall = real(imag(-i(vd4))/(2*3.141592653589793*1.95e9))
 let cmim = real(imag(-i(vm))/(2*3.141592653589793*1.95e9))
-let coss = csmall - cmim - 80e-15
+let coss = cp - cmim
 let isat_ratio = $isat/$ipk
 let coss_pf = 1e12*coss
 let cp_pf = 1e12*cp

@@ -1,6 +1,7 @@
 # navec stress bench
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -21,6 +22,9 @@ RESTART = 300e-9
 SETTLE = 400e-9
 STEADY = 100e-9
 MAX_STEP = 5e-12
+F0 = 1.95e9
+STOP_GAP = 1e-9
+STOP_RECOVERY = 30e-9
 PARALLEL = 2
 
 GROUND = {"0", "gnd"}
@@ -204,32 +208,41 @@ class Run:
     steps: list
 
 
-def gap(sequence, signal, length):
-    return (sequence, [(0.0, signal, 0), (length, signal, 1)], length + RESTART)
+def gap(sequence, signal, length, phase=None):
+    return (sequence, [(0.0, signal, 0), (length, signal, 1)], length + RESTART, phase)
 
+
+def stop(sequence, phase):
+    """A short RF gap at one phase of the cycle, short enough that DRV_OK and VCAS stay up."""
+    return (sequence, [(0.0, "rf", 0), (STOP_GAP, "rf", 1)], STOP_GAP + STOP_RECOVERY, phase)
+
+
+# Stops land at phases k/8 + 0.09 of the RF source's cycle, so that one of them falls in 0.81 to 0.88,
+# where the coupling capacitor holds g1 above its trip and can stretch M1's last pulse.
+PHASES = [k / 8 + 0.09 for k in range(8)]
 
 RUNS = [
     Run("enable", en=0, rf=1, steps=[
         ("en_rise", [(0.0, "en", 1)], SETTLE),
         ("steady", [], STEADY),
-        gap("rf_gap_30ns", "rf", 30e-9),
-        gap("rf_gap_1ns", "rf", 1e-9),
+        *[stop(f"rf_stop_{round(100 * phase):02d}", phase) for phase in PHASES],
+        gap("rf_gap_30ns", "rf", 30e-9, PHASES[2]),
     ]),
     Run("drive", en=0, rf=0, steps=[
         ("rf_after_en", [(0.0, "en", 1), (50e-9, "rf", 1)], 50e-9 + RESTART),
-        gap("rf_gap_10ns", "rf", 10e-9),
-        gap("rf_gap_3ns", "rf", 3e-9),
+        gap("rf_gap_10ns", "rf", 10e-9, PHASES[4]),
+        gap("rf_gap_3ns", "rf", 3e-9, PHASES[6]),
     ]),
     Run("enable_low", en=0, rf=1, steps=[
         ("en_rise", [(0.0, "en", 1)], SETTLE),
-        gap("en_low_100ns", "en", 100e-9),
-        gap("en_low_30ns", "en", 30e-9),
+        gap("en_low_100ns", "en", 100e-9, PHASES[0]),
+        gap("en_low_30ns", "en", 30e-9, PHASES[2]),
     ]),
     Run("enable_pulse", en=0, rf=1, steps=[
         ("en_rise", [(0.0, "en", 1)], SETTLE),
-        gap("en_low_10ns", "en", 10e-9),
-        gap("en_low_3ns", "en", 3e-9),
-        gap("en_low_1ns", "en", 1e-9),
+        gap("en_low_10ns", "en", 10e-9, PHASES[4]),
+        gap("en_low_3ns", "en", 3e-9, PHASES[6]),
+        gap("en_low_1ns", "en", 1e-9, PHASES[7]),
     ]),
 ]
 
@@ -238,7 +251,11 @@ def timeline(run):
     """Windows of each step and the PWL corners of EN and the RF gate."""
     levels = {"en": [(0.0, run.en)], "rf": [(0.0, run.rf)]}
     windows, start = [], LEAD
-    for sequence, events, length in run.steps:
+    for sequence, events, length, *phase in run.steps:
+        # delay the step to the next instant at its phase of the RF cycle
+        if phase and phase[0] is not None:
+            period = 1 / F0
+            start = (math.floor(start / period - phase[0]) + 1 + phase[0]) * period
         for offset, signal, level in events:
             time = start + offset
             levels[signal] += [(time, levels[signal][-1][1]), (time + EDGE, level)]
@@ -322,7 +339,8 @@ def read_log(run, log, windows, stop, count, code):
             raise StressError(f"run {run.name}: {line.strip()}; see {log}")
 
     ended = re.findall(r"^@end (\S+)", text, re.M)
-    if not ended or float(ended[0]) < stop * (1 - 1e-6):
+    # ngspice prints the end time to five digits, so allow 0.1 ns
+    if not ended or float(ended[0]) < stop - 1e-10:
         raise StressError(f"run {run.name} stopped before {stop * 1e9:.0f} ns; see {log}")
 
     peaks = {}
@@ -380,14 +398,14 @@ def main():
     for (number, sequence), peak in peaks.items():
         device, check, _, _, rating = checks[number]
         margins[(device, check, sequence, peak, rating)] = rating - peak
-    sequences = list(dict.fromkeys(sequence for run in RUNS for sequence, _, _ in run.steps))
+    sequences = list(dict.fromkeys(step[0] for run in RUNS for step in run.steps))
     for sequence in sequences:
         (device, check, _, peak, rating), margin = worst([(key, value) for key, value in margins.items() if key[2] == sequence])
         print(f"margin_{sequence}_v = {margin:.4f}")
         print(f"# worst: {device} {check} {sequence} {peak:.4f} {rating:g}")
 
     # restarts after RF gaps and EN-low pulses, judged on their own
-    restarts = [(key, value) for key, value in margins.items() if key[2].startswith(("rf_gap", "en_low"))]
+    restarts = [(key, value) for key, value in margins.items() if key[2].startswith(("rf_gap", "rf_stop", "en_low"))]
     (device, check, sequence, peak, rating), margin = worst(restarts)
     print(f"margin_restart_v = {margin:.4f}")
     print(f"# worst restart: {device} {check} {sequence} {peak:.4f} {rating:g}")
