@@ -38,7 +38,7 @@ XCB VB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 .ends navec_driver_restbias
 
-.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS
+.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS llim=20 wtrim=8 wct=32
 
 * edge rounding, about 25 ps, so that the rest offset moves the crossings by a useful time
 XRS IN p VSS sky130_fd_pr__res_high_po_1p41 L=1.5
@@ -56,8 +56,8 @@ Xfirst g1 s1 VDRVI VSS navec_driver_stage
 
 * taper, about 3 a stage to the core's last stage, p/n near 3: at ss_cold the slow rising edges would
 * otherwise eat the short M1-on pulses
-XP1 a s1 VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16
+XP1 a s1 VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=2
++ ad=2.61 as=5.22 pd=18.58 ps=37.16
 XN1 a s1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -76,8 +76,8 @@ XN2B n2 okg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
 XN2K n2 okb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-XP3 c b VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=84 nf=12
-+ ad=12.18 as=14.21 pd=87.48 ps=102.1
+XP3 c b VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=126 nf=18
++ ad=18.27 as=20.3 pd=131.2 ps=145.8
 XN3 c b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4
 + ad=4.06 as=6.09 pd=29.16 ps=43.74
 
@@ -163,9 +163,92 @@ XPO okb DRV_OK VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1
 + ad=0.638 as=0.638 pd=4.98 ps=4.98
 XNO okb DRV_OK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPG okg okb VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=2
-+ ad=1.305 as=2.61 pd=9.58 ps=19.16
+* okg = DRV_OK and not lim
+XPG og okb VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=4
++ ad=2.61 as=3.915 pd=19.16 ps=28.74
+XPGL okg lim og VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=4
++ ad=2.61 as=3.915 pd=19.16 ps=28.74
 XNG okg okb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNGL okg lim VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* on-time limit: lim rises once a has been high for the trimmed on-time, and okg then ends the pulse
+* A stopped input can leave g1 above its trip for several hundred ps, and a pulse that long builds the
+* feed current and rings the drain over M2's rating. The same cut sets the duty, so a and c are sized
+* to give a pulse longer than the target at every corner and the trim loop below shortens it.
+XPD1 d1 a VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+XND1 d1 a dr VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* fixed discharge, the longest on-time while the trim is at rest
+XRD1 dr VSS VSS sky130_fd_pr__res_high_po_0p35 L={llim}
+
+* trimmed discharge in parallel
+XNDT dr vtrim VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W={wtrim} nf=1
++ ad={0.29*wtrim} as={0.29*wtrim} pd={2*wtrim+0.58} ps={2*wtrim+0.58}
+
+XPD4 lim d1 VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+XND4 lim d1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* duty trim: DIN averaged over 5 ns against 4/7 of VDRVI, integrated on vtrim
+* A charge pump on DIN was tried first. The charge that its switch nodes dump into vtrim each cycle
+* moved its balance by 0.03 to 0.05 of duty between corners, so the loop compares averages instead.
+XRF1 dsw avg VSS sky130_fd_pr__res_high_po_0p35 L=24
+XCF1 avg VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* While DRV_OK is low, DIN is held high: open the filter and park avg at ref, so that the loop
+* resumes balanced instead of first pulling vtrim down for the filter's settling time.
+XTFN DIN DRV_OK dsw VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTFP DIN okb dsw VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNAP avg okb ref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference 4/7, seven matched 20 kohm units, cut by a footer while disabled
+XRR1 VDRVI r1 VSS sky130_fd_pr__res_high_po_0p35 L=19
+XRR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 L=19
+XRR3 r2 ref VSS sky130_fd_pr__res_high_po_0p35 L=19
+XRR4 ref r4 VSS sky130_fd_pr__res_high_po_0p35 L=19
+XRR5 r4 r5 VSS sky130_fd_pr__res_high_po_0p35 L=19
+XRR6 r5 r6 VSS sky130_fd_pr__res_high_po_0p35 L=19
+XRR7 r6 rf VSS sky130_fd_pr__res_high_po_0p35 L=19
+XNRF rf ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCRF ref VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* bias: about 100 uA into the reference gate nb, off while disabled
+XPRB rbh ENB VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRRB rbh nb VSS sky130_fd_pr__res_high_po_0p35 L=10
+XNRB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* transconductor, vtrim rises while DIN is low for more than 3/7 of the period
+* Low-threshold devices: the inputs sit near 0.9 V at ss_cold, and a standard p-channel load would
+* need 1.2 V of the 1.62 V there.
+XNAT tail nb tn VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNAE tn DRV_OK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNAR om ref tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAV vtrim avg tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPAM om om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPAO vtrim om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* integrator, preset to nb while DRV_OK is low and the transconductor is off
+* The preset puts the trim near its working point at each start, so that it settles within a few tens
+* of ns of DRV_OK instead of slewing up from VSS. With EN low the bias is off and vtrim rests at VSS.
+XCT vtrim VSS sky130_fd_pr__cap_mim_m3_1 W={wct} L={wct}
+XNTR vtrim okb nb VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimates

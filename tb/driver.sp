@@ -6,8 +6,8 @@
 * timing, in whole RF periods
 .param period = {1/f0}
 .param ten = 2n
-.param toff = {150*period}
-.param ton = {185*period}
+.param toff = {420*period}
+.param ton = {455*period}
 * run 70 ns past the restart, so that a qualification up to 60 ns is still measured
 .param tstop = {ton + 70n}
 
@@ -33,7 +33,7 @@ Brf RFSRC 0 V = 1.589 * sin(w0 * time) * v(rfgate)
 .csparam period = {period}
 
 .control
-save v(xpa.xcore.g1) v(xpa.xdriver.s1) v(xpa.drv_ok) v(xpa.xdriver.g1) v(xpa.xdriver.vm) v(xpa.xdriver.vb) v(vdrv) v(en)
+save v(xpa.xdriver.vtrim) v(vss) v(xpa.xcore.g1) v(xpa.xdriver.s1) v(xpa.drv_ok) v(xpa.xdriver.g1) v(xpa.xdriver.vm) v(xpa.xdriver.vb) v(vdrv) v(en)
 echo "driver: transient to the RF restart and its qualification"
 tran 2p $&tstop 0 2p
 
@@ -41,9 +41,9 @@ let vth = $&vdd / 2
 let lo = 0.1 * $&vdd
 let hi = 0.9 * $&vdd
 
-* duty over eight periods from 60 ns, M1 on while G1 is high
+* duty over eight periods from 180 ns, once the duty trim has settled, M1 on while G1 is high
 echo "driver: duty and edges at the switch gate"
-meas tran tr0 when v(xpa.xcore.g1)=vth rise=1 td=60n
+meas tran tr0 when v(xpa.xcore.g1)=vth rise=1 td=180n
 let tdd = tr0 - period / 4
 let ontime = 0
 let k = 1
@@ -78,7 +78,12 @@ meas tran vmrest find v(xpa.xdriver.vm) at=$&trest
 meas tran vbrest find v(xpa.xdriver.vb) at=$&trest
 let rest_high_frac = vs1rest / $&vdd
 
+* trim voltage over the same periods, against the chip's own ground
+let trim_rel = v(xpa.xdriver.vtrim) - v(vss)
+meas tran trim_v avg trim_rel from=$&tr0 to=$&tr9
+
 echo "duty = $&duty"
+echo "trim_v = $&trim_v"
 echo "edge_rise_ps = $&edge_rise_ps"
 echo "edge_fall_ps = $&edge_fall_ps"
 echo "drvok_rise_ns = $&drvok_rise_ns"
