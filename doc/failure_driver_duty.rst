@@ -76,10 +76,40 @@ settled. This cut is not in the driver.
 Fix
 ---
 
-Open. The loop needs its dominant pole about ten times below the 12 ns of the bias path (for
-example a larger capacitor on the trim node, or a transconductor with a capacitive output) and a
-pair that steers more sharply at ss_cold, so that it leaves vb alone when the duty is already in
-the window. Its phase margin must then be shown by a run that breaks the loop at the trim node,
-since the duty is not a small-signal path that the stab bench can see. The driver bench prints
-duty, edges and the detector times at every corner, and runs 70 ns past the RF restart so that a
-qualification up to 60 ns is still measured.
+The duty is now set by a cut on M1's on-pulse rather than by the taper alone. The p-channel devices of
+stages a and c are 1.5 times wider (18 and 126 um), so that the pulse leaves the taper longer than the
+target at every corner. A node d1 is discharged while a is high, through a fixed res_high_po path in
+parallel with an n-channel device whose gate is the trim voltage vtrim. When d1 falls past the trip of
+the inverter behind it, lim rises and okg ends the pulse at b. The same cut bounds the on-time when the
+input stops (see "M1 on-time after a stopped input").
+
+vtrim comes from a transconductor (low-threshold pair, 28 uA tail at tt) integrating on 2 pF. It
+compares DIN averaged over 5 ns with 4/7 of VDRVI, so DIN rests low for 3/7 of the period. While
+DRV_OK is low the transconductor is off, the filter input is opened and parked at the reference, and
+vtrim is preset to the bias gate voltage, so that the loop resumes balanced at each start. The
+dominant pole is the integrator, and the only other pole is the 5 ns filter. A charge pump on DIN was
+tried first and dropped, because the charge of its switch nodes moved its balance by 0.03 to 0.05 of
+duty between corners.
+
+Because the loop settles 40 to 80 ns after DRV_OK, the driver bench now reads the duty from 180 ns
+and stops the RF at 420 periods.
+
+==========  ======  =====================================================
+Corner      duty    Run
+==========  ======  =====================================================
+tt          0.443   scratch copy of the driver bench, duty read from 140 ns
+ss_cold     0.419   scratch copy of the driver bench, duty read from 180 ns
+ff_hot      0.432   scratch copy of the driver bench, duty read from 180 ns
+==========  ======  =====================================================
+
+These three figures come from the schematic, from scratch copies of the driver bench run on
+2026-12-23 with the committed driver, not kept in the project. At ff_hot the transconductor's output
+sits at its lower limit (avg 25 mV above ref), so the duty there is not yet regulated. A smaller trim
+device (4 um) would lift the working point but has not been run. The ss_hot and ff_cold corners, the
+loop-breaking margin run at vtrim and the ff check with VDRVI at 1.80 V have not been run yet.
+
+The rising edge at M1's gate is still 82 ps at ss_cold (same scratch run). A core with M1 at 2400 um,
+XPL 960 um, XNL 360 um and 150 fF on G1 was tried in a scratch pa run at tt: Pout 18.16 dBm, PAE 33.1%,
+but 178.9 mW of DC power against the specification's 170 mW, so it was not kept. With the committed
+driver and the unchanged core the same scratch pa run at tt gives Pout 17.95 dBm, PAE 34.5%, H2
+-33.1 dBc and 162.6 mW.
