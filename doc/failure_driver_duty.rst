@@ -97,13 +97,13 @@ and stops the RF at 420 periods.
 ==========  ======  =====================================================
 Corner      duty    Run
 ==========  ======  =====================================================
-tt          0.443   scratch copy of the driver bench, duty read from 140 ns
-ss_cold     0.419   scratch copy of the driver bench, duty read from 180 ns
+tt          0.436   ``signoff sim signoff/navec.toml driver --corner tt``
+ss_cold     0.419   ``signoff sim signoff/navec.toml driver --corner ss_cold``
 ff_hot      0.432   scratch copy of the driver bench, duty read from 180 ns
 ==========  ======  =====================================================
 
-These three figures come from the schematic, from scratch copies of the driver bench run on
-2026-12-23 with the committed driver, not kept in the project. At ff_hot the transconductor's output
+All three come from the schematic on 2026-12-23 with the committed driver. The ff_hot
+figure comes from a scratch copy of the driver bench that was not kept in the project. At ff_hot the transconductor's output
 sits at its lower limit (avg 25 mV above ref), so the duty there is not yet regulated. A smaller trim
 device (4 um) would lift the working point but has not been run. The ss_hot and ff_cold corners, the
 loop-breaking margin run at vtrim and the ff check with VDRVI at 1.80 V have not been run yet.
