@@ -9,8 +9,9 @@ XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=280 nf=28
 + ad=40.6 as=43.5 pd=288.1 ps=308.7
 
 * M1, thin-oxide switch: 1.1 ohm on, 0.3 V drop at the 274 mA peak shared with M2
-XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1800 nf=180
-+ ad=261 as=263.9 pd=1852 ps=1873
+* 5 um fingers keep the poly share of the gate resistance near 0.4 ohm; strips of two contact rows
+XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1800 nf=360
++ ad=598 as=598 pd=2079.2 ps=2079.2
 
 * M2, thick-oxide cascode: saturation current 1.3x the peak at ss, output capacitance 2.6 pF of Cp
 XM2 RFOUT VCAS S2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6400 nf=640
@@ -22,11 +23,5 @@ XCP2 CPM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L={lmim}
 
 * midpoint DC path, 10 kohm: 130 ns against the enable edges, 0.1% of Cp's reactance at f0
 XRCP CPM VSS VSS sky130_fd_pr__res_high_po_0p35 L=11.5
-
-* wire estimates
-CWG1 G1 VSS 60f
-CWS2 S2 VSS 120f
-CWD RFOUT VSS 80f
-CWIN DIN VSS 20f
 
 .ends navec_core
