@@ -1,11 +1,22 @@
 # navec
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUN_BENCHES := pa function ctrl idle startup stress
 
-.PHONY: run test unit signoff pending loadpull clean
+.PHONY: gds layout-png run test unit signoff pending loadpull clean
+
+# drawn core, the default target
+gds: build/gds/navec_core.gds
+
+build/gds/navec_core.gds: layout/navec_core.py
+	@mkdir -p build/gds
+	$(LAYOUT_PYTHON) layout/navec_core.py --gds $@
+
+layout-png: build/gds/navec_core.gds
+	$(PYTHON) layout/plot_core.py build/gds/navec_core.gds doc/navec_core.png
 
 # whole circuit at tt, one bench at a time
 run:
@@ -21,7 +32,7 @@ run:
 	@echo "|---|---|---|---|---|---|---|---|"
 	@sort -u build/run_table.body
 
-test: unit signoff pending
+test: unit gds signoff pending
 
 unit:
 	$(PYTHON) -m pytest -v tests

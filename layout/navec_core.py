@@ -25,8 +25,9 @@ POLY_GAP = 0.13         # gate end cap, diffusion to gate contact bar
 BAR_INSET = 0.12        # keeps poly contacts 0.235 um from p diffusion
 GATE_M1_CLEARANCE = POLY_GAP + 0.06
 GATE_M2_CLEARANCE = POLY_GAP + 0.12
+STRIPE_GAP = 1.0        # wide gaps between source and drain stripes hold down their coupling
 BAR_CONTACTS = {"XM1": 3, "XM2": 1, "XNL": 1, "XPL": 1}
-STRIPES = {"XM1": 2, "XM2": 4, "XNL": 4, "XPL": 4}
+STRIPES = {"XM1": 2, "XM2": 2, "XNL": 4, "XPL": 4}
 
 # kit resistances at the typical corner, ohm per square and ohm per cut
 SHEET = {"poly": 48.2, "li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
@@ -133,7 +134,7 @@ class Bank:
         """x spans of the vertical collection stripes over a column, alternately S and D."""
         left = self.diff_x(column) + 0.2
         right = self.diff_x(column) + self.finger - 0.2
-        gap = 0.4
+        gap = STRIPE_GAP
         width = (right - left - gap * (self.stripes - 1)) / self.stripes
         return [(left + k * (width + gap), left + k * (width + gap) + width, "S" if k % 2 == 0 else "D")
                 for k in range(self.stripes)]
@@ -450,11 +451,56 @@ def report(drawing, banks):
     return lines, values
 
 
+def netlist_widths(path):
+    """Total width of each transistor of navec_core in a netlist, keyed by the names of the size table."""
+    gates = {("nfet_01v8", "din"): "XNL", ("pfet_01v8", "din"): "XPL",
+             ("nfet_01v8", "g1"): "XM1", ("nfet_g5v0d10v5", "vcas"): "XM2"}
+    lines, inside = [], False
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.strip()
+            if line.lower().startswith(".subckt navec_core"):
+                inside = True
+            elif line.lower().startswith(".ends"):
+                inside = False
+            elif inside and line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif inside and line and not line.startswith("*"):
+                lines.append(line)
+    widths = {}
+    for line in lines:
+        tokens = line.split()
+        model = next((t for t in tokens if t.startswith("sky130_fd_pr__")), "")
+        params = dict(t.lower().split("=", 1) for t in tokens if "=" in t)
+        key = (model.replace("sky130_fd_pr__", ""), tokens[2].lower() if len(tokens) > 2 else "")
+        if key in gates:
+            name = gates[key]
+            widths[name] = widths.get(name, 0.0) + float(params["w"]) * float(params.get("m", 1))
+    return widths
+
+
+def check_netlist(path):
+    """Fail unless every transistor in the netlist has the width of the size table."""
+    widths = netlist_widths(path)
+    print(f"checking {path} against the size table", file=sys.stderr)
+    good = True
+    for name, device in DEVICES.items():
+        found = widths.get(name, 0.0)
+        if abs(found - device["width"]) > 0.01 * device["width"]:
+            print(f"{name}: {found:g} um in the netlist, {device['width']:g} um drawn", file=sys.stderr)
+            good = False
+    return good
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/gds/navec_core.gds")
     parser.add_argument("--report", action="store_true", help="print the resistances as name = value")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist whose transistor widths must equal the size table")
     args = parser.parse_args()
+    if args.netlist and not check_netlist(args.netlist):
+        sys.exit(1)
 
     print("drawing navec_core", file=sys.stderr)
     drawing, banks = build()
@@ -463,7 +509,8 @@ def main():
         print(line, file=sys.stderr)
     if args.report:
         for key, value in values.items():
-            print(f"{key} = {value:.6g}")
+            if key.endswith("_ohm"):
+                print(f"{key[:-4]}_mohm = {1e3 * value:.2f}")
         return
     os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
     drawing.layout.write(args.gds)

@@ -6,7 +6,7 @@
 .param period = {1/f0}
 .param tedge = 40p
 .param duty = 0.43
-.param tstop = 60n
+.param tstop = 25n
 
 * DIN from the last driver inverter's output resistance, low (switch on) for 43% of each period
 * 32 ohm is 0.75 VDD / Idsat of XP4 and XN4 at tt (35 and 30 ohm), averaged over both edges
@@ -33,7 +33,7 @@ Vpa VDDPA 0 {vddpa}
 set num_threads=1
 save v(out) i(vpa) v(rfout) v(vss) v(xcore.g1) v(din)
 echo "core: transient of the drawn core into the board network"
-tran 2p $&tstop 0 2p
+tran 2p $&tstop 0 4p
 wrdata core.txt v(out) i(vpa) v(rfout) v(vss) v(xcore.g1) v(din)
 .endc
 .end
