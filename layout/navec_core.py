@@ -184,10 +184,11 @@ class Bank:
         # collection stripes on met2 to met4
         for left, right, net in self.stripe_spans(column):
             d.box("met2", left, self.y0, right, self.y0 + self.height)
-            d.box("met3", left, self.y0, right, self.y0 + self.height)
-            d.cuts("via2", left + 0.085, self.y0 + 0.085, right - 0.085, self.y0 + self.height - 0.085,
+            # met3 stops 0.1 um short of the column ends, so that wide stripes keep 0.4 um to the gate buses
+            d.box("met3", left, self.y0 + 0.1, right, self.top - 0.1)
+            d.cuts("via2", left + 0.085, self.y0 + 0.185, right - 0.085, self.top - 0.185,
                    tag=f"{self.name}.via2.{net}")
-            d.cuts("via3", left + 0.09, self.y0 + 0.09, right - 0.09, self.y0 + self.height - 0.09,
+            d.cuts("via3", left + 0.09, self.y0 + 0.19, right - 0.09, self.top - 0.19,
                    tag=f"{self.name}.via3.{net}")
             bottom, top = self.reach[net]
             d.box("met4", left, bottom, right, top)
