@@ -6,14 +6,21 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUN_BENCHES := pa function ctrl idle startup stress
 
-.PHONY: gds layout-png run test unit signoff pending loadpull clean
+.PHONY: gds extracted layout-png run test unit signoff pending loadpull clean
 
-# drawn core, the default target
+# drawn core and its merged netlist, the default target
+extracted: build/extracted/navec_core_merged.spice
+
 gds: build/gds/navec_core.gds
 
 build/gds/navec_core.gds: layout/navec_core.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/navec_core.py --gds $@
+
+# extract with Magic's own netlist, since the configuration names the merged one
+build/extracted/navec_core_merged.spice: build/gds/navec_core.gds layout/merge_extracted.py ip/navec_core.sp
+	signoff extract signoff/navec_core.toml navec_core -D extracted=
+	$(PYTHON) layout/merge_extracted.py build/extracted/navec_core.spice $@
 
 layout-png: build/gds/navec_core.gds
 	$(PYTHON) layout/plot_core.py build/gds/navec_core.gds doc/navec_core.png
@@ -32,7 +39,7 @@ run:
 	@echo "|---|---|---|---|---|---|---|---|"
 	@sort -u build/run_table.body
 
-test: unit gds signoff pending
+test: unit extracted signoff pending
 
 unit:
 	$(PYTHON) -m pytest -v tests

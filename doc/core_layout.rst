@@ -118,16 +118,49 @@ whole circuit had 0.35 points of PAE margin at ss_hot, so you should expect row 
 once the drawn core is simulated with its resistance. The whole circuit has not been run on the
 drawn core yet.
 
+Merged netlist
+--------------
+
+Magic's netlist has every finger as its own device (1,092 of them), and the core bench takes
+about 5 minutes a corner on it. layout/merge_extracted.py reads build/extracted/navec_core.spice
+and writes build/extracted/navec_core_merged.spice, in which each set of exactly parallel fingers
+(same model, the same nets with drain and source in either order, the same sizes) is one finger
+with m equal to their count. Capacitors and every other element are copied unchanged, and a line
+that the script cannot read stops it with its line number. The configuration names the merged
+netlist as the cell's ``extracted``, through the variable ``extracted``, so sign-off checks it
+against the schematic and against Magic's capacitance and simulates it. ``make`` extracts with
+``-D extracted=``, which gives Magic's own netlist, and then merges.
+
+The fingers are merged with m rather than with summed nf, because the kit's body resistors do
+not scale with nf (see the note on the body resistance of merged fingers). The two netlists were
+compared with ``signoff sim signoff/navec_core.toml core --corner C`` on 2026-12-23, with
+``-D extracted=`` for Magic's.
+
+=========  ===================  ==========  ===================  ==========
+Corner     Magic's netlist      Bench time  Merged netlist       Bench time
+=========  ===================  ==========  ===================  ==========
+tt         17.519 dBm           4 min 58 s  17.519 dBm           18 s
+ss_cold    16.327 dBm           5 min 27 s  16.327 dBm           21 s
+=========  ===================  ==========  ===================  ==========
+
+The merged netlist has 9 transistors in place of 1,092 and all 3,883 fF of Magic's wiring
+capacitance. ``signoff run signoff/navec_core.toml -j 2`` on it (2026-12-23, 1 min 52 s, SIGNOFF
+PASS) passes pex, lvs, drc, every row and the layout fault, and gives core.pout_dbm of 17.52,
+16.53, 16.33, 17.83 and 18.08 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold, the figures of the
+results table below.
+
 Commands
 --------
 
 =========================================================  =================================================
 Command                                                    What it does
 =========================================================  =================================================
-``make``                                                   Draws build/gds/navec_core.gds (about 10 s)
+``make``                                                   Draws the GDS, extracts it and merges the netlist
+``make gds``                                               Draws build/gds/navec_core.gds (about 10 s)
 ``make layout-png``                                        Redraws doc/navec_core.png from it
 ``python3 layout/navec_core.py --report``                  Prints the resistances, with their parts on stderr
-``signoff extract signoff/navec_core.toml navec_core``     Matches the layout and writes build/extracted/navec_core.spice
+``signoff extract signoff/navec_core.toml navec_core``     Matches the layout and copies the merged netlist it simulates
+``make extracted``                                         Writes Magic's netlist and the merged one to build/extracted
 ``signoff sim signoff/navec_core.toml core --corner tt``    Runs the core bench on the extracted netlist
 ``signoff run signoff/navec_core.toml``                    DRC, LVS, extraction, every row at every corner, and the layout fault
 =========================================================  =================================================
