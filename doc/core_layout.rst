@@ -147,7 +147,7 @@ The merged netlist has 9 transistors in place of 1,092 and all 3,883 fF of Magic
 capacitance. ``signoff run signoff/navec_core.toml -j 2`` on it (2026-12-23, 1 min 52 s, SIGNOFF
 PASS) passes pex, lvs, drc, every row and the layout fault, and gives core.pout_dbm of 17.52,
 16.53, 16.33, 17.83 and 18.08 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold, the figures of the
-results table below.
+results table above.
 
 Commands
 --------
