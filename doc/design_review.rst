@@ -111,3 +111,76 @@ bench in ``signoff run signoff/navec.toml`` on 2026-12-23, on the schematic.
      - navec_rail must hold its peak VDRVI, with the reference spread over mismatch and the ripple,
        within the rating at ff_hot and ff_cold.
      - Open: navec_rail is not built. Listed in signoff/pending.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed on the schematic at the five corners, by reading the netlists and
+running single benches and scratch copies of them. The figures under "Fix" come from
+``signoff sim signoff/navec.toml BENCH --corner C`` runs on 2026-12-23, on the schematic blocks and
+the drawn core's merged extracted netlist unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 34 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - RF stopped at 0.81 to 0.88 of its cycle leaves the coupling capacitor holding g1 above its
+       trip. The last M1 pulse stretches from 226 to 416 ps and M2's Vgd reaches 6.08 V at tt. The
+       stress bench stopped the RF at one phase and missed it.
+     - The stress bench now stops and restarts the RF at eight phases of the cycle (k/8 + 0.09),
+       and before the fix it gave -0.554 V at phase 0.84 (Vgd 6.05 V). The driver now ends every
+       M1 pulse at a trimmed on-time (see "M1 on-time after a stopped input"). At tt M2 keeps
+       1.49 V of margin over every stop, gap and pulse. The cut's own logic nodes overshoot thin
+       oxide by up to 84 mV, so row stress misses at tt and is listed.
+     - stress bench (rows stress, stress_restart, m2_restart) at every corner
+   * - R2
+     - serious
+     - On an ideal 1.92 V VDRVI, ENI and ENB still reach thin-oxide gates at 1.98 V, and driver
+       logic overshoots VDRVI by 85 to 110 mV, so stress at ff_cold stays at -0.134 V.
+     - Open. A first cut of navec_rail with VDRVI-level enables was built and not released,
+       because it locks up near 1.15 V when it starts at ff_cold (see "Local rail start-up at
+       ff").
+     - rows stress and stress_restart at ff_hot and ff_cold; listed in signoff/pending with
+       navec_rail and rail_mismatch
+   * - R3
+     - serious
+     - Gate and current-path resistance that a capacitance-only extraction cannot see takes PAE at
+       ss_hot from 25.35% to 23.87%.
+     - The core's gates are contacted at both ends and M1 has 5 um fingers. The layout script
+       computes the resistances from its own geometry and the resistance bench of
+       signoff/navec_core.toml holds each to a budget: M1's gate 0.66 ohm, M2's 0.39 ohm, and
+       0.063, 0.100 and 0.038 ohm in M1's source, S2 and M2's drain (see "Drawn switch core").
+       The path comes to 0.20 ohm against the review's 0.15 ohm case.
+     - resistance rows of signoff/navec_core.toml; row pae at ss_hot on the extracted core
+   * - R4
+     - serious
+     - H2 at ss_cold follows M1's slow on-pulse, and fails with 200 fF on G1 instead of 60 fF.
+     - The duty trim holds the duty near 0.42 to 0.44 (driver bench at tt and ss_cold). The drawn
+       G1 carries 0.88 pF of extracted wiring, so the rows now run on the real load. The rising
+       edge is still about 82 ps at ss_cold, and row gate_rise is listed.
+     - rows duty, gate_rise and h2 at ss_cold on the extracted core
+
+The lesser cases of the same review:
+
+- The pa bench was not settled at the ss corners (0.6 PAE points at ss_hot). It now judges 520 to
+  560 ns, where VCAS is within 0.2% of its final value.
+- The stack bench's operating point came from the transient fallback, and its saturation current
+  was read at a drain of 3 V. It now senses the switch's own peak at the core's ground pin, reads
+  M2's saturation current at its knee and M1's drop from a drain sweep, and no analysis falls back
+  (see "Switch peak current in the stack bench"). Rows stack_isat and stack_drop now miss at
+  ss_hot and are listed.
+- The rest-bias mismatch row ran at tt only. Row rest_level_mismatch now runs 30 samples at tt and
+  ss_cold, and is met at both (0.99992 worst at ss_cold).
+- The input bench reads the input stage's current through an @m probe. navec_input stays a
+  schematic, so the probe keeps its name and needs no change.
+- The stale size comments of navec_core (M1's drop, the last stage's edge) now give the stack and
+  driver benches' figures.
+- The RFOUT pads and any ESD are not in the netlist, VDRVI's decoupling against the driver's charge
+  waits for navec_rail, and navec_bias keeps an unused ENB port. These are open.

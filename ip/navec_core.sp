@@ -2,18 +2,18 @@
 
 .subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=20
 
-* last driver stage, taper 3.2 from the driver; p 640 um holds the rising edge at M1 near 60 ps
+* last driver stage, taper 3.2 from the driver; p 640 um gives a rising edge at M1 of about 82 ps at ss_cold
 XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=640 nf=64
 + ad=92.8 as=95.7 pd=658.6 ps=679.1
 XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=280 nf=28
 + ad=40.6 as=43.5 pd=288.1 ps=308.7
 
-* M1, thin-oxide switch: 1.1 ohm on, 0.3 V drop at the 274 mA peak shared with M2
+* M1, thin-oxide switch: 1.1 ohm with M2 at tt, 0.1 V drop at the 213 mA peak (0.14 V at ss_hot)
 * 5 um fingers keep the poly share of the gate resistance near 0.4 ohm; strips of two contact rows
 XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1800 nf=360
 + ad=598 as=598 pd=2079.2 ps=2079.2
 
-* M2, thick-oxide cascode: saturation current 1.3x the peak at ss, output capacitance 2.6 pF of Cp
+* M2, thick-oxide cascode: output capacitance 2.6 pF of Cp; its knee sits at the switch peak at ss_hot
 XM2 RFOUT VCAS S2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6400 nf=640
 + ad=928 as=930.9 pd=6586 ps=6606
 

@@ -95,23 +95,25 @@ every failing item is on the pending list, signoff/pending, which `make test` pr
 
 | Command | What it does |
 |---|---|
-| `make` | Draws the switch core into build/gds/navec_core.gds with layout/navec_core.py (about 10 s) |
+| `make` | Draws the switch core into build/gds/navec_core.gds with layout/navec_core.py, extracts it with `signoff extract`, and merges its parallel fingers into build/extracted/navec_core_merged.spice, the netlist that every row simulates (about 20 s) |
 | `make layout-png` | Redraws doc/navec_core.png from that GDS |
 | `make run` | Simulates the whole circuit at tt through `signoff sim`, one bench at a time, and prints its results table |
-| `make test` | Runs the tests of the measurement code, draws the core, then runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | Runs the tests of the measurement code and the merge, draws and extracts the core, then runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make crossings` | Runs each block's shortest bench at the crossings of the ranges in tb/crossings.toml and writes doc/crossings.rst (outside CI) |
 | `make loadpull` | Sweeps the load, Cp and the duty of the switch core at tt and writes doc/loadpull.rst and doc/loadpull.png (about 25 minutes on 3 threads) |
 
 CI runs `.ci/run`, which installs the packages that these commands use and then calls `make test`.
 
 ## Blocks not built yet
 
-navec_rail, the local rail of every thin-oxide block, comes with the corner work. Until it exists,
-VDRVI is VDRV, and thin oxide sees 1.98 V at the fast corners against its 1.95 V rating. The rail
-must hold VDRVI at most 1.92 V at ff including its ripple, and within 50 mV of VDRV at tt and ss.
-Because its bandgap is untrimmed, its peak VDRVI must also stay within 1.95 V over mismatch samples
-at ff_hot and ff_cold with VDRV at 1.98 V, so its nominal level must leave room for the reference's
-spread and the ripple. The Python model and the planted faults in circuits are not built yet either.
-Each of these stands in signoff/pending.
+navec_rail, the local rail of every thin-oxide block, is not in this release. Until it is, VDRVI is
+VDRV, and thin oxide sees 1.98 V at the fast corners against its 1.95 V rating. The rail must hold
+VDRVI at most 1.92 V at ff including its ripple, and within 50 mV of VDRV at tt and ss. Because its
+bandgap is untrimmed, its peak VDRVI must also stay within 1.95 V over mismatch samples at ff_hot and
+ff_cold with VDRV at 1.98 V, so its nominal level must leave room for the reference's spread and the
+ripple. A first cut was built and locked up near 1.15 V when it started at ff_cold; doc/failure_rail_start.rst
+records it. The Python model and the planted circuit fault that moves a model figure are not built
+yet either. Each of these stands in signoff/pending.
 
 ## Files
 
@@ -121,6 +123,6 @@ Each of these stands in signoff/pending.
 | tb/ | Benches, the board network board.sp, the locked ratings, and the scripts that benches run |
 | model/ | Measurement code (harmonics, power, PAE, the square-law fit, the worst pick) |
 | signoff/ | The locked limits, the configuration navec.toml with the project's own rows, and pending |
-| layout/ | The core's layout script navec_core.py and the script of its picture |
-| tests/ | Tests of the measurement code, with inputs in tests/cases/, and the layout fault in tests/faults/ |
-| doc/ | Design review, load-pull record, design failure notes |
+| layout/ | The core's layout script navec_core.py, the merge of its extracted netlist, and the script of its picture |
+| tests/ | Tests of the measurement code and the netlist merge, with inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | Design review, layout, load-pull and crossing records, design failure notes |
