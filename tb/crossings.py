@@ -45,8 +45,8 @@ def simulate(bench, corner):
         match = ROW.match(line.strip())
         if match:
             rows.append(match.groups())
-    if result.returncode != 0 or not rows:
-        # keep the first error line, since a bench that cannot run is a failure too
+    # signoff exits 1 on a missed row; a bench that printed no row could not run, and is a failure too
+    if not rows:
         text = (result.stderr + result.stdout).strip().splitlines()
         reason = next((line for line in text if "rror" in line), text[-1] if text else "no output")
         rows.append(("(bench)", "failed", reason.strip()))

@@ -28,6 +28,7 @@ STOP_RECOVERY = 30e-9
 PARALLEL = 2
 
 GROUND = {"0", "gnd"}
+CASCODE = "sky130_fd_pr__nfet_g5v0d10v5"
 KIT = "sky130_fd_pr__"
 KIT_MOS = re.compile(KIT + r"(special_)?[np]fet")
 KIT_CAP = re.compile(KIT + r"cap_")
@@ -410,8 +411,12 @@ def main():
     print(f"margin_restart_v = {margin:.4f}")
     print(f"# worst restart: {device} {check} {sequence} {peak:.4f} {rating:g}")
 
-    # the cascode alone over the same restarts
-    cascode = [(key, value) for key, value in restarts if key[0] == "xpa.xcore.xm2"]
+    # the cascode alone over the same restarts: the core's thick-oxide n-channel devices, since an
+    # extracted core names its devices by number
+    names = {device.name for device in devices if device.name.startswith("xpa.xcore.") and device.model == CASCODE}
+    if not names:
+        raise StressError(f"no {CASCODE} device found in the core")
+    cascode = [(key, value) for key, value in restarts if key[0] in names]
     (device, check, sequence, peak, rating), margin = worst(cascode)
     print(f"margin_m2_restart_v = {margin:.4f}")
     print(f"# worst cascode restart: {device} {check} {sequence} {peak:.4f} {rating:g}")
