@@ -36,56 +36,69 @@ fast corners, is not built yet, so VDRVI is VDRV in this release.
 
 ## Results
 
-Every figure below comes from the schematic: every block on SKY130 transistors with junction areas
-and estimated wire loads, the off-core network of tb/board.sp, and no layout extracted. They are
-from one run of `signoff run signoff/navec.toml` on 2026-12-23 (850 s for the benches on 8 cores),
-whose verdict was SIGNOFF OPEN. VDDPA is 1.8 V and the input is 8 dBm available unless a row says
-otherwise.
+The switch core (the last driver stage, M1, M2 and the MIM pair) is drawn by layout/navec_core.py,
+extracted with capacitance only, and simulated in every row on its merged netlist, which agrees with
+Magic's own netlist to 0.001 dB (see "Drawn switch core"). Every other block is a schematic on SKY130
+transistors with junction areas and estimated wire loads, with the off-core network of
+tb/board.sp. VDDPA is 1.8 V and the input is 8 dBm available unless a row says otherwise.
+
+The figures of the whole circuit come from the benches of `signoff run signoff/navec.toml` in a fresh
+clone of commit 64a7f99 on 2026-12-23. That run was stopped after these benches had finished,
+because the next commit changed the stress bench's choice of the cascode. The stress margins below
+are read from the peaks that its stress runs logged, with the stress bench of the next commit. The
+driver and stack rows come from `signoff sim signoff/navec.toml BENCH --corner C` at each corner on
+the same netlists. The mismatch rows were not reached in these runs; their last figures, on the
+schematic core, were 18.06 dBm and 18 pA.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Output power | at least 15 dBm | 18.07 dBm | 15.57 dBm at ss_cold | met |
-| PAE, driver supply and input counted | at least 25% | 35.2% | 25.3% at ss_hot | met |
-| Second harmonic | at most -30 dBc | -32.9 dBc | -30.0 dBc at ss_cold | met |
-| Total DC power at tt | at most 170 mW | 164.3 mW | | met |
-| Switch-on with RF running (function) | at least 15 dBm | 18.07 dBm | 15.56 dBm at ss_cold | met |
-| Supply-control span, VDDPA 0.6 to 1.8 V | at least 8 dB | 10.36 dB | | met |
-| Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.066 dB | | met |
-| VDDPA current, EN low | at most 20 uA | 18 pA | 1.7 nA at ss_hot | met |
-| VDDPA current, enabled with no drive | at most 20 uA | 18 pA | 1.7 nA at ss_hot | met |
-| Voltage stress margin, every device and sequence | at least 0 V | +0.023 V | -0.152 V at ff_cold | missed at ff (no navec_rail yet) |
+| Output power | at least 15 dBm | 17.60 dBm | 16.57 dBm at ss_hot | met |
+| PAE, driver supply and input counted | at least 25% | 34.5% | 30.6% at ff_hot | met |
+| Second harmonic | at most -30 dBc | -38.8 dBc | -36.3 dBc at ff_hot | met |
+| Total DC power at tt | at most 170 mW | 148.4 mW | | met |
+| Switch-on with RF running (function) | at least 15 dBm | 17.59 dBm | 16.51 dBm at ss_hot | met |
+| Supply-control span, VDDPA 0.6 to 1.8 V | at least 8 dB | 10.08 dB | | met |
+| Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.135 dB | | met |
+| VDDPA current, EN low | at most 20 uA | 1.4 nA | 10 nA at ff_hot | met |
+| VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | 10 nA at ff_hot | met |
+| Voltage stress margin, every device and sequence | at least 0 V | -0.110 V | -0.272 V at ff_cold | missed at tt, ff_hot and ff_cold |
 | Least phase margin | at least 45 deg | 77.6 deg | 75.8 deg at ss_hot | met |
-| Start-up, enable to settled biases | at most 1000 ns | 293 ns | 377 ns at ss_hot | met |
-| Pout over 10 mismatch samples at tt | at least 15 dBm | | 18.06 dBm | met |
-| No-drive VDDPA current over 30 mismatch samples at tt | at most 20 uA | | 18 pA | met |
-| Stretch: Pout at tt | at least 18 dBm | 18.07 dBm | | met |
-| Stretch: PAE at tt | at least 40% | 35.2% | | missed, not expected |
+| Start-up, enable to settled biases | at most 1000 ns | 290 ns | 382 ns at ss_hot | met |
+| Core alone into the board network (signoff/navec_core.toml) | at least 15 dBm | 17.52 dBm | 16.33 dBm at ss_cold | met |
+| Stretch: Pout at tt | at least 18 dBm | 17.60 dBm | | missed |
+| Stretch: PAE at tt | at least 40% | 34.5% | | missed, not expected |
 | Model rows | | | | not built yet |
 
-The project's own rows hold the block budgets and the cases found in review. All are met at every
-corner except these, which stand in signoff/pending: switch duty (0.368 at ss_cold and 0.463 at
-ff_hot against 0.40 to 0.45), the rising edge at M1's gate (85 ps at ss_cold against 60 ps), and
-M1's drop at the peak current (0.127 V at ss_hot against 0.1 V). The cascode M2 keeps 0.37 V of
-margin over every RF gap and EN-low pulse, and the first driver inverter rests at 0.99 of VDRV with
-no drive over 30 mismatch samples, so M1 rests off.
+The stress margin misses at tt because nodes of the driver's on-time cut overshoot thin oxide by up
+to 110 mV when EN falls (xpgl's Vds reaches 2.06 V), and at ff because thin oxide runs from VDRV at
+1.98 V until navec_rail is released. The cascode M2 keeps at least 1.91 V of margin over every RF
+stop at eight phases of the cycle, every gap and every EN-low pulse at every corner.
+
+The project's own rows hold the block budgets and the cases found in review. The switch duty is now
+held by a trim loop within 0.406 to 0.433 at every corner. These rows miss and stand in
+signoff/pending: the gate edges at ss_cold (rise 91 ps, fall 62 ps against 60 ps, with the drawn
+G1's 0.88 pF of wiring), M2's knee current over the switch's peak (1.23 at ss_hot against 1.3), and
+M1's drop at the peak (0.113 V at ss_hot and 0.132 V at ff_hot against 0.1 V). The core's gate and
+current-path resistances, computed from its geometry, are within their budgets.
 
 ### Runs
 
 Each figure comes from one bench; each RF bench is one transient of the whole circuit at one
-corner. Times are wall-clock seconds of one `signoff sim` of that bench at tt on this machine, on
-one thread a run.
+corner. Times are wall-clock times of one `signoff sim` of that bench at tt on this machine, on one
+thread a run, while other runs shared its cores, so they are upper figures.
 
 | Bench | Simulated | Time at tt |
 |---|---|---|
-| pa | 400 ns | about 110 s a run; 11 runs at tt with the mismatch samples took 273 s on 8 cores |
+| pa | 560 ns | about 150 s a run |
 | function | 420 ns | 95 s |
 | ctrl | 540 ns | 134 s |
 | idle | 700 ns, no RF | 2 s |
 | startup | 900 ns | 114 s |
-| stress | 4 transients, 12 sequences | 300 s on two threads |
-| driver | short transient of the whole circuit with an RF gap | 30 s |
+| stress | 4 transients, 20 sequences with RF stops at 8 phases | 1560 s of CPU, about 800 s on two threads |
+| driver | transient of the whole circuit with an RF gap, duty read after the trim settles | about 4 min |
 | input, bias | short transients | 15 s, 25 s |
-| stab, stack | AC, operating points and a 25 ns switching run | 1 s, 3 s |
+| stab, stack | AC, operating points, a drain sweep and a 25 ns switching run | 1 s, 3 s |
+| core (signoff/navec_core.toml) | 25 ns of the core alone on its merged netlist | 20 s |
 
 ## Commands
 
