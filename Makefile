@@ -26,7 +26,7 @@ layout-png: build/gds/navec_core.gds
 	$(PYTHON) layout/plot_core.py build/gds/navec_core.gds doc/navec_core.png
 
 # whole circuit at tt, one bench at a time
-run:
+run: extracted
 	@mkdir -p build
 	@for bench in $(RUN_BENCHES); do \
 		echo "== $$bench at tt"; \
