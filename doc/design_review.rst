@@ -178,6 +178,10 @@ The lesser cases of the same review:
   ss_hot and are listed.
 - The rest-bias mismatch row ran at tt only. Row rest_level_mismatch now runs 30 samples at tt and
   ss_cold, and is met at both (0.99992 worst at ss_cold).
+- The duty trim loop had no margin run. The trim bench now breaks it at the trim device's gate with
+  the RF running and reads the margin from six injected tones. With a 2 pF integrator it gave
+  37 deg at ff_cold, and the integrator is now 4 pF (see "Duty trim loop margin at ff_cold").
+  Row trim_margin holds it to 45 deg at every corner.
 - The input bench reads the input stage's current through an @m probe. navec_input stays a
   schematic, so the probe keeps its name and needs no change.
 - The stale size comments of navec_core (M1's drop, the last stage's edge) now give the stack and

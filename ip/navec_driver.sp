@@ -38,7 +38,7 @@ XCB VB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 .ends navec_driver_restbias
 
-.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS llim=20 wtrim=8 wct=32
+.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS llim=20 wtrim=8 wct=45
 
 * edge rounding, about 25 ps, so that the rest offset moves the crossings by a useful time
 XRS IN p VSS sky130_fd_pr__res_high_po_1p41 L=1.5
@@ -247,6 +247,7 @@ XPAO vtrim om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1
 * integrator, preset to nb while DRV_OK is low and the transconductor is off
 * The preset puts the trim near its working point at each start, so that it settles within a few tens
 * of ns of DRV_OK instead of slewing up from VSS. With EN low the bias is off and vtrim rests at VSS.
+* 4 pF: the loop gain is 14 dB higher at ff_cold than at ss_hot, and 2 pF left 37 deg there
 XCT vtrim VSS sky130_fd_pr__cap_mim_m3_1 W={wct} L={wct}
 XNTR vtrim okb nb VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58

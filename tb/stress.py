@@ -4,7 +4,6 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -14,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.measure import worst  # noqa: E402
+from tb.circuit import RF_PEAK, RunError, circuit_lines, run_ngspice  # noqa: E402
 
-RF_PEAK = 1.589
 EDGE = 100e-12
 LEAD = 5e-9
 RESTART = 300e-9
@@ -32,8 +31,6 @@ CASCODE = "sky130_fd_pr__nfet_g5v0d10v5"
 KIT = "sky130_fd_pr__"
 KIT_MOS = re.compile(KIT + r"(special_)?[np]fet")
 KIT_CAP = re.compile(KIT + r"cap_")
-FAILURE = re.compile(r"\berror\b|fatal|aborted|interrupted|timestep too small|singular|not available|no such|"
-                     r"not a valid|undefined parameter|unable to open|cannot open|too (few|many) parameters", re.I)
 
 
 class StressError(Exception):
@@ -275,17 +272,7 @@ def deck(run, checks):
     nodes = sorted({node for _, _, plus, minus, _ in checks for node in (plus, minus) if node != "0"})
 
     # build the bench around the whole circuit, saving only the judged nodes
-    lines = [
-        f"navec stress {run.name}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/ip/navec.sp",
-        f".include {ROOT}/tb/board.sp",
-        "",
-        "Xpa RFIN RFOUT EN VDRV VSS navec",
-        "Xboard RFIN RFOUT EN VDRV VSS RFSRC ENSRC VDRVSRC VDDPA OUT board",
-        "VDRV VDRVSRC 0 {vdd}",
-        "VPA VDDPA 0 {vddpa}",
+    lines = circuit_lines(f"navec stress {run.name}", header, netlist) + [
         f"VEN ENSRC 0 {pwl(levels['en'], '{vdd}')}",
         f"VGATE rfgate 0 {pwl(levels['rf'], 1)}",
         f"BRF RFSRC 0 V = {RF_PEAK} * sin(w0 * time) * v(rfgate)",
@@ -316,43 +303,22 @@ def deck(run, checks):
 def simulate(run, checks, folder):
     text, windows, stop = deck(run, checks)
     path = folder / f"stress_{run.name}.sp"
-    log = folder / f"stress_{run.name}.log"
     path.write_text(text)
     print(f"# run {run.name}: {stop * 1e9:.0f} ns, {len(windows)} sequences, started", flush=True)
-
-    # run ngspice and keep its own CPU time
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", str(path)], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    print(f"# run {run.name}: finished with code {process.returncode} in {cpu:.0f} s of CPU", flush=True)
-    return read_log(run, log, windows, stop, len(checks), process.returncode), cpu
+    log, cpu = run_ngspice(path, folder, stop, run.name)
+    return read_peaks(run, log, windows, len(checks)), cpu
 
 
-def read_log(run, log, windows, stop, count, code):
-    text = log.read_text(errors="replace")
-    if code != 0:
-        raise StressError(f"ngspice stopped with code {code} in run {run.name}; see {log}")
-    # refuse a run that stopped early or printed any error
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise StressError(f"run {run.name}: {line.strip()}; see {log}")
-
-    ended = re.findall(r"^@end (\S+)", text, re.M)
-    # ngspice prints the end time to five digits, so allow 0.1 ns
-    if not ended or float(ended[0]) < stop - 1e-10:
-        raise StressError(f"run {run.name} stopped before {stop * 1e9:.0f} ns; see {log}")
-
+def read_peaks(run, text, windows, count):
     peaks = {}
     for number, index, value in re.findall(r"^@peak (\d+) (\d+) (\S+)", text, re.M):
         try:
             peaks[int(number), int(index)] = float(value)
         except ValueError:
-            raise StressError(f"run {run.name}: unreadable peak {value!r}; see {log}") from None
+            raise StressError(f"run {run.name}: unreadable peak {value!r}") from None
     missing = count * len(windows) - len(peaks)
     if missing:
-        raise StressError(f"run {run.name}: {missing} peaks were not printed; see {log}")
+        raise StressError(f"run {run.name}: {missing} peaks were not printed")
     return {(number, windows[index][0]): value for (number, index), value in peaks.items()}
 
 
@@ -429,6 +395,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StressError, ValueError) as error:
+    except (StressError, RunError, ValueError) as error:
         print(f"stress: {error}", file=sys.stderr)
         sys.exit(1)

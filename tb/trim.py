@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""Duty trim loop margin"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tb.circuit import RF_PEAK, RunError, circuit_lines, run_ngspice  # noqa: E402
+
+EN_TIME = 2e-9
+INJECT_START = 140e-9
+WINDOW_START = 220e-9
+WINDOW = 400e-9
+TONES = [1, 2, 4, 8, 16, 32]
+AMPLITUDE = 3e-3
+MAX_STEP = 5e-12
+SAMPLE = 0.1e-9
+
+
+class TrimError(Exception):
+    pass
+
+
+def broken_netlist(text):
+    """The cells with the trim device's gate moved to vtrim_loop and a tone source from vtrim to it."""
+    lines = text.splitlines()
+    start = next((i for i, line in enumerate(lines) if re.match(r"\.subckt\s+navec_driver\s", line, re.I)), None)
+    if start is None:
+        raise TrimError("$SIGNOFF_NETLIST defines no subcircuit navec_driver")
+    end = next((i for i in range(start, len(lines)) if re.match(r"\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise TrimError("navec_driver has no .ends")
+
+    # find the one kit n-channel device whose gate is vtrim
+    gated = []
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if len(words) > 5 and words[0][0] in "xXmM" and words[2].lower() == "vtrim" and "nfet" in words[5].lower():
+            gated.append(index)
+    if len(gated) != 1:
+        raise TrimError(f"navec_driver has {len(gated)} n-channel devices gated by vtrim, expected one")
+    words = lines[gated[0]].split()
+    words[2] = "vtrim_loop"
+    lines[gated[0]] = " ".join(words)
+
+    # inject every tone at once, each starting from zero
+    tones = " + ".join(f"sin({2 * math.pi * count / WINDOW:.9g} * (time - {INJECT_START:.6g}))" for count in TONES)
+    lines.insert(end, f"Binject vtrim_loop vtrim V = (time > {INJECT_START:.6g}) * {AMPLITUDE:.6g} * ({tones})")
+    return "\n".join(lines) + "\n", words[0]
+
+
+def deck(header, netlist, data):
+    stop = WINDOW_START + WINDOW
+    return "\n".join(circuit_lines("navec duty trim loop", header, netlist) + [
+        f"Ven ENSRC 0 PWL(0 0 {EN_TIME - 50e-12:.6g} 0 {EN_TIME + 50e-12:.6g} {{vdd}})",
+        f"Brf RFSRC 0 V = {RF_PEAK} * sin(w0 * time)",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(xpa.xdriver.vtrim) v(xpa.xdriver.vtrim_loop) v(vss)",
+        f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
+        "let tend = time[length(time) - 1]",
+        "echo \"@end $&tend\"",
+        "let returned = v(xpa.xdriver.vtrim) - v(vss)",
+        "let driven = v(xpa.xdriver.vtrim_loop) - v(vss)",
+        "set wr_singlescale",
+        f"wrdata {data} returned driven",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate(folder, header, netlist):
+    data = folder / "trim.data"
+    path = folder / "trim.sp"
+    stop = WINDOW_START + WINDOW
+    path.write_text(deck(header, netlist, data))
+    print(f"# run trim: {1e9 * stop:.0f} ns of the whole circuit, started", flush=True)
+    run_ngspice(path, folder, stop, "trim")
+    return read_data(data)
+
+
+def read_data(path):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise TrimError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != 3 or len(table) < 100:
+        raise TrimError(f"{path} has {table.shape} values, expected three columns")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def loop_gain(time, returned, driven):
+    """T = -returned/driven at each tone, over whole tone periods of the window."""
+    grid = np.arange(WINDOW_START, WINDOW_START + WINDOW, SAMPLE)
+    if time[0] > grid[0] or time[-1] < grid[-1]:
+        raise TrimError("the run does not cover the window")
+    y = np.interp(grid, time, returned)
+    x = np.interp(grid, time, driven)
+    y, x = y - y.mean(), x - x.mean()
+    gains = []
+    for count in TONES:
+        frequency = count / WINDOW
+        basis = np.exp(-2j * math.pi * frequency * grid)
+        gains.append((frequency, -np.sum(y * basis) / np.sum(x * basis)))
+    return gains
+
+
+def margin(gains):
+    """Crossover frequency and phase margin, interpolated in log frequency between tones."""
+    phases = np.unwrap([np.angle(gain) for _, gain in gains])
+    for (f1, g1), (f2, g2), p1, p2 in zip(gains, gains[1:], phases, phases[1:]):
+        m1, m2 = math.log(abs(g1)), math.log(abs(g2))
+        if m1 >= 0 > m2:
+            share = m1 / (m1 - m2)
+            crossover = math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
+            phase = p1 + share * (p2 - p1)
+            return crossover, 180 + math.degrees(phase)
+    raise TrimError("the loop gain does not cross 0 dB between the tones, so its margin is not decided")
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        if not os.environ.get(name):
+            raise TrimError(f"{name} is not set; run this bench through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    print(f"# duty trim loop at corner {os.environ['SIGNOFF_CORNER']}", flush=True)
+
+    # break the loop at the trim device's gate
+    text, device = broken_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    netlist = folder / "trim_cells.spice"
+    netlist.write_text(text)
+    print(f"# loop broken at the gate of {device}, {len(TONES)} tones of {1e3 * AMPLITUDE:g} mV", flush=True)
+
+    time, returned, driven = simulate(folder, os.environ["SIGNOFF_HEADER"], netlist)
+    gains = loop_gain(time, returned, driven)
+    for frequency, gain in gains:
+        print(f"# {frequency / 1e6:6.2f} MHz: {20 * math.log10(abs(gain)):6.1f} dB, {math.degrees(np.angle(gain)):7.1f} deg")
+    crossover, phase_margin = margin(gains)
+    print(f"trim_v = {np.mean(returned[time >= WINDOW_START]):.4f}")
+    print(f"low_gain_db = {20 * math.log10(abs(gains[0][1])):.2f}")
+    print(f"crossover_mhz = {crossover / 1e6:.2f}")
+    print(f"pm_deg = {phase_margin:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TrimError, RunError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

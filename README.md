@@ -75,7 +75,7 @@ to 110 mV when EN falls (xpgl's Vds reaches 2.06 V), and at ff because thin oxid
 stop at eight phases of the cycle, every gap and every EN-low pulse at every corner.
 
 The project's own rows hold the block budgets and the cases found in review. The switch duty is now
-held by a trim loop within 0.406 to 0.433 at every corner. These rows miss and stand in
+held by a trim loop within 0.406 to 0.433 at every corner, and the trim loop keeps at least 52 deg of phase margin (52.1 deg at ff_cold, trim bench on the schematic driver and the extracted core). These rows miss and stand in
 signoff/pending: the gate edges at ss_cold (rise 91 ps, fall 62 ps against 60 ps, with the drawn
 G1's 0.88 pF of wiring), M2's knee current over the switch's peak (1.23 at ss_hot against 1.3), and
 M1's drop at the peak (0.113 V at ss_hot and 0.132 V at ff_hot against 0.1 V). The core's gate and
@@ -96,6 +96,7 @@ thread a run, while other runs shared its cores, so they are upper figures.
 | startup | 900 ns | 114 s |
 | stress | 4 transients, 20 sequences with RF stops at 8 phases | 1560 s of CPU, about 800 s on two threads |
 | driver | transient of the whole circuit with an RF gap, duty read after the trim settles | about 4 min |
+| trim | 620 ns of the whole circuit, six tones at the duty trim device's gate | 97 s of CPU |
 | input, bias | short transients | 15 s, 25 s |
 | stab, stack | AC, operating points, a drain sweep and a 25 ns switching run | 1 s, 3 s |
 | core (signoff/navec_core.toml) | 25 ns of the core alone on its merged netlist | 20 s |
