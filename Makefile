@@ -49,8 +49,10 @@ signoff:
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		log=build/signoff_$$(basename $$config .toml).log; \
+		start=$$(date +%s); \
 		signoff run $$config > $$log 2>&1 || status=1; \
 		cat $$log; \
+		echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	exit $$status
 
