@@ -30,6 +30,8 @@ XRH rhd ENB VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=26 nf=4
 + ad=3.77 as=5.655 pd=27.16 ps=40.74
 XRF rft ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
+* ENB's edge through the wide header lifts rhd once the header is off
+XCRH rhd VDRVI sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 Xreplica GATE DRAIN rhd rft navec_driver_stage
 Xdivider DRAIN VB VSS navec_driver_divider
 
@@ -60,6 +62,8 @@ XP1 a s1 VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=2
 + ad=2.61 as=5.22 pd=18.58 ps=37.16
 XN1 a s1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* s1's rising edge lifts a through XP1's wide overlap before the narrow XN1 takes over
+XCA a VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * gate: b = s1 or not DRV_OK, so that M1 stays off without qualified drive
 XP2A b a VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=30 nf=4
@@ -75,6 +79,12 @@ XN2B n2 okg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4
 * sits 0.2 V below VSS, which puts b to n2 over the thin-oxide rating; 1 um costs b a few tens of mV.
 XN2K n2 okb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Hold n2 the same way while the on-time cut is active. okg then falls in every cycle and would leave
+* n2 floating under b; lim rises ahead of okg's fall, so n2 is held before XN2B turns off.
+XN2L n2 lim VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* okg and a fall together at the end of each pulse and pull n2 below VSS through XN2B and XN2A
+XCN2 n2 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 XP3 c b VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=126 nf=18
 + ad=18.27 as=20.3 pd=131.2 ps=145.8
@@ -100,6 +110,8 @@ XHH xhh ENB VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1
 * 1 um: a's rising edge kicks less charge into xh, which sits at VDRVI with little capacitance
 XPH xh a xhh VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ENB's rising edge and the run-on of a lift the cut-off xhh; tie it to VDRVI
+XCHH xhh VDRVI sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XRH xh VSS VSS sky130_fd_pr__res_high_po_0p35 L=99
 
 XPHB xhb xh VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1.1 nf=1
@@ -126,6 +138,8 @@ XNTB idle toggle VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 XPY yc idle VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRY yc y VSS sky130_fd_pr__res_high_po_0p35 L=76
+* idle's rising edge lifts yc once XPY is off, with only the resistor to drain it
+XCYC yc VDRVI sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XNY y idle VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCY y VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
@@ -173,14 +187,24 @@ XNG okg okb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 XNGL okg lim VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Tie og to VDRVI with about 0.2 pF. When DRV_OK falls with lim high, og is cut off at VDRVI and the
+* edge of okb would lift it about 0.3 V; the bleed sets its level while both devices stay off.
+XCOG og VDRVI sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XROG og VDRVI VSS sky130_fd_pr__res_high_po_0p35 L=99
+
 * on-time limit: lim rises once a has been high for the trimmed on-time, and okg then ends the pulse
 * A stopped input can leave g1 above its trip for several hundred ps, and a pulse that long builds the
 * feed current and rings the drain over M2's rating. The same cut sets the duty, so a and c are sized
 * to give a pulse longer than the target at every corner and the trim loop below shortens it.
-XPD1 d1 a VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
-XND1 d1 a dr VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 4 um each: a's edges reach the small node d1 through their gate-drain capacitance, and at 8 um they
+* kicked it 0.11 V above VDRVI and lim 0.09 V above with it
+XPD1 d1 a VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XND1 d1 a dr VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* a's rising edge still kicks d1 above VDRVI through XPD1 and XND1
+XCD1 d1 VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
 * fixed discharge, the longest on-time while the trim is at rest
 XRD1 dr VSS VSS sky130_fd_pr__res_high_po_0p35 L={llim}
@@ -220,6 +244,8 @@ XRR7 r6 rf VSS sky130_fd_pr__res_high_po_0p35 L=19
 XNRF rf ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCRF ref VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* ENI's rising edge lifts the footer node, which sits at VDRVI behind the chain while disabled
+XCRT rf VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * bias: about 100 uA into the reference gate nb, off while disabled
 XPRB rbh ENB VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
