@@ -218,7 +218,7 @@ XPD4 lim d1 VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
 XND4 lim d1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* duty trim: DIN averaged over 5 ns against 4/7 of VDRVI, integrated on vtrim
+* duty trim: DIN averaged over 5 ns against 9/16 of VDRVI, integrated on vtrim
 * A charge pump on DIN was tried first. The charge that its switch nodes dump into vtrim each cycle
 * moved its balance by 0.03 to 0.05 of duty between corners, so the loop compares averages instead.
 XRF1 dsw avg VSS sky130_fd_pr__res_high_po_0p35 L=24
@@ -233,14 +233,25 @@ XTFP DIN okb dsw VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 XNAP avg okb ref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference 4/7, seven matched 20 kohm units, cut by a footer while disabled
-XRR1 VDRVI r1 VSS sky130_fd_pr__res_high_po_0p35 L=19
-XRR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 L=19
-XRR3 r2 ref VSS sky130_fd_pr__res_high_po_0p35 L=19
-XRR4 ref r4 VSS sky130_fd_pr__res_high_po_0p35 L=19
-XRR5 r4 r5 VSS sky130_fd_pr__res_high_po_0p35 L=19
-XRR6 r5 r6 VSS sky130_fd_pr__res_high_po_0p35 L=19
-XRR7 r6 rf VSS sky130_fd_pr__res_high_po_0p35 L=19
+* reference 9/16, sixteen matched 10 kohm units, cut by a footer while disabled
+* 9/16 rather than 4/7: DIN then rests low for 7/16 of the period, which centres the duty at M1's
+* gate between the slow, cold corner at VDDPA 0.6 V and the fast ones
+XRR1 VDRVI r1 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR3 r2 r3 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR4 r3 r4 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR5 r4 r5 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR6 r5 r6 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR7 r6 ref VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR8 ref r8 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR9 r8 r9 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR10 r9 r10 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR11 r10 r11 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR12 r11 r12 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR13 r12 r13 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR14 r13 r14 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR15 r14 r15 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR16 r15 rf VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XNRF rf ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCRF ref VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -254,7 +265,7 @@ XRRB rbh nb VSS sky130_fd_pr__res_high_po_0p35 L=10
 XNRB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* transconductor, vtrim rises while DIN is low for more than 3/7 of the period
+* transconductor, vtrim rises while DIN is low for more than 7/16 of the period
 * Low-threshold devices: the inputs sit near 0.9 V at ss_cold, and a standard p-channel load would
 * need 1.2 V of the 1.62 V there.
 XNAT tail nb tn VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
