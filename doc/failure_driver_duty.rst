@@ -84,9 +84,9 @@ the inverter behind it, lim rises and okg ends the pulse at b. The same cut boun
 input stops (see "M1 on-time after a stopped input").
 
 vtrim comes from a transconductor (low-threshold pair, 28 uA tail at tt) integrating on 2 pF. It
-compares DIN averaged over 5 ns with 4/7 of VDRVI, so DIN rests low for 3/7 of the period. While
-DRV_OK is low the transconductor is off, the filter input is opened and parked at the reference, and
-vtrim is preset to the bias gate voltage, so that the loop resumes balanced at each start. The
+compares DIN averaged over 5 ns with 9/16 of VDRVI (4/7 at first), so DIN rests low for 7/16 of the
+period. While DRV_OK is low the transconductor is off, the filter input is opened and parked at
+the reference, and vtrim is preset to the bias gate voltage, so that the loop resumes balanced at each start. The
 dominant pole is the integrator, and the only other pole is the 5 ns filter. A charge pump on DIN was
 tried first and dropped, because the charge of its switch nodes moved its balance by 0.03 to 0.05 of
 duty between corners.
@@ -113,3 +113,26 @@ XPL 960 um, XNL 360 um and 150 fF on G1 was tried in a scratch pa run at tt: Pou
 but 178.9 mW of DC power against the specification's 170 mW, so it was not kept. With the committed
 driver and the unchanged core the same scratch pa run at tt gives Pout 17.95 dBm, PAE 34.5%, H2
 -33.1 dBc and 162.6 mW.
+
+The loop holds DIN, not M1's gate, so the core's last stage still moves the duty. With the reference
+at 4/7, the slow, cold crossing with VDDPA at 0.6 V read 0.397 (``signoff sim tb/crossings.toml driver
+--corner x_ss_cold_lowpa --samples 0``), and the ss_hot and ss_lowrc cases sat near 0.437. The
+reference is now 9/16 of VDRVI, from sixteen matched units, which lifts every corner by about 0.008
+and centres the spread in the window. These figures come from the schematic driver and the drawn
+core's merged netlist, after the changes of "Thin-oxide overshoot in the on-time cut" and before the
+hold capacitor on n2 was reduced to 50 fF.
+
+================  ======  ======  =================================================================
+Corner            duty    trim_v  Run
+================  ======  ======  =================================================================
+tt                0.436   0.942   ``signoff sim signoff/navec.toml driver --corner tt``
+ss_hot            0.445   0.946   ``signoff sim signoff/navec.toml driver --corner ss_hot``
+ss_cold           0.416   1.015   ``signoff sim signoff/navec.toml driver --corner ss_cold``
+ff_hot            0.433   0.851   ``signoff sim signoff/navec.toml driver --corner ff_hot``
+ff_cold           0.418   0.866   ``signoff sim signoff/navec.toml driver --corner ff_cold``
+x_ss_cold_lowpa   0.408   1.016   ``signoff sim tb/crossings.toml driver --corner x_ss_cold_lowpa``
+================  ======  ======  =================================================================
+
+ss_hot keeps only 5 mV to the top of the window, so a further shift of the duty must come from a
+smaller spread, not from the reference.
+

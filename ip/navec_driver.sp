@@ -83,8 +83,10 @@ XN2K n2 okb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 * n2 floating under b; lim rises ahead of okg's fall, so n2 is held before XN2B turns off.
 XN2L n2 lim VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* okg and a fall together at the end of each pulse and pull n2 below VSS through XN2B and XN2A
-XCN2 n2 VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* okg and a fall together at the end of each pulse and pull n2 below VSS through XN2B and XN2A.
+* Keep this small: when the input stops with a high, b rises through XP2B alone and drags n2 up with
+* it, and 0.2 pF here stretched that M1 pulse from 289 to 364 ps at ss_cold.
+XCN2 n2 VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 XP3 c b VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=126 nf=18
 + ad=18.27 as=20.3 pd=131.2 ps=145.8
