@@ -78,14 +78,14 @@ which is open.
 Results
 -------
 
-With the driver as committed, the stress margin is met at tt. The ss_cold and ff_cold figures and
-the driver figures in "Switch duty across corners" were taken with 0.2 pF on n2, one step earlier.
+The tt and ss_cold figures come from the driver as committed. The ff_cold figures and the driver
+figures in "Switch duty across corners" were taken with 0.2 pF on n2, one step earlier.
 
 =========  ==========  ===================================  ============  ==============
 Corner     margin_v    Worst device                         Sequence      m2_restart (V)
 =========  ==========  ===================================  ============  ==============
 tt         +0.021      ``xdriver.xng`` Vgd 1.929 V           rf_stop_59    1.805
-ss_cold    +0.149      ``xinput.xamp.xp`` Vgs 1.801 V        rf_stop_09    1.064
+ss_cold    +0.148      ``xinput.xamp.xp`` Vgs 1.802 V        rf_stop_09    1.491
 ff_cold    -0.168      ``xdriver.xn3`` Vgs 2.118 V           en_low_1ns    2.522
 =========  ==========  ===================================  ============  ==============
 
@@ -96,5 +96,5 @@ minus VSS alone peaks at 1.842 V.
 
 With the committed driver, ``signoff sim signoff/navec.toml pa --corner ss_hot --samples 0`` gives
 Pout 16.66 dBm, PAE 32.5%, H2 -42.9 dBc and 123.2 mW. Row stress stays in signoff/pending for ff_hot
-and ff_cold until navec_rail exists, and M2's margin at ss_cold must be run again on the committed
-driver.
+and ff_cold until navec_rail exists. M2's margin at ss_cold (1.49 V, rf_stop_72) stays below the
+1.94 V it had before these changes, until b rises faster when the cut acts.
