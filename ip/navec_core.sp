@@ -2,13 +2,14 @@
 
 .subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=20
 
-* last driver stage, taper about 4 from the driver; p 1280 um gives G1 a 10-90% rise near 58 ps at
-* ss_cold with the drawn G1, and n 360 um a matching fall, which keeps the duty inside its window
-* Larger stages bought faster edges at the cost of the DC power at tt (175 mW with p 1600 um).
-XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1280 nf=128
-+ ad=185.6 as=191.4 pd=1317.12 ps=1358.28
-XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=360 nf=36
-+ ad=52.2 as=58 pd=370.44 ps=411.6
+* last driver stage, taper about 4 from the driver; p 1360 um gives G1 a 10-90% rise near 58 ps at
+* ss_cold with the drawn G1
+* n 480 um: G1's fall sets the end of M1's on-time after the duty trim, so a slower n (360 um) left
+* the duty at 0.465 at ss_hot. Larger stages cost DC power at tt (175 mW with p 1600 um).
+XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1360 nf=136
++ ad=197.2 as=203 pd=1399.44 ps=1440.6
+XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=48
++ ad=69.6 as=75.4 pd=493.92 ps=535.08
 
 * M1, thin-oxide switch: 1.1 ohm with M2 at tt, 0.1 V drop at the 213 mA peak (0.14 V at ss_hot)
 * 5 um fingers keep the poly share of the gate resistance near 0.4 ohm; strips of two contact rows
