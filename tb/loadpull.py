@@ -7,7 +7,6 @@ import math
 import os
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -27,19 +26,14 @@ TRAP_L = 2e-9
 TRAP_C = 1 / ((2 * W0) ** 2 * TRAP_L)
 CSER = 10e-12
 LBOND = 0.25e-9
-BOARD_R = [13, 16, 19]
-BOARD_X_OVER_R = [-0.3, -0.15, 0.0]
-LMIMS = [10, 20, 30, 40]
-DUTY = 0.43
-WORKERS = int(os.environ.get("LOADPULL_WORKERS", "2"))
+WORKERS = int(os.environ.get("LOADPULL_WORKERS", "3"))
 OUT = os.path.join(ROOT, "build", "loadpull")
 DOC = os.path.join(ROOT, "doc")
 LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-EXTRACTED = os.path.join(ROOT, "build", "extracted", "navec_core_merged.spice")
 
 DECK = """* navec load-pull point
 .lib {lib} tt
-.include {core}
+.include {root}/ip/navec_core.sp
 .include {root}/tb/board.sp
 .temp 27
 .options method=gear reltol=1e-3
@@ -53,7 +47,7 @@ Vdin dsrc vss pulse({{vdd}} 0 0 30p 30p {on_time} {period})
 Rdin dsrc din 5
 Rrf rfin 0 1meg
 Ren en 0 1meg
-Xcore din rfout vcas vdrv vss navec_core
+Xcore din rfout vcas vdrv vss navec_core lmim={lmim}
 Xboard rfin rfout en vdrv vss 0 0 vdrvsrc vddpa out board
 + lfeed={lfeed} cser={cser} lser={lser} ltrap={ltrap} ctrap={ctrap} cshunt={cshunt}
 .control
@@ -66,14 +60,14 @@ wrdata {data} v(out) i(vpa) i(vdrv) v(xcore.g1) v(rfout) v(vcas) v(vss)
 
 COSS_DECK = """* navec drain capacitance
 .lib {lib} tt
-.include {core}
+.include {root}/ip/navec_core.sp
 .temp 27
 .param vdd={vdd}
 Vdrv vdrv 0 {{vdd}}
 Vcas vcas 0 {{0.97*vdd}}
 Vdin din 0 {{vdd}}
 Vd rfout 0 dc 1.8 ac 1
-Xcore din rfout vcas vdrv 0 navec_core
+Xcore din rfout vcas vdrv 0 navec_core lmim={lmim}
 Vm a 0 dc 1.8 ac 1
 Xc1 a m sky130_fd_pr__cap_mim_m3_1 W=30 L={lmim}
 Xc2 m 0 sky130_fd_pr__cap_mim_m3_1 W=30 L={lmim}
@@ -113,23 +107,6 @@ def run_deck(folder, text):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed in {folder}")
-
-
-def drawn_core(lmim):
-    """The drawn core's merged netlist with its MIM pair set to lmim."""
-    if not os.path.exists(EXTRACTED):
-        raise SystemExit(f"{EXTRACTED} is missing; run make extracted first")
-    path = os.path.join(OUT, f"navec_core_l{lmim:g}.spice")
-    # write through a private name, since several workers may ask for the same length at once
-    scratch = f"{path}.{os.getpid()}.{threading.get_ident()}"
-    with open(EXTRACTED) as source, open(scratch, "w") as target:
-        for line in source:
-            if "cap_mim_m3_1" in line:
-                line = " ".join(f"l={lmim:g}" if word.lower().startswith("l=") else word
-                                for word in line.split()) + "\n"
-            target.write(line)
-    os.replace(scratch, path)
-    return path
 
 
 def start_point():
@@ -174,7 +151,7 @@ def simulate(point):
     folder = os.path.join(OUT, name)
     data = os.path.join(folder, "wave.txt")
     periods_run = 48
-    text = DECK.format(lib=LIB, root=ROOT, core=drawn_core(lmim), vdd=VDD, vddpa=VDDPA, lmim=lmim, data=data,
+    text = DECK.format(lib=LIB, root=ROOT, vdd=VDD, vddpa=VDDPA, lmim=lmim, data=data,
                        on_time=f"{duty * period - 30e-12:.4e}", period=f"{period:.6e}",
                        t_stop=f"{periods_run * period:.6e}", t_save=f"{(periods_run - 12) * period:.6e}",
                        **{key: f"{value:.5e}" for key, value in values.items()})
@@ -207,7 +184,7 @@ def simulate(point):
 def drain_capacitance(lmim):
     folder = os.path.join(OUT, f"coss_{lmim:g}")
     count, first, step = 25, 0.2, 0.25
-    run_deck(folder, COSS_DECK.format(lib=LIB, root=ROOT, core=drawn_core(lmim), vdd=VDD, lmim=lmim, count=count,
+    run_deck(folder, COSS_DECK.format(lib=LIB, root=ROOT, vdd=VDD, lmim=lmim, count=count,
                                       first=first, step=step, f0=F0))
     rows = []
     with open(os.path.join(folder, "run.log")) as handle:
@@ -253,7 +230,7 @@ def capacitance_table(lmims):
     for lmim in lmims:
         volts, total, pair = drain_capacitance(lmim)
         at_vdd = int(np.argmin(np.abs(volts - VDDPA)))
-        coss = total[at_vdd] - pair[at_vdd]
+        coss = total[at_vdd] - pair[at_vdd] - 80e-15
         table.append({"lmim_um": lmim, "cp_pf": 1e12 * total[at_vdd], "coss_pf": 1e12 * coss,
                       "mim_pf": 1e12 * pair[at_vdd], "coss_frac": coss / total[at_vdd]})
     return table
@@ -411,10 +388,20 @@ def main():
         print("rewritten doc/loadpull.rst and doc/loadpull.png from build/loadpull/results.csv")
         return
 
-    # the board's load and its neighbours, over the MIM length
-    rows = sweep(list(itertools.product(BOARD_R, BOARD_X_OVER_R, LMIMS, [DUTY])), "sweep")
-    write_csv(os.path.join(OUT, "results.csv"), rows)
+    # coarse sweep around the 42% solution
+    rows = sweep(list(itertools.product([18, 22, 26, 30], [0.0, 0.25, 0.5, 0.75],
+                                        [8, 16, 24, 32], [0.38, 0.42, 0.46, 0.50])), "coarse")
+    first = best(rows)
+    print(f"coarse best: R {first['r_ohm']:g}, X/R {first['x_over_r']:g}, lmim {first['lmim_um']:g}, "
+          f"duty {first['duty_set']:g}, PAE {first['pae_pct']:.1f}%")
+
+    # finer sweep around the coarse best
+    fine = list(itertools.product(around(first["r_ohm"], 2, 2, 10), around(first["x_over_r"], 0.15, 1, -0.3),
+                                  around(first["lmim_um"], 4, 2, 4), around(first["duty_set"], 0.03, 1, 0.3)))
+    done = {(row["r_ohm"], row["x_over_r"], row["lmim_um"], row["duty_set"]) for row in rows}
+    rows += sweep([point for point in fine if point not in done], "fine")
     chosen = best(rows)
+    write_csv(os.path.join(OUT, "results.csv"), rows)
 
     # drain capacitance at the swept MIM lengths
     lmims = sorted({row["lmim_um"] for row in rows if row["r_ohm"] == chosen["r_ohm"]})
