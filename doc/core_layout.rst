@@ -4,7 +4,8 @@ Drawn switch core
 navec_core is drawn by layout/navec_core.py, a klayout.db script that writes
 build/gds/navec_core.gds when you run ``make``. Every transistor is a bank of columns of
 horizontal fingers. Each finger is contacted at both ends by a poly bar, and the bars are strapped
-on met1 to met3 into a gate grid with a bus along the bottom and the top of the bank. Source and
+on met1 to met3 into a gate grid with a bus along the bottom and the top of the bank. In M1 the
+straps are narrow strips over the poly bars, and only the leftmost bar, where G1 arrives, is a plate. Source and
 drain strips alternate on li and met1 across each column, and vertical stripes on met2 to met4
 collect them. Source stripes reach the bus below the bank and drain stripes the bus above it, so
 the switch current flows straight up: ground bus, M1, the S2 plate, M2, the RFOUT bus. The last
@@ -20,8 +21,8 @@ divide the finger count.
 =========  ==================  ========  ======  ====  =======  ======  ============
 Device     Kit device          W (um)    L (um)  nf    Columns  Finger  Contact rows
 =========  ==================  ========  ======  ====  =======  ======  ============
-XNL        nfet_01v8           280       0.15    28    2        10 um   1
-XPL        pfet_01v8           640       0.15    64    2        10 um   1
+XNL        nfet_01v8           480       0.15    48    2        10 um   1
+XPL        pfet_01v8           1360      0.15    136   2        10 um   1
 M1         nfet_01v8           1800      0.15    360   8        5 um    2
 M2         nfet_g5v0d10v5      6400      0.5     640   8        10 um   1
 XCP1/2     cap_mim_m3_1        30        20                             equal units
@@ -30,7 +31,32 @@ XRCP       res_high_po_0p35    0.35      11.5
 
 M1 has 5 um fingers (nf = 360, 180 before), which brings the poly share of its gate resistance
 from about 1.6 ohm to 0.43 ohm. Two rows of contacts in each of M1's strips halve its contact
-resistance, at the cost of twice the junction area on S2 and VSS.
+resistance, at the cost of twice the junction area on S2 and VSS. M1's poly bars carry one
+contact a row (0.41 um wide) and its gate buses are 4.0 um wide, against 2.4 um elsewhere.
+
+G1 wiring
+---------
+
+G1 is the last stage's load, so its wiring sets the gate edges. The extraction gives G1 the
+wiring capacitance below (``make extracted``, Magic's capacitance on the merged netlist). Most of
+it is the fringe between the poly fingers and the source and drain strips of M1, XPL and XNL,
+which grows with the width of each device and not with the routing. In a scratch extraction (not
+kept), removing met2 and met3 from M1's former gate plates took only about 30 fF each off G1-VSS
+and G1-S2.
+
+=========  ===========================  ===============================
+Net pair   Before (M1 plates, 640/280)  Now (M1 strips, 1360/480)
+=========  ===========================  ===============================
+G1-VSS     496 fF                       493 fF
+G1-VDRVI   145 fF                       305 fF
+G1-S2      170 fF                       177 fF
+G1-DIN     43 fF                        73 fF
+G1-VCAS    24 fF                        24 fF
+Total      878 fF                       1071 fF
+=========  ===========================  ===============================
+
+The narrow straps and the single-contact bars took 44 fF off M1's share at the same last stage
+(878 to 834 fF). The rest of the growth comes from the larger XPL and XNL.
 
 Ports
 -----
@@ -66,7 +92,7 @@ is the case that the first circuit's review simulated, which took PAE at ss_hot 
 =========================  ==========  ==========  ===========  ================================
 Figure                     Drawn       Budget      Reference    Largest part
 =========================  ==========  ==========  ===========  ================================
-M1 gate                    658 mohm    700 mohm    2000 mohm    fingers 430, G1 buses 194
+M1 gate                    656 mohm    700 mohm    2000 mohm    fingers 430, G1 buses 116
 M2 gate                    393 mohm    450 mohm    500 mohm     VCAS buses 194, fingers 135
 VSS to M1's source         62.6 mohm   70 mohm     50 mohm      contacts 38.7, stripes 16.8
 S2, M1 drain to M2 source  99.6 mohm   110 mohm    50 mohm      contacts 59.6, stripes 29.0

@@ -309,10 +309,10 @@ def tap_strip(d, kind, x0, x1, y0):
     d.cuts("via3", x0 + 0.1, y0 + 0.1, x1 - 0.1, y0 + h - 0.1)
 
 
-def tie_tall(d, x0, x1, y0, y1, first):
-    """A substrate tie strip with li only, for places where met1 belongs to another net."""
+def tie_tall(d, x0, x1, y0, y1, first, implant="psdm"):
+    """A substrate or well tie strip with li only, for places where met1 belongs to another net."""
     d.box("tap", x0, y0, x1, y1)
-    d.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    d.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     d.cuts("licon", x0 + 0.1, first, x1 - 0.1, y1 - 0.15, pitch=0.36)
     d.box("li", x0, y0, x1, y1)
 
@@ -398,6 +398,12 @@ def build():
         tie_tall(d, x - 0.3, x + 0.3, y_tap, hvi_bottom - 0.4, y_tap + 0.8)
         tie_tall(d, x - 0.3, x + 0.3, hvi_bottom + 0.4, xm2.top, hvi_bottom + 0.5)
         d.box("li", x - 0.3, hvi_bottom - 0.5, x + 0.3, hvi_bottom + 0.5)
+
+    # ties between the driver's columns, which are too tall for the ties at their ends (LU.2, LU.3)
+    x = xnl.x0 + PITCH
+    tie_tall(d, x - 0.3, x + 0.3, y_tap, xnl.top, y_tap + 0.8)
+    tie_tall(d, x - 0.3, x + 0.3, xpl.y0, xpl.top, xpl.y0 + 0.1, implant="nsdm")
+    d.box("li", x - 0.3, xpl.top, x + 0.3, ntap_y + 0.6)
 
     # G1 between the driver halves, dropped into M1's left gate bar
     d.box("met4", *g1)
