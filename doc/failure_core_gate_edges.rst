@@ -45,7 +45,19 @@ Open
 ----
 
 The faster edges raised the switch's peak current in the stack bench, whose DIN pulse is fixed.
-There G1 is now high for 0.49 of the period at ss_hot, against 0.447 in the driver bench, and
-the peak rose from 173 mA to 212 mA at ss_hot. The rows stack_isat and stack_drop miss by more
-than before (see Drawn switch core, section Results). The rise at ss_cold keeps only 1.8 ps of
-margin, and the duty at ss_hot 3 thousandths, and pdc at tt 3 mW.
+With the 1280/360 um stage, G1 was high for 0.49 of the period there at ss_hot, against 0.447 in
+the driver bench, and M1's own current peaked at 212 mA against 173 mA before. The rows
+stack_isat and stack_drop now miss by more than before
+(``signoff sim signoff/navec.toml stack --corner C``, extracted core, kept sizes).
+
+=========  ==========  ===========  ===========  ==========
+Corner     Peak        isat_ratio   m1_drop_v    coss_frac
+=========  ==========  ===========  ===========  ==========
+tt         267 mA      1.36         0.124 V      0.869
+ss_hot     222 mA      0.96         0.150 V      0.855
+ss_cold    222 mA      1.10         0.104 V      0.854
+ff_hot     308 mA      1.45         0.174 V      0.884
+ff_cold    325 mA      1.88         0.092 V      0.883
+=========  ==========  ===========  ===========  ==========
+
+The rise at ss_cold keeps 1.8 ps of margin, the duty at ss_hot 0.003 and pdc at tt 3 mW.
