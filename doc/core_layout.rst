@@ -4,8 +4,7 @@ Drawn switch core
 navec_core is drawn by layout/navec_core.py, a klayout.db script that writes
 build/gds/navec_core.gds when you run ``make``. Every transistor is a bank of columns of
 horizontal fingers. Each finger is contacted at both ends by a poly bar, and the bars are strapped
-on met1 to met3 into a gate grid with a bus along the bottom and the top of the bank. In M1 the
-straps are narrow strips over the poly bars, and only the leftmost bar, where G1 arrives, is a plate. Source and
+on met1 to met3 into a gate grid with a bus along the bottom and the top of the bank. Source and
 drain strips alternate on li and met1 across each column, and vertical stripes on met2 to met4
 collect them. Source stripes reach the bus below the bank and drain stripes the bus above it, so
 the switch current flows straight up: ground bus, M1, the S2 plate, M2, the RFOUT bus. The last
@@ -21,8 +20,8 @@ divide the finger count.
 =========  ==================  ========  ======  ====  =======  ======  ============
 Device     Kit device          W (um)    L (um)  nf    Columns  Finger  Contact rows
 =========  ==================  ========  ======  ====  =======  ======  ============
-XNL        nfet_01v8           480       0.15    48    2        10 um   1
-XPL        pfet_01v8           1360      0.15    136   2        10 um   1
+XNL        nfet_01v8           280       0.15    28    2        10 um   1
+XPL        pfet_01v8           640       0.15    64    2        10 um   1
 M1         nfet_01v8           1800      0.15    360   8        5 um    2
 M2         nfet_g5v0d10v5      6400      0.5     640   8        10 um   1
 XCP1/2     cap_mim_m3_1        30        20                             equal units
@@ -31,32 +30,7 @@ XRCP       res_high_po_0p35    0.35      11.5
 
 M1 has 5 um fingers (nf = 360, 180 before), which brings the poly share of its gate resistance
 from about 1.6 ohm to 0.43 ohm. Two rows of contacts in each of M1's strips halve its contact
-resistance, at the cost of twice the junction area on S2 and VSS. M1's poly bars carry one
-contact a row (0.41 um wide) and its gate buses are 4.0 um wide, against 2.4 um elsewhere.
-
-G1 wiring
----------
-
-G1 is the last stage's load, so its wiring sets the gate edges. The extraction gives G1 the
-wiring capacitance below (``make extracted``, Magic's capacitance on the merged netlist). Most of
-it is the fringe between the poly fingers and the source and drain strips of M1, XPL and XNL,
-which grows with the width of each device and not with the routing. In a scratch extraction (not
-kept), removing met2 and met3 from M1's former gate plates took only about 30 fF each off G1-VSS
-and G1-S2.
-
-=========  ===========================  ===============================
-Net pair   Before (M1 plates, 640/280)  Now (M1 strips, 1360/480)
-=========  ===========================  ===============================
-G1-VSS     496 fF                       493 fF
-G1-VDRVI   145 fF                       305 fF
-G1-S2      170 fF                       177 fF
-G1-DIN     43 fF                        73 fF
-G1-VCAS    24 fF                        24 fF
-Total      878 fF                       1071 fF
-=========  ===========================  ===============================
-
-The narrow straps and the single-contact bars took 44 fF off M1's share at the same last stage
-(878 to 834 fF). The rest of the growth comes from the larger XPL and XNL.
+resistance, at the cost of twice the junction area on S2 and VSS.
 
 Ports
 -----
@@ -92,7 +66,7 @@ is the case that the first circuit's review simulated, which took PAE at ss_hot 
 =========================  ==========  ==========  ===========  ================================
 Figure                     Drawn       Budget      Reference    Largest part
 =========================  ==========  ==========  ===========  ================================
-M1 gate                    656 mohm    700 mohm    2000 mohm    fingers 430, G1 buses 116
+M1 gate                    658 mohm    700 mohm    2000 mohm    fingers 430, G1 buses 194
 M2 gate                    393 mohm    450 mohm    500 mohm     VCAS buses 194, fingers 135
 VSS to M1's source         62.6 mohm   70 mohm     50 mohm      contacts 38.7, stripes 16.8
 S2, M1 drain to M2 source  99.6 mohm   110 mohm    50 mohm      contacts 59.6, stripes 29.0
@@ -106,51 +80,48 @@ junction capacitance to S2.
 Results
 -------
 
-Every figure below comes from one run of ``signoff run signoff/navec_core.toml -j 1`` on
-2026-12-23, whose verdict was SIGNOFF PASS, except the schematic column, which comes from
-``signoff sim signoff/navec_core.toml core --corner C --schematic`` with the former sizes
-(last stage 640/280 um). DRC (the kit's KLayout deck and Magic's full rules), LVS and the
-capacitance extraction pass. The layout is 175.8 x 127.7 um (22,457 um2). The layout fault
-tests/faults/short_end_cap.patch is caught by DRC.
-
-The taller XNL and XPL put the middle of their columns more than 15 um from the ties at their
-ends (6 LU.2 and 24 LU.3 points in Magic's rules), so a tie now runs between their two columns,
-as between the switch columns.
+Every figure below comes from one run of ``signoff run signoff/navec_core.toml -j 2`` on
+2026-12-23 (17 minutes), whose verdict was SIGNOFF PASS, except the schematic column, which
+comes from ``signoff sim signoff/navec_core.toml core --corner C --schematic`` on the same day.
+DRC (the kit's KLayout deck and Magic's full rules), LVS and the capacitance extraction pass.
+The layout is 175.8 x 124.5 um (21,894 um2). The layout fault tests/faults/short_end_cap.patch
+is caught by DRC (2,224 li.3 errors in the KLayout deck).
 
 The core bench (tb/core.sp) drives DIN with 40 ps edges, low for 43% of each period, through
-20 ohm. That value is 0.75 VDD/Idsat of XP4 and XN4 at tt (23 and 17 ohm), averaged, scaled by
-width from a scratch operating-point run of the former 200/90 um pair that is not kept. VCAS comes from 0.97 VDRV through the divider's
+32 ohm. That value is 0.75 VDD/Idsat of XP4 and XN4 at tt (35 and 30 ohm), averaged, from a
+scratch operating-point run that is not kept. VCAS comes from 0.97 VDRV through the divider's
 upper leg and 56 MIM units, VDRV through the board's bondwire and navec_decap, and RFOUT drives
 the network of tb/board.sp. The figure is the fundamental over the last 20 periods of 25 ns,
 which lies within 0.02 dB of the same window ending at 60 ns.
 
-=========  ========================  ==================  =====================
+=========  =======================  ==================  ===================
 Corner     core.pout_dbm, extracted  Same, schematic     Drain peak, extracted
-=========  ========================  ==================  =====================
-tt         17.70 dBm                 17.90 dBm           4.25 V
-ss_hot     16.84 dBm                 16.46 dBm           3.94 V
-ss_cold    16.80 dBm                 16.57 dBm           3.93 V
-ff_hot     17.95 dBm                 18.10 dBm           4.42 V
-ff_cold    18.20 dBm                 18.57 dBm           4.47 V
-=========  ========================  ==================  =====================
+=========  =======================  ==================  ===================
+tt         17.52 dBm                17.90 dBm           4.17 V
+ss_hot     16.53 dBm                16.46 dBm           3.85 V
+ss_cold    16.33 dBm                16.57 dBm           3.81 V
+ff_hot     17.83 dBm                18.10 dBm           4.35 V
+ff_cold    18.08 dBm                18.57 dBm           4.41 V
+=========  =======================  ==================  ===================
 
-The row core_pout (at least 15 dBm) is met at every corner, worst 16.80 dBm at ss_cold.
-Extraction adds 2.11 pF of wiring on S2, 1.53 pF on RFOUT (1.01 pF of it to S2), 1.26 pF on
-VCAS and 1.07 pF on G1, against the schematic's former estimates of 120, 80 and 60 fF. The extra
-Cp detunes the load, so the drain peak falls by 0.2 to 0.5 V against the schematic. G1's wiring
-is covered in section G1 wiring.
+The row core_pout (at least 15 dBm) is met at every corner, worst 16.33 dBm at ss_cold.
+Extraction adds 2.10 pF of wiring on S2, 1.53 pF on RFOUT (1.01 pF of it to S2), 1.26 pF on
+VCAS and 0.88 pF on G1, against the schematic's former estimates of 120, 80 and 60 fF. The extra
+Cp detunes the load, so the drain peak falls by 0.5 to 0.8 V and the drain current with it. G1's
+load is about 15 times its estimate, which will slow M1's gate edges in the whole circuit, where
+the duty and gate-rise rows are still open.
 
 Because the extraction has no resistance, the computed resistances were also put into a scratch
 copy of the schematic as lumped resistors (not kept). At ss_hot, Pout fell from 16.46 to
 16.12 dBm and drain efficiency from 40.7% to 38.9%, and at ss_cold from 16.57 to 16.17 dBm. The
 whole circuit had 0.35 points of PAE margin at ss_hot, so you should expect row pae to fail there
-once the drawn core is simulated with its resistance. These lumped-resistor runs were made with
-the former last stage.
+once the drawn core is simulated with its resistance. The whole circuit has not been run on the
+drawn core yet.
 
 Merged netlist
 --------------
 
-Magic's netlist has every finger as its own device (1,184 of them), and the core bench takes
+Magic's netlist has every finger as its own device (1,092 of them), and the core bench takes
 about 5 minutes a corner on it. layout/merge_extracted.py reads build/extracted/navec_core.spice
 and writes build/extracted/navec_core_merged.spice, in which each set of exactly parallel fingers
 (same model, the same nets with drain and source in either order, the same sizes) is one finger
@@ -172,9 +143,11 @@ tt         17.519 dBm           4 min 58 s  17.519 dBm           18 s
 ss_cold    16.327 dBm           5 min 27 s  16.327 dBm           21 s
 =========  ===================  ==========  ===================  ==========
 
-The merged netlist has 9 transistors in place of 1,184 and all 4,180 fF of Magic's wiring
-capacitance. The comparison of the two netlists above was made on the former layout (1,092
-fingers), and the merge is unchanged since.
+The merged netlist has 9 transistors in place of 1,092 and all 3,883 fF of Magic's wiring
+capacitance. ``signoff run signoff/navec_core.toml -j 2`` on it (2026-12-23, 1 min 52 s, SIGNOFF
+PASS) passes pex, lvs, drc, every row and the layout fault, and gives core.pout_dbm of 17.52,
+16.53, 16.33, 17.83 and 18.08 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold, the figures of the
+results table above.
 
 Commands
 --------

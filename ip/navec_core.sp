@@ -2,14 +2,11 @@
 
 .subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=20
 
-* last driver stage, taper about 4 from the driver; p 1360 um gives G1 a 10-90% rise near 58 ps at
-* ss_cold with the drawn G1
-* n 480 um: G1's fall sets the end of M1's on-time after the duty trim, so a slower n (360 um) left
-* the duty at 0.465 at ss_hot. Larger stages cost DC power at tt (175 mW with p 1600 um).
-XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1360 nf=136
-+ ad=197.2 as=203 pd=1399.44 ps=1440.6
-XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=480 nf=48
-+ ad=69.6 as=75.4 pd=493.92 ps=535.08
+* last driver stage, taper 3.2 from the driver; p 640 um gives a rising edge at M1 of about 82 ps at ss_cold
+XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=640 nf=64
++ ad=92.8 as=95.7 pd=658.6 ps=679.1
+XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=280 nf=28
++ ad=40.6 as=43.5 pd=288.1 ps=308.7
 
 * M1, thin-oxide switch: 1.1 ohm with M2 at tt, 0.1 V drop at the 213 mA peak (0.14 V at ss_hot)
 * 5 um fingers keep the poly share of the gate resistance near 0.4 ohm; strips of two contact rows

@@ -90,13 +90,13 @@ XCN2 n2 VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 XP3 c b VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=126 nf=18
 + ad=18.27 as=20.3 pd=131.2 ps=145.8
-XN3 c b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=35 nf=5
-+ ad=6.09 as=6.09 pd=43.74 ps=43.74
+XN3 c b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4
++ ad=4.06 as=6.09 pd=29.16 ps=43.74
 
-XP4 DIN c VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=301 nf=43
-+ ad=44.66 as=44.66 pd=320.76 ps=320.76
-XN4 DIN c VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=157.5 nf=21
-+ ad=23.925 as=23.925 pd=171.38 ps=171.38
+XP4 DIN c VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=200 nf=28
++ ad=29 as=31.07 pd=208.1 ps=223
+XN4 DIN c VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=12
++ ad=13.05 as=15.22 pd=93.48 ps=109.1
 
 * detect s1 low within the last 1.5 ns (xl low)
 XNL xl a VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1

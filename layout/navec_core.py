@@ -10,8 +10,8 @@ import klayout.db as db
 
 # device sizes, kept equal to ip/navec_core.sp
 DEVICES = {
-    "XNL": dict(kind="nfet", width=480.0, length=0.15, fingers=48, columns=2, rows=1),
-    "XPL": dict(kind="pfet", width=1360.0, length=0.15, fingers=136, columns=2, rows=1),
+    "XNL": dict(kind="nfet", width=280.0, length=0.15, fingers=28, columns=2, rows=1),
+    "XPL": dict(kind="pfet", width=640.0, length=0.15, fingers=64, columns=2, rows=1),
     "XM1": dict(kind="nfet", width=1800.0, length=0.15, fingers=360, columns=8, rows=2),
     "XM2": dict(kind="nfet_hv", width=6400.0, length=0.5, fingers=640, columns=8, rows=1),
 }
@@ -26,13 +26,7 @@ BAR_INSET = 0.12        # keeps poly contacts 0.235 um from p diffusion
 GATE_M1_CLEARANCE = POLY_GAP + 0.06
 GATE_M2_CLEARANCE = POLY_GAP + 0.12
 STRIPE_GAP = 1.0        # wide gaps between source and drain stripes hold down their coupling
-BAR_CONTACTS = {"XM1": 1, "XM2": 1, "XNL": 1, "XPL": 1}
-BUSES = {"XM1": 4.0}
-
-# G1 is the driver's load, so M1's gate bars are narrow strips over the poly bars rather than plates
-# between columns; plates over the substrate and three contacts a row added about 0.15 pF to G1
-NARROW_BARS = {"XM1"}
-BAR_OVERHANG = 0.3
+BAR_CONTACTS = {"XM1": 3, "XM2": 1, "XNL": 1, "XPL": 1}
 STRIPES = {"XM1": 2, "XM2": 2, "XNL": 4, "XPL": 4}
 
 # kit resistances at the typical corner, ohm per square and ohm per cut
@@ -120,10 +114,8 @@ class Bank:
         self.bar_contacts = BAR_CONTACTS[name]
         self.bar = 0.17 * self.bar_contacts + 0.19 * (self.bar_contacts - 1) + 2 * BAR_INSET
         self.stripes = STRIPES[name]
-        self.bus = BUSES.get(name, GATE_BUS)
-        self.narrow = name in NARROW_BARS
-        self.bus_low = (y0 - 0.3 - self.bus, y0 - 0.3)
-        self.bus_high = (y0 + self.height + 0.3, y0 + self.height + 0.3 + self.bus)
+        self.bus_low = (y0 - 0.3 - GATE_BUS, y0 - 0.3)
+        self.bus_high = (y0 + self.height + 0.3, y0 + self.height + 0.3 + GATE_BUS)
         self.top = y0 + self.height
         self.reach = {"S": (self.bus_low[0] - 1.0, self.top), "D": (y0, self.bus_high[1] + 1.0)}
 
@@ -210,18 +202,8 @@ class Bank:
             x = self.diff_x(column)
             edges += [x - clearance, x + self.finger + clearance]
         edges.append(self.x1)
-        if self.narrow:
-            # full plate at the left edge, where G1 arrives, then a strip over each poly bar
-            boxes.append((edges[0], low, edges[1], high))
-            reach = POLY_GAP + self.bar + BAR_OVERHANG
-            for column in range(self.columns):
-                x = self.diff_x(column)
-                if column > 0:
-                    boxes.append((x - reach, low, x - clearance, high))
-                boxes.append((x + self.finger + clearance, low, x + self.finger + reach, high))
-        else:
-            for k in range(0, len(edges), 2):
-                boxes.append((edges[k], low, edges[k + 1], high))
+        for k in range(0, len(edges), 2):
+            boxes.append((edges[k], low, edges[k + 1], high))
         boxes.append((self.x0, self.bus_low[0], self.x1, self.bus_low[1]))
         boxes.append((self.x0, self.bus_high[0], self.x1, self.bus_high[1]))
         return boxes
@@ -262,15 +244,8 @@ class Bank:
         contacts = CUT["licon_poly"] / self.count(f"{self.name}.licon.G") + \
             CUT["mcon"] / self.count(f"{self.name}.mcon.G")
         sheet = 1 / (2 / SHEET["met1"] + 1 / SHEET["met3"])
-        bus = sheet * (self.x1 - self.x0) / self.bus / 2 / 3
-        span = self.bus_high[1] - self.bus_low[0]
-        if self.narrow:
-            reach = POLY_GAP + self.bar + BAR_OVERHANG
-            conductance = (reach - GATE_M1_CLEARANCE) / SHEET["met1"] + \
-                (reach - GATE_M2_CLEARANCE) * (1 / SHEET["met2"] + 1 / SHEET["met3"])
-            bars = span / conductance / 12 / (2 * self.columns)
-        else:
-            bars = sheet * span / (PITCH - self.finger - 2 * GATE_M2_CLEARANCE) / 12 / (self.columns + 1)
+        bus = sheet * (self.x1 - self.x0) / GATE_BUS / 2 / 3
+        bars = sheet * (self.bus_high[1] - self.bus_low[0]) / (PITCH - self.finger - 2 * GATE_M2_CLEARANCE) / 12 / (self.columns + 1)
         return {"fingers": fingers, "contacts": contacts, "bus": bus, "bars": bars}
 
     def side_resistance(self, net):
@@ -309,10 +284,10 @@ def tap_strip(d, kind, x0, x1, y0):
     d.cuts("via3", x0 + 0.1, y0 + 0.1, x1 - 0.1, y0 + h - 0.1)
 
 
-def tie_tall(d, x0, x1, y0, y1, first, implant="psdm"):
-    """A substrate or well tie strip with li only, for places where met1 belongs to another net."""
+def tie_tall(d, x0, x1, y0, y1, first):
+    """A substrate tie strip with li only, for places where met1 belongs to another net."""
     d.box("tap", x0, y0, x1, y1)
-    d.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    d.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     d.cuts("licon", x0 + 0.1, first, x1 - 0.1, y1 - 0.15, pitch=0.36)
     d.box("li", x0, y0, x1, y1)
 
@@ -361,7 +336,7 @@ def build():
     x_driver = 0.0
     x_array = x_driver + 2 * PITCH + 1.0
     y_tap = 0.0
-    y_base = y_tap + 0.6 + 0.6 + BUSES.get("XM1", GATE_BUS) + 0.3
+    y_base = y_tap + 0.6 + 0.6 + GATE_BUS + 0.3
     xnl = Bank("XNL", x_driver, y_base)
     xm1 = Bank("XM1", x_array, y_base)
     xpl = Bank("XPL", x_driver, xnl.bus_high[1] + 0.3)
@@ -398,12 +373,6 @@ def build():
         tie_tall(d, x - 0.3, x + 0.3, y_tap, hvi_bottom - 0.4, y_tap + 0.8)
         tie_tall(d, x - 0.3, x + 0.3, hvi_bottom + 0.4, xm2.top, hvi_bottom + 0.5)
         d.box("li", x - 0.3, hvi_bottom - 0.5, x + 0.3, hvi_bottom + 0.5)
-
-    # ties between the driver's columns, which are too tall for the ties at their ends (LU.2, LU.3)
-    x = xnl.x0 + PITCH
-    tie_tall(d, x - 0.3, x + 0.3, y_tap, xnl.top, y_tap + 0.8)
-    tie_tall(d, x - 0.3, x + 0.3, xpl.y0, xpl.top, xpl.y0 + 0.1, implant="nsdm")
-    d.box("li", x - 0.3, xpl.top, x + 0.3, ntap_y + 0.6)
 
     # G1 between the driver halves, dropped into M1's left gate bar
     d.box("met4", *g1)

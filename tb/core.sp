@@ -9,9 +9,9 @@
 .param tstop = 25n
 
 * DIN from the last driver inverter's output resistance, low (switch on) for 43% of each period
-* 20 ohm is 0.75 VDD / Idsat of XP4 and XN4 at tt (23 and 17 ohm), averaged over both edges
+* 32 ohm is 0.75 VDD / Idsat of XP4 and XN4 at tt (35 and 30 ohm), averaged over both edges
 Vdin dinsrc VSS PULSE({vdd} 0 {period} {tedge} {tedge} {duty*period - tedge} {period})
-Rdin dinsrc DIN 20
+Rdin dinsrc DIN 32
 
 * VCAS at 0.97 VDRV through the bias divider's upper leg, with its MIM decoupling
 Vcas vcassrc VSS {0.97*vdd}
