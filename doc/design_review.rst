@@ -110,7 +110,8 @@ bench in ``signoff run signoff/navec.toml`` on 2026-12-23, on the schematic.
        VDRV at 1.98 V, and no row sees it.
      - navec_rail must hold its peak VDRVI, with the reference spread over mismatch and the ripple,
        within the rating at ff_hot and ff_cold.
-     - Open: navec_rail is not built. Listed in signoff/pending.
+     - Row rail_mismatch, 30 samples at ff_hot and ff_cold on the rail bench. It misses, since the
+       rail's nominal peak is already 1.865 and 1.893 V, and is listed in signoff/pending.
 
 Review of the first circuit
 ---------------------------
@@ -137,16 +138,19 @@ the drawn core's merged extracted netlist unless they say otherwise.
      - The stress bench now stops and restarts the RF at eight phases of the cycle (k/8 + 0.09),
        and before the fix it gave -0.554 V at phase 0.84 (Vgd 6.05 V). The driver now ends every
        M1 pulse at a trimmed on-time (see "M1 on-time after a stopped input"). At tt M2 keeps
-       1.49 V of margin over every stop, gap and pulse. The cut's own logic nodes overshoot thin
-       oxide by up to 84 mV, so row stress misses at tt and is listed.
+       1.49 V of margin over every stop, gap and pulse. The cut's floating nodes (n2, og and the
+       nodes behind the enable switches) are now held, and row stress is met at tt (+0.021 V) and
+       ss_cold (+0.148 V) (see "Thin-oxide overshoot in the on-time cut").
      - stress bench (rows stress, stress_restart, m2_restart) at every corner
    * - R2
      - serious
      - On an ideal 1.92 V VDRVI, ENI and ENB still reach thin-oxide gates at 1.98 V, and driver
        logic overshoots VDRVI by 85 to 110 mV, so stress at ff_cold stays at -0.134 V.
-     - Open. A first cut of navec_rail with VDRVI-level enables was built and not released,
-       because it locks up near 1.15 V when it starts at ff_cold (see "Local rail start-up at
-       ff").
+     - Open. Three cuts of navec_rail were built. The first locked up near 1.15 V when it started
+       at ff_cold (see "Local rail start-up at ff"), the second fought its own shunt and put thin
+       oxide on VDRV, and the third, all thick oxide on VDRV and without a shunt, limit-cycles at
+       ff while the RF runs (see "Local rail loop at the fast corners"). The third is in the
+       project with its bench and rows, and ip/navec.sp does not use it yet.
      - rows stress and stress_restart at ff_hot and ff_cold; listed in signoff/pending with
        navec_rail and rail_mismatch
    * - R3
@@ -164,7 +168,9 @@ the drawn core's merged extracted netlist unless they say otherwise.
      - H2 at ss_cold follows M1's slow on-pulse, and fails with 200 fF on G1 instead of 60 fF.
      - The duty trim holds the duty near 0.42 to 0.44 (driver bench at tt and ss_cold). The drawn
        G1 carries 0.88 pF of extracted wiring, so the rows now run on the real load. The rising
-       edge is still about 82 ps at ss_cold, and row gate_rise is listed.
+       edge is still about 90 ps at ss_cold, and row gate_rise is listed. Three larger sizings met
+       the edges and each broke pdc, the duty or the trim margin (see "Gate edges on the drawn
+       core").
      - rows duty, gate_rise and h2 at ss_cold on the extracted core
 
 The lesser cases of the same review:

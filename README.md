@@ -32,7 +32,7 @@ with a finite DC-feed inductor.
 
 VDDPA has no pin of its own. It reaches the core only through the feed inductor, so the VDDPA current
 is the drain current. The local rail navec_rail, which will keep thin oxide below its rating at the
-fast corners, is not built yet, so VDRVI is VDRV in this release.
+fast corners, does not regulate at ff yet and is not used, so VDRVI is VDRV in this release.
 
 ## Results
 
@@ -42,44 +42,48 @@ Magic's own netlist to 0.001 dB (see "Drawn switch core"). Every other block is 
 transistors with junction areas and estimated wire loads, with the off-core network of
 tb/board.sp. VDDPA is 1.8 V and the input is 8 dBm available unless a row says otherwise.
 
-The figures of the whole circuit come from the benches of `signoff run signoff/navec.toml` in a fresh
-clone of commit 64a7f99 on 2026-12-23. That run was stopped after these benches had finished,
-because the next commit changed the stress bench's choice of the cascode. The stress margins below
-are read from the peaks that its stress runs logged, with the stress bench of the next commit. The
-driver and stack rows come from `signoff sim signoff/navec.toml BENCH --corner C` at each corner on
-the same netlists. The mismatch rows were not reached in these runs; their last figures, on the
-schematic core, were 18.06 dBm and 18 pA.
+The figures of the whole circuit come from `signoff sim signoff/navec.toml BENCH --corner C
+--samples 0 -j 1` at each corner on commit 41445cd (2026-12-23), the drawn core's merged netlist
+with the schematic blocks. The stress margins at tt and ss_cold come from the same command on the
+same driver and core, run before the driver's last note was written (commit d527ab8 merged on
+the first drawn core); the stress figures at ff are from a run of that driver with a larger last
+stage that was not kept, and stand only as the size of the miss. The mismatch rows come from the
+CI run of `signoff run signoff/navec.toml`.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Output power | at least 15 dBm | 17.60 dBm | 16.57 dBm at ss_hot | met |
-| PAE, driver supply and input counted | at least 25% | 34.5% | 30.6% at ff_hot | met |
-| Second harmonic | at most -30 dBc | -38.8 dBc | -36.3 dBc at ff_hot | met |
-| Total DC power at tt | at most 170 mW | 148.4 mW | | met |
-| Switch-on with RF running (function) | at least 15 dBm | 17.59 dBm | 16.51 dBm at ss_hot | met |
-| Supply-control span, VDDPA 0.6 to 1.8 V | at least 8 dB | 10.08 dB | | met |
-| Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.135 dB | | met |
-| VDDPA current, EN low | at most 20 uA | 1.4 nA | 10 nA at ff_hot | met |
-| VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | 10 nA at ff_hot | met |
-| Voltage stress margin, every device and sequence | at least 0 V | -0.110 V | -0.272 V at ff_cold | missed at tt, ff_hot and ff_cold |
-| Least phase margin | at least 45 deg | 77.6 deg | 75.8 deg at ss_hot | met |
-| Start-up, enable to settled biases | at most 1000 ns | 290 ns | 382 ns at ss_hot | met |
+| Output power | at least 15 dBm | 17.67 dBm | 16.66 dBm at ss_hot | met |
+| PAE, driver supply and input counted | at least 25% | 34.4% | 30.5% at ff_hot | met |
+| Second harmonic | at most -30 dBc | -38.2 dBc | -35.7 dBc at ff_hot | met |
+| Total DC power at tt | at most 170 mW | 151.8 mW | | met |
+| Switch-on with RF running (function) | at least 15 dBm | | 16.61 dBm at ss_hot | met |
+| Supply-control span, VDDPA 0.6 to 1.8 V | at least 8 dB | 10.10 dB | | met |
+| Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.133 dB | | met |
+| VDDPA current, EN low | at most 20 uA | 1.4 nA | | met |
+| VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | | met |
+| Voltage stress margin, every device and sequence | at least 0 V | +0.021 V | about -0.17 V at ff_cold | met at tt and ss_cold, missed at ff |
+| Least phase margin (input stage and replica) | at least 45 deg | 77.6 deg | 75.8 deg at ss_hot | met |
+| Start-up, enable to settled biases | at most 1000 ns | | 383.7 ns at ss_hot | met |
 | Core alone into the board network (signoff/navec_core.toml) | at least 15 dBm | 17.52 dBm | 16.33 dBm at ss_cold | met |
-| Stretch: Pout at tt | at least 18 dBm | 17.60 dBm | | missed |
-| Stretch: PAE at tt | at least 40% | 34.5% | | missed, not expected |
+| Stretch: Pout at tt | at least 18 dBm | 17.67 dBm | | missed |
+| Stretch: PAE at tt | at least 40% | 34.4% | | missed, not expected |
 | Model rows | | | | not built yet |
 
-The stress margin misses at tt because nodes of the driver's on-time cut overshoot thin oxide by up
-to 110 mV when EN falls (xpgl's Vds reaches 2.06 V), and at ff because thin oxide runs from VDRV at
-1.98 V until navec_rail is released. The cascode M2 keeps at least 1.91 V of margin over every RF
-stop at eight phases of the cycle, every gap and every EN-low pulse at every corner.
+The stress margin misses at ff because the thin oxide of the driver runs from VDRV at 1.98 V, as
+navec_rail is not used yet, and its logic overshoots VDRV there. At tt it is met by 21 mV and at
+ss_cold by 148 mV, now that the on-time cut's floating nodes are held (see "Thin-oxide overshoot in
+the on-time cut"). The cascode M2 keeps more than 1.2 V of margin over every RF stop at eight phases
+of the cycle, every gap and every EN-low pulse.
 
-The project's own rows hold the block budgets and the cases found in review. The switch duty is now
-held by a trim loop within 0.406 to 0.433 at every corner, and the trim loop keeps at least 52 deg of phase margin (52.1 deg at ff_cold, trim bench on the schematic driver and the extracted core). These rows miss and stand in
-signoff/pending: the gate edges at ss_cold (rise 91 ps, fall 62 ps against 60 ps, with the drawn
-G1's 0.88 pF of wiring), M2's knee current over the switch's peak (1.23 at ss_hot against 1.3), and
-M1's drop at the peak (0.113 V at ss_hot and 0.132 V at ff_hot against 0.1 V). The core's gate and
-current-path resistances, computed from its geometry, are within their budgets.
+The project's own rows hold the block budgets and the cases found in review. The switch duty is held
+by a trim loop within 0.418 to 0.445 at every corner (driver bench), and the trim loop keeps at
+least 59.6 deg of phase margin (trim bench; 59.6 deg at ss_cold, 61.1 deg at ff_cold). These rows
+miss and stand in signoff/pending: the gate edges at ss_cold (rise 90 ps, fall 61 ps against
+60 ps, with the drawn G1's 0.88 pF of wiring), M2's knee current over the switch's peak (1.23 at
+ss_hot against 1.3), M1's drop at the peak (0.113 V at ss_hot against 0.1 V), and the rail rows. The
+three sizings tried for the gate edges each broke pdc, the duty or the trim margin, and are
+recorded in "Gate edges on the drawn core". The core's gate and current-path resistances,
+computed from its geometry, are within their budgets.
 
 ### Runs
 
@@ -96,6 +100,7 @@ thread a run, while other runs shared its cores, so they are upper figures.
 | startup | 900 ns | 114 s |
 | stress | 4 transients, 20 sequences with RF stops at 8 phases | 1560 s of CPU, about 800 s on two threads |
 | driver | transient of the whole circuit with an RF gap, duty read after the trim settles | about 4 min |
+| rail | 1200 ns of the local rail alone, with its load profile | under a minute |
 | trim | 620 ns of the whole circuit, six tones at the duty trim device's gate | 97 s of CPU |
 | input, bias | short transients | 15 s, 25 s |
 | stab, stack | AC, operating points, a drain sweep and a 25 ns switching run | 1 s, 3 s |
@@ -120,13 +125,12 @@ CI runs `.ci/run`, which installs the packages that these commands use and then 
 
 ## Blocks not built yet
 
-navec_rail, the local rail of every thin-oxide block, is not in this release. Until it is, VDRVI is
-VDRV, and thin oxide sees 1.98 V at the fast corners against its 1.95 V rating. The rail must hold
-VDRVI at most 1.92 V at ff including its ripple, and within 50 mV of VDRV at tt and ss. Because its
-bandgap is untrimmed, its peak VDRVI must also stay within 1.95 V over mismatch samples at ff_hot and
-ff_cold with VDRV at 1.98 V, so its nominal level must leave room for the reference's spread and the
-ripple. A first cut was built and locked up near 1.15 V when it started at ff_cold; doc/failure_rail_start.rst
-records it. The Python model and the planted circuit fault that moves a model figure are not built
+navec_rail, the local rail of every thin-oxide block, is built (ip/navec_rail.sp) and runs on its own
+bench, but ip/navec.sp does not use it in this release, so VDRVI is VDRV and thin oxide sees 1.98 V at
+the fast corners against its 1.95 V rating. The rail is in dropout at tt and ss_cold within 50 mV,
+misses its drop at ss_hot (74.8 mV), and limit-cycles at ff while the RF runs, with a peak VDRVI of
+1.865 V at ff_hot and 1.893 V at ff_cold against 1.84 V (see "Local rail" and "Local rail loop at the
+fast corners"). The Python model and the planted circuit fault that moves a model figure are not built
 yet either. Each of these stands in signoff/pending.
 
 ## Files
