@@ -44,11 +44,11 @@ tb/board.sp. VDDPA is 1.8 V and the input is 8 dBm available unless a row says o
 
 The figures of the whole circuit come from `signoff sim signoff/navec.toml BENCH --corner C
 --samples 0 -j 1` at each corner on commit 41445cd (2026-12-23), the drawn core's merged netlist
-with the schematic blocks. The stress margins at tt and ss_cold come from the same command on the
-same driver and core, run before the driver's last note was written (commit d527ab8 merged on
-the first drawn core); the stress figures at ff are from a run of that driver with a larger last
-stage that was not kept, and stand only as the size of the miss. The mismatch rows come from the
-CI run of `signoff run signoff/navec.toml`.
+with the schematic blocks. The stress margins and the mismatch rows come from `signoff run
+signoff/navec.toml` in the CI run of commit a064b13 (fresh clone, empty HOME), whose circuits are
+the same. Over its mismatch samples at tt, the output power is at least 17.64 dBm, the VDDPA
+current with no drive at most 1.4 nA, and the first inverter's resting output at least 0.994 of
+VDRV (also over 30 samples at ss_cold).
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ CI run of `signoff run signoff/navec.toml`.
 | Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.133 dB | | met |
 | VDDPA current, EN low | at most 20 uA | 1.4 nA | | met |
 | VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | | met |
-| Voltage stress margin, every device and sequence | at least 0 V | +0.021 V | about -0.17 V at ff_cold | met at tt and ss_cold, missed at ff |
+| Voltage stress margin, every device and sequence | at least 0 V | +0.022 V | -0.168 V at ff_cold | met at tt, ss_hot and ss_cold, missed at ff |
 | Least phase margin (input stage and replica) | at least 45 deg | 77.6 deg | 75.8 deg at ss_hot | met |
 | Start-up, enable to settled biases | at most 1000 ns | | 383.7 ns at ss_hot | met |
 | Core alone into the board network (signoff/navec_core.toml) | at least 15 dBm | 17.52 dBm | 16.33 dBm at ss_cold | met |
@@ -70,9 +70,9 @@ CI run of `signoff run signoff/navec.toml`.
 | Model rows | | | | not built yet |
 
 The stress margin misses at ff because the thin oxide of the driver runs from VDRV at 1.98 V, as
-navec_rail is not used yet, and its logic overshoots VDRV there. At tt it is met by 21 mV and at
-ss_cold by 148 mV, now that the on-time cut's floating nodes are held (see "Thin-oxide overshoot in
-the on-time cut"). The cascode M2 keeps more than 1.2 V of margin over every RF stop at eight phases
+navec_rail is not used yet, and its logic overshoots VDRV there. At tt it is met by 22 mV, at ss_hot by
+138 mV and at ss_cold by 150 mV, now that the on-time cut's floating nodes are held (see "Thin-oxide overshoot in
+the on-time cut"). The cascode M2 keeps at least 1.46 V of margin over every RF stop at eight phases
 of the cycle, every gap and every EN-low pulse.
 
 The project's own rows hold the block budgets and the cases found in review. The switch duty is held
@@ -98,7 +98,7 @@ thread a run, while other runs shared its cores, so they are upper figures.
 | ctrl | 540 ns | 134 s |
 | idle | 700 ns, no RF | 2 s |
 | startup | 900 ns | 114 s |
-| stress | 4 transients, 20 sequences with RF stops at 8 phases | 1560 s of CPU, about 800 s on two threads |
+| stress | 4 transients, 20 sequences with RF stops at 8 phases | 854 s of CPU at tt, about 430 s on two threads |
 | driver | transient of the whole circuit with an RF gap, duty read after the trim settles | about 4 min |
 | rail | 1200 ns of the local rail alone, with its load profile | under a minute |
 | trim | 620 ns of the whole circuit, six tones at the duty trim device's gate | 97 s of CPU |
