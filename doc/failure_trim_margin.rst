@@ -6,8 +6,9 @@ The duty trim loop is broken at the gate of its trim device (XNDT) by the trim b
 it from vtrim through a source that carries six tones of 3 mV (2.5 to 80 MHz, whole periods of a
 400 ns window), and runs the whole circuit with the RF on from the start. The loop gain at each
 tone is the returned side over the driven side, and the phase margin is read at the 0 dB crossing,
-interpolated in log frequency. Every figure here comes from that bench on the schematic driver and
-the drawn core's merged netlist, on 2026-12-23.
+interpolated in log frequency, and the least margin over every 0 dB crossing is kept. Every figure
+here comes from that bench on the schematic driver and the drawn core's merged netlist, at commit
+0e11085, whose duty trim still compared with half of VDRVI.
 
 What failed
 -----------
@@ -48,6 +49,7 @@ ff_hot     15.6 dB         13.8 MHz      66.5 deg
 ff_cold    22.0 dB         25.6 MHz      52.1 deg
 =========  ==============  ============  ==========
 
-The duty in the driver bench with the larger
-capacitor is 0.431 at ss_hot and 0.409 at ff_cold, read from 180 ns as before. The project row
-trim_margin holds the margin to at least 45 deg at every corner.
+The duty in the driver bench with the larger capacitor is 0.431 at ss_hot and 0.409 at ff_cold,
+read from 180 ns as before. The project row trim_margin holds the margin to at least 45 deg at every
+corner. The later driver, which compares with 9/16 of VDRVI and holds the cut's floating nodes, keeps
+59.6 deg at its worst corner (ss_cold) in the same bench at commit 41445cd.

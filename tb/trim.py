@@ -18,6 +18,7 @@ EN_TIME = 2e-9
 INJECT_START = 140e-9
 WINDOW_START = 220e-9
 WINDOW = 400e-9
+STOP = WINDOW_START + WINDOW
 TONES = [1, 2, 4, 8, 16, 32]
 AMPLITUDE = 3e-3
 MAX_STEP = 5e-12
@@ -57,7 +58,6 @@ def broken_netlist(text):
 
 
 def deck(header, netlist, data):
-    stop = WINDOW_START + WINDOW
     return "\n".join(circuit_lines("navec duty trim loop", header, netlist) + [
         f"Ven ENSRC 0 PWL(0 0 {EN_TIME - 50e-12:.6g} 0 {EN_TIME + 50e-12:.6g} {{vdd}})",
         f"Brf RFSRC 0 V = {RF_PEAK} * sin(w0 * time)",
@@ -65,7 +65,7 @@ def deck(header, netlist, data):
         ".control",
         "set num_threads=1",
         "save v(xpa.xdriver.vtrim) v(xpa.xdriver.vtrim_loop) v(vss)",
-        f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g}",
+        f"tran 1p {STOP:.6g} 0 {MAX_STEP:.6g}",
         "let tend = time[length(time) - 1]",
         "echo \"@end $&tend\"",
         "let returned = v(xpa.xdriver.vtrim) - v(vss)",
@@ -81,10 +81,9 @@ def deck(header, netlist, data):
 def simulate(folder, header, netlist):
     data = folder / "trim.data"
     path = folder / "trim.sp"
-    stop = WINDOW_START + WINDOW
     path.write_text(deck(header, netlist, data))
-    print(f"# run trim: {1e9 * stop:.0f} ns of the whole circuit, started", flush=True)
-    run_ngspice(path, folder, stop, "trim")
+    print(f"# run trim: {1e9 * STOP:.0f} ns of the whole circuit, started", flush=True)
+    run_ngspice(path, folder, STOP, "trim")
     return read_data(data)
 
 
@@ -115,16 +114,21 @@ def loop_gain(time, returned, driven):
 
 
 def margin(gains):
-    """Crossover frequency and phase margin, interpolated in log frequency between tones."""
+    """Crossover and phase margin at every 0 dB crossing between tones, interpolated in log frequency;
+    the least margin is returned."""
     phases = np.unwrap([np.angle(gain) for _, gain in gains])
+    crossings = []
     for (f1, g1), (f2, g2), p1, p2 in zip(gains, gains[1:], phases, phases[1:]):
         m1, m2 = math.log(abs(g1)), math.log(abs(g2))
-        if m1 >= 0 > m2:
+        if (m1 >= 0 > m2) or (m1 < 0 <= m2):
             share = m1 / (m1 - m2)
             crossover = math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
             phase = p1 + share * (p2 - p1)
-            return crossover, 180 + math.degrees(phase)
-    raise TrimError("the loop gain does not cross 0 dB between the tones, so its margin is not decided")
+            crossings.append((180 + math.degrees(phase), crossover))
+    if not crossings:
+        raise TrimError("the loop gain does not cross 0 dB between the tones, so its margin is not decided")
+    least, crossover = min(crossings)
+    return crossover, least
 
 
 def main():

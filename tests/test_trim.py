@@ -94,3 +94,21 @@ def test_two_trim_devices_are_refused():
     ])
     with pytest.raises(trim.TrimError):
         trim.broken_netlist(text)
+
+
+def test_least_margin_over_every_crossing():
+    # gain falls through 0 dB, comes back above it and falls again, with less phase margin the second time
+    magnitudes = [4.0, 0.5, 0.5, 2.0, 0.5, 0.25]
+    phases = [-100, -110, -120, -140, -160, -170]
+    gains = [(count / trim.WINDOW, magnitude * cmath.exp(1j * math.radians(phase)))
+             for count, magnitude, phase in zip(trim.TONES, magnitudes, phases)]
+    crossover, found = trim.margin(gains)
+    print(f"least margin {found:.1f} deg at {crossover / 1e6:.2f} MHz")
+    assert found < 35
+    assert crossover > trim.TONES[3] / trim.WINDOW
+
+
+def test_no_crossing_is_an_error():
+    gains = [(count / trim.WINDOW, 2.0 * cmath.exp(-1j * math.pi / 2)) for count in trim.TONES]
+    with pytest.raises(trim.TrimError):
+        trim.margin(gains)
