@@ -60,8 +60,9 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-loadpull:
+loadpull: extracted
 	$(PYTHON) tb/loadpull.py
+	$(PYTHON) tb/loadpull.py --drawn
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
