@@ -33,7 +33,7 @@ Sizes (XPL/XNL, M1)                            Rise ss_cold  Fall        Duty   
 640/280 um, M1 1800 um (first drawn core)      91.4 ps       62.1 ps     0.407 ss_cold    148.4 mW
 1920/480 um, M1 2520 um                        59.0 ps       56.7 ps     0.423 ss_cold    199.2 mW
 1280/360 um, M1 1800 um                        57.8 ps       56.3 ps     0.465 ss_hot     168.4 mW
-1360/480 um, M1 1800 um                 58.2 ps       51.5 ps     0.447 ss_hot     167.0 mW
+1360/480 um, M1 1800 um                        58.2 ps       51.5 ps     0.447 ss_hot     167.0 mW
 =============================================  ============  ==========  ===============  ==============
 
 The larger M1 was tried to hold M1's drop at the switch's peak within 0.1 V at ff_hot. It met the
@@ -82,3 +82,86 @@ ff_cold    325 mA      1.88         0.092 V      0.883
 =========  ==========  ===========  ===========  ==========
 
 With that stage, in its own run, the rise at ss_cold kept 1.8 ps of margin, the duty at ss_hot 0.003 and pdc at tt 3 mW.
+
+Fourth attempt, the trim on a copy of G1
+----------------------------------------
+
+The duty trim held DIN, so every faster last stage moved the duty at M1's gate. In this attempt the
+trim senses a copy of G1 instead, and the last stage is sized for its edges alone. The core's ports
+carry no G1, so the driver holds a replica of the last stage at 1/40 of its size (32/9 um), driven
+from DIN and loaded by a 45 um gate and a 3 um MIM square, which are 1/40 of M1 and of G1's drawn
+wiring. A small inverter behind the replica keeps the filter and the reference near 0.9 V, where the
+transconductor has its headroom. The reference became 6/11 of VDRVI, from eleven matched units, to
+centre the duty in its window. The last stage became XPL 1280 um and XNL 360 um, and XN3, XN4 and XP4
+of the driver became 35, 200 and 280 um to keep the taper near 3.4. M1, M2 and the MIM pair kept
+their sizes, because the wider M1 above had already taken pdc over its limit.
+
+XPL in two columns of 64 fingers broke the latch-up rule LU.3 (p diffusion more than 15 um from its
+well tie) in Magic's deck. Drawn in four columns of 32 fingers, it passes
+``signoff run signoff/navec_core.toml`` (DRC, LVS, extraction, every row and the layout fault),
+with the core 201.8 x 124.5 um.
+
+The replica follows G1 closely. In a scratch copy of the driver bench at ss_cold (not kept), with
+the same sizes but XN4 at 140 um, the replica was high for 0.415 of the period against 0.417 at G1. What is left of the spread comes from
+the inverter behind the replica and the transconductor's own offset, which together put ss_cold
+0.03 below ss_hot.
+
+Every figure below comes from ``signoff sim signoff/navec.toml BENCH --corner C --samples 0 -j 1`` on
+the extracted core. Those marked with an asterisk come from commit 54be52f of branch core3 (XPL in
+four columns), the others from commit adf5aaf (XPL in two columns, otherwise the same). The column
+before comes from commit bb316bf.
+
+=========  ============  ============  ============  ===============
+Corner     Duty          Rise at G1    Fall at G1    Trim margin
+=========  ============  ============  ============  ===============
+tt         0.434         42.7 ps       54.0 ps
+ss_hot     0.441*        56.7 ps*      66.6 ps*
+ss_cold    0.412*        57.6 ps*      59.1 ps*      74.8 deg, 5.0 MHz
+ff_hot     0.435         39.3 ps       52.8 ps
+ff_cold    0.428         32.6 ps       39.6 ps       62.7 deg, 17.0 MHz
+=========  ============  ============  ============  ===============
+
+Before, the driver bench gave a duty of 0.424, a rise of 90.1 ps and a fall of 61.3 ps at ss_cold.
+Rows gate_rise and gate_fall are met with 2.4 and 0.9 ps to spare, the duty keeps 0.009 to the top
+of its window at ss_hot and 0.012 to the bottom at ss_cold, and the trim keeps its margin. The fall
+at ss_hot (66.6 ps) is outside the 60 ps that the row judges at ss_cold only.
+
+=========  ===============  ============  ===========  ===============  ===============
+Corner     Pout             PAE           H2           pdc              pdc before
+=========  ===============  ============  ===========  ===============  ===============
+tt         17.74 dBm*       31.82%*       -37.73 dBc*  166.9 mW*        151.8 mW
+ss_hot     16.73 dBm        30.34%        -42.60 dBc   134.3 mW         123.2 mW
+ss_cold    16.91 dBm        33.51%        -42.76 dBc   127.7 mW         not run
+ff_hot     17.93 dBm*       27.89%*       -35.40 dBc*  200.1 mW*        180.2 mW
+=========  ===============  ============  ===========  ===============  ===============
+
+The last stage and its taper draw 7.2 mA more from VDRV at tt (31.3 against 24.2 mA), so pdc rises by
+15 mW and PAE falls by 2.5 points there. PAE before was 34.37% at tt, 32.52% at ss_hot and 30.53%
+at ff_hot. Pout keeps at least 16.7 dBm and H2 at most -35.4 dBc at every corner that was run.
+
+The stack bench reads worse than before, because its fixed DIN pulse now gives a longer pulse at G1
+and because it counts the larger last stage's current with the switch's (see "Switch peak current
+in the stack bench").
+
+=========  ================  ===============  ===============  ==========
+Corner     Peak              isat_ratio       m1_drop_v        coss_frac
+=========  ================  ===============  ===============  ==========
+tt         257.7 (213.4) mA  1.41 (1.71)      0.119 (0.097) V  0.869
+ss_hot     216.2 (173.2) mA  0.98 (1.23)      0.145 (0.113) V  0.855
+ss_cold    211.9 (172.6) mA  1.15 (1.41)      0.098 (0.078) V  0.854
+ff_hot     295.6 (240.5) mA  1.51 (1.86)      0.166 (0.132) V  0.884
+ff_cold    307.7 (259.8) mA  1.99 (2.36)      0.087 (0.072) V  0.883
+=========  ================  ===============  ===============  ==========
+
+The stack figures are from commit 54be52f, with those of commit bb316bf in parentheses.
+
+Why the fourth attempt was not kept
+-----------------------------------
+
+The attempt meets gate_rise, gate_fall, duty and trim_margin at once, which no sizing did before,
+but stack_isat and stack_drop miss by more than with the first stage, pdc at tt is 166.9 mW against
+an aim of about 165 mW (170 mW limit), and PAE at ff_hot falls to 27.9%, below the 28% kept as a
+margin. The drawn core and the driver therefore keep their first sizes and the sense on DIN. The
+attempt is on branch core3 as commits adf5aaf and 54be52f, so that it can be taken up again once the
+stack bench reads the switch's own current. Read that way, the first core misses only stack_drop,
+by 1 mV at ff_hot, and a wider M1 to mend it would cost pdc that the faster stage has already spent.

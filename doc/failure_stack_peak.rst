@@ -42,3 +42,43 @@ ff_cold    292         0.16           0.80      2.18        0.070
 The old bench gave 214 mA, 1.36 and 0.127 V at ss_hot. At ss_hot the switch now meets its peak right at
 M2's knee, which is where the slow corner's output power goes. Rows stack_isat and stack_drop are
 listed in signoff/pending until the switch is resized.
+
+The VSS pin also carries the last stage
+---------------------------------------
+
+Since the core was drawn, the last driver stage sits inside navec_core, so the core's VSS pin carries
+XNL's current as well as M1's. While G1 is still above 90% at the start of each fall, XNL already
+drains the part of G1's charge that is held against VDRVI and S2 (XPL's drain junction and 0.32 pF
+of wiring on the first core, 0.46 pF with XPL at 1280 um), together with the stage's shoot-through
+current. The bench counts that current
+as the switch's peak. Its DIN pulse is also fixed, so the duty at G1 follows the skew of the last
+stage and not the duty trim, which holds the whole circuit at 0.41 to 0.45.
+
+The table compares the bench's peak with the current into the drain pin (Vsense) over the same
+samples with G1 high. During the on phase the drain sits near 0.2 V, so Cp carries almost nothing
+and the drain current is M1's own. The figures come from a scratch copy of the stack bench, not kept
+in the project, on commit bb316bf (first core) and on commit adf5aaf (XPL 1280 um, XNL 360 um).
+The drop and isat_ratio columns are read at the drain-pin peak from the bench's own drain sweep.
+
+=========  ===========  ==========  ==========  ===========  ==========
+Corner     Core         G1 duty     VSS pin     Drain pin    Drop, isat
+=========  ===========  ==========  ==========  ===========  ==========
+tt         first        0.41        213 mA      167 mA       0.074 V, 2.18
+ss_hot     first        0.41        173 mA      150 mA       0.096 V, 1.42
+ss_cold    first        0.37        173 mA      142 mA       0.064 V, 1.71
+ff_hot     first        0.43        240 mA      184 mA       0.101 V, 2.41
+ff_cold    first        0.39        260 mA      179 mA       0.050 V, 3.39
+tt         adf5aaf      0.46        256 mA      187 mA       0.084 V, 1.95
+ss_hot     adf5aaf      0.49        214 mA      175 mA       0.114 V, 1.22
+ss_cold    adf5aaf      0.39        209 mA      151 mA       0.068 V, 1.62
+ff_hot     adf5aaf      0.50        294 mA      213 mA       0.118 V, 2.08
+ff_cold    adf5aaf      0.42        306 mA      192 mA       0.054 V, 3.16
+=========  ===========  ==========  ==========  ===========  ==========
+
+The G1 duty is read over one period near 20 ns. On the first core, 23 to 81 mA of the bench's peak
+is the last stage's, and read at the drain pin, M1 meets stack_isat at every corner and misses
+stack_drop only at ff_hot (0.101 V). With the faster stage the last stage's share grows to 39 to
+114 mA, and the longer pulse at G1 (0.49 at ss_hot against 0.441 in the driver bench) raises M1's own
+peak as well. The bench is unchanged, so rows stack_isat and stack_drop still read the VSS pin and a
+DIN pulse that is fixed. A bench that reads the drain pin and sets the duty at G1 to the trim's value
+would judge the switch alone.

@@ -2,12 +2,11 @@
 
 .subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=20
 
-* last driver stage, taper 3.4 from the driver; p 1280 um and n 360 um hold both edges at G1 within
-* 60 ps at ss_cold with the drawn wiring
-XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=1280 nf=128
-+ ad=185.6 as=188.5 pd=1317.1 ps=1337.7
-XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=360 nf=36
-+ ad=52.2 as=55.1 pd=370.4 ps=391.0
+* last driver stage, taper 3.2 from the driver; p 640 um gives a rising edge at M1 of about 82 ps at ss_cold
+XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=640 nf=64
++ ad=92.8 as=95.7 pd=658.6 ps=679.1
+XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=280 nf=28
++ ad=40.6 as=43.5 pd=288.1 ps=308.7
 
 * M1, thin-oxide switch: 1.1 ohm with M2 at tt, 0.1 V drop at the 213 mA peak (0.14 V at ss_hot)
 * 5 um fingers keep the poly share of the gate resistance near 0.4 ohm; strips of two contact rows

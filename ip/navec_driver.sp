@@ -90,13 +90,13 @@ XCN2 n2 VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 XP3 c b VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=126 nf=18
 + ad=18.27 as=20.3 pd=131.2 ps=145.8
-XN3 c b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=35 nf=5
-+ ad=6.09 as=6.09 pd=43.74 ps=43.74
+XN3 c b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4
++ ad=4.06 as=6.09 pd=29.16 ps=43.74
 
-XP4 DIN c VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=280 nf=40
-+ ad=40.6 as=42.63 pd=291.6 ps=306.18
-XN4 DIN c VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=28
+XP4 DIN c VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=200 nf=28
 + ad=29 as=31.07 pd=208.1 ps=223
+XN4 DIN c VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=90 nf=12
++ ad=13.05 as=15.22 pd=93.48 ps=109.1
 
 * detect s1 low within the last 1.5 ns (xl low)
 XNL xl a VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
@@ -220,52 +220,40 @@ XPD4 lim d1 VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
 XND4 lim d1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* replica of the core's last stage at 1/40, loaded by 1/40 of M1's gate and of G1's wiring
-* Sense this copy of G1 rather than DIN in the trim. The last stage's skew then no longer adds to the
-* duty at M1's gate, and the stage can be sized for its edges alone.
-XPR g1r DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=2
-+ ad=4.64 as=9.28 pd=32.58 ps=65.16
-XNR g1r DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=9 nf=1
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMR VSS g1r VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=45 nf=9
-+ ad=7.83 as=7.83 pd=57.58 ps=57.58
-XCR g1r VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-
-* invert the copy, so that the filter and the reference keep their levels near 0.9 V
-XPRS gs g1r VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNRS gs g1r VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* duty trim: gs averaged over 5 ns against 6/11 of VDRVI, integrated on vtrim
+* duty trim: DIN averaged over 5 ns against 9/16 of VDRVI, integrated on vtrim
 * A charge pump on DIN was tried first. The charge that its switch nodes dump into vtrim each cycle
 * moved its balance by 0.03 to 0.05 of duty between corners, so the loop compares averages instead.
 XRF1 dsw avg VSS sky130_fd_pr__res_high_po_0p35 L=24
 XCF1 avg VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
-* While DRV_OK is low, DIN is held high and gs with it: open the filter and park avg at ref, so that the loop
+* While DRV_OK is low, DIN is held high: open the filter and park avg at ref, so that the loop
 * resumes balanced instead of first pulling vtrim down for the filter's settling time.
-XTFN gs DRV_OK dsw VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+XTFN DIN DRV_OK dsw VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTFP gs okb dsw VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XTFP DIN okb dsw VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNAP avg okb ref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference 6/11, eleven matched 10 kohm units, cut by a footer while disabled
-* 6/11: gs then rests high for 6/11 of the period, which centres the duty at M1's gate in its window
-* once the inverse of the replica and the transconductor's own offset are counted
+* reference 9/16, sixteen matched 10 kohm units, cut by a footer while disabled
+* 9/16 rather than 4/7: DIN then rests low for 7/16 of the period, which centres the duty at M1's
+* gate between the slow, cold corner at VDDPA 0.6 V and the fast ones
 XRR1 VDRVI r1 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XRR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XRR3 r2 r3 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XRR4 r3 r4 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR5 r4 ref VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR6 ref r6 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR7 r6 r7 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR8 r7 r8 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR5 r4 r5 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR6 r5 r6 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR7 r6 ref VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR8 ref r8 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XRR9 r8 r9 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XRR10 r9 r10 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR11 r10 rf VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR11 r10 r11 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR12 r11 r12 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR13 r12 r13 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR14 r13 r14 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR15 r14 r15 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+XRR16 r15 rf VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XNRF rf ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCRF ref VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
@@ -279,7 +267,7 @@ XRRB rbh nb VSS sky130_fd_pr__res_high_po_0p35 L=10
 XNRB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* transconductor, vtrim rises while gs is low for more than 5/11 of the period
+* transconductor, vtrim rises while DIN is low for more than 7/16 of the period
 * Low-threshold devices: the inputs sit near 0.9 V at ss_cold, and a standard p-channel load would
 * need 1.2 V of the 1.62 V there.
 XNAT tail nb tn VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1

@@ -10,8 +10,8 @@ import klayout.db as db
 
 # device sizes, kept equal to ip/navec_core.sp
 DEVICES = {
-    "XNL": dict(kind="nfet", width=360.0, length=0.15, fingers=36, columns=2, rows=1),
-    "XPL": dict(kind="pfet", width=1280.0, length=0.15, fingers=128, columns=4, rows=1),
+    "XNL": dict(kind="nfet", width=280.0, length=0.15, fingers=28, columns=2, rows=1),
+    "XPL": dict(kind="pfet", width=640.0, length=0.15, fingers=64, columns=2, rows=1),
     "XM1": dict(kind="nfet", width=1800.0, length=0.15, fingers=360, columns=8, rows=2),
     "XM2": dict(kind="nfet_hv", width=6400.0, length=0.5, fingers=640, columns=8, rows=1),
 }
@@ -334,7 +334,7 @@ def build():
 
     # floorplan, bottom to top: ground bus, XNL and M1, G1, XPL, S2, M2, RFOUT
     x_driver = 0.0
-    x_array = x_driver + max(DEVICES[name]["columns"] for name in ("XNL", "XPL")) * PITCH + 1.0
+    x_array = x_driver + 2 * PITCH + 1.0
     y_tap = 0.0
     y_base = y_tap + 0.6 + 0.6 + GATE_BUS + 0.3
     xnl = Bank("XNL", x_driver, y_base)
