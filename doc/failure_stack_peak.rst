@@ -79,6 +79,23 @@ The G1 duty is read over one period near 20 ns. On the first core, 23 to 81 mA o
 is the last stage's, and read at the drain pin, M1 meets stack_isat at every corner and misses
 stack_drop only at ff_hot (0.101 V). With the faster stage the last stage's share grows to 39 to
 114 mA, and the longer pulse at G1 (0.49 at ss_hot against 0.441 in the driver bench) raises M1's own
-peak as well. The bench is unchanged, so rows stack_isat and stack_drop still read the VSS pin and a
-DIN pulse that is fixed. A bench that reads the drain pin and sets the duty at G1 to the trim's value
-would judge the switch alone.
+peak as well. The stack bench now judges the switch alone. It takes the peak at the drain pin while G1 is high, and
+before that it trims DIN's low time over four transients until G1 is high for 0.43 of the period, the
+design point that its comment had always named. It prints the duty that it reached (g1_duty) and
+fails when that is more than 0.01 from 0.43. The figures below come from ``signoff sim
+signoff/navec.toml stack --corner C --samples 0 -j 1`` on the first drawn core and driver (commit
+202ad50 with this bench), extracted core. Rows stack_isat and stack_drop are met at every corner,
+with only 0.2 mV of margin for the drop at ss_hot.
+
+=========  ==========  ==========  ===========  ==========
+Corner     G1 duty     Peak        M1 drop      isat_ratio
+=========  ==========  ==========  ===========  ==========
+tt         0.430       174 mA      0.078 V      2.09
+ss_hot     0.430       155 mA      0.0998 V     1.37
+ss_cold    0.421       158 mA      0.071 V      1.54
+ff_hot     0.430       183 mA      0.098 V      2.45
+ff_cold    0.430       193 mA      0.053 V      3.16
+=========  ==========  ==========  ===========  ==========
+
+The whole circuit's duty at ss_hot is 0.441 (driver bench), above the bench's 0.43, so M1's drop there
+at the whole circuit's own duty may be a little above 0.1 V. That case is not covered by a row.

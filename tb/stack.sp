@@ -2,8 +2,10 @@
 
 .include $ROOT/tb/board.sp
 
-* switching at the design point, DIN from a bench pulse (duty 0.43 at M1's gate), for the peak current
-Vdin5 dsrc vss5 pulse({vdd} 0 0 30p 30p 226p 512.8p)
+* switching at the design point, DIN from a bench pulse whose width is trimmed below to a duty of 0.43
+* at M1's gate, for the peak current
+.param dinlow = 226p
+Vdin5 dsrc vss5 pulse({vdd} 0 0 30p 30p {dinlow} 512.8p)
 Rdin5 dsrc din5 5
 Vcas5 vcasr5 vss5 {0.97*vdd}
 Rcas5 vcasr5 vcas5 50
@@ -51,11 +53,38 @@ op
 let vs2_on_v = v(xon.s2)
 echo "vs2_on_v = $&vs2_on_v"
 
-* Take the peak switch current from the core's ground pin while G1 is high. The drain current also
-* charges Cp in the off phase and peaks there, far above the switch's own peak.
-tran 2p 24.6n 19.5n 2p
+* trim DIN's low time until G1 is high for 0.43 of the period, as the driver's duty trim holds it;
+* each transient starts a new plot, so the loop keeps its state in variables
+let half = 0.5*vdd
+set half = $&half
+set dinlow = 226e-12
+set duty = 0
+repeat 4
+  alterparam dinlow = $dinlow
+  reset
+  tran 2p 24.6n 19.5n 2p
+  let g1v = v(xswitch.g1) - v(vss5)
+  meas tran g1_rise when g1v=$half rise=1 td=20n
+  set rise = $&g1_rise
+  meas tran g1_fall when g1v=$half fall=1 td=$rise
+  let g1_duty = (g1_fall - g1_rise)/512.8e-12
+  set duty = $&g1_duty
+  echo "stack: DIN low for $dinlow s gives a duty of $duty at G1"
+  let next = $dinlow + (0.43 - g1_duty)*512.8e-12
+  set dinlow = $&next
+end
+let g1_duty = $duty
+if abs(g1_duty - 0.43) > 0.01
+  echo "stack: the duty at G1 did not settle at 0.43"
+  quit 1
+end
+echo "g1_duty = $&g1_duty"
+
+* Take the peak switch current at the drain pin while G1 is high. The core's ground pin also carries
+* the last stage's current, which drains G1's charge while G1 is still high, and the drain current
+* charges Cp in the off phase, but with G1 high the drain sits near 0.2 V and Cp carries almost none.
 let gate_on = (v(xswitch.g1) - v(vss5)) gt 0.9*$&vdd
-let iswitch = i(vground) * gate_on * (time ge 19.5n)
+let iswitch = i(vsense) * gate_on * (time ge 19.5n)
 let ipk = vecmax(iswitch)
 let vdrain5 = v(core5) - v(vss5)
 let peak = 0
