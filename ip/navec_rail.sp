@@ -15,12 +15,12 @@ XBP1 QA PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBP2 QB PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBP3 REFC PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1
+XBP3 REFS PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBP4 NB PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBP5 NT PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBP5 NT PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=32 nf=4
++ ad=6.96 as=9.28 pd=35.48 ps=52.64
 
 * form the PTAT current across R1 with eight emitters to one, and the Veb current in RA and RB
 XQ1 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -40,10 +40,9 @@ XRB EB VSS VSS sky130_fd_pr__res_high_po_0p35 L=570
 XRXA QA EA VSS sky130_fd_pr__res_high_po_0p35 L=165
 XRXB QB EB VSS sky130_fd_pr__res_high_po_0p35 L=165
 
-* tap REF for the set point, REFC above it and REFL below it for the comparators
-XRO1 REFC REF VSS sky130_fd_pr__res_high_po_0p35 L=13
-XRO2 REF REFL VSS sky130_fd_pr__res_high_po_0p35 L=7
-XRO3 REFL VSS VSS sky130_fd_pr__res_high_po_0p35 L=561
+* tap REF for the set point and REFS about 1.4% above it for the shunt
+XRO1 REFS REF VSS sky130_fd_pr__res_high_po_0p35 L=8
+XRO2 REF VSS VSS sky130_fd_pr__res_high_po_0p35 L=568
 
 * hold QA and QB equal
 XBA1 PG QA BT VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=8 nf=1
@@ -77,36 +76,46 @@ XSS PG SX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * compare FB with REF
-XMA1 MD REF MS1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=20 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMA2 OUT1 FB MS2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=20 nf=2
-+ ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMR1 MS1 MT VSS sky130_fd_pr__res_high_po_0p35 L=20
-XMR2 MS2 MT VSS sky130_fd_pr__res_high_po_0p35 L=20
-XML1 MD MD VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-XML2 OUT1 MD VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMT MT NT MTS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=160 nf=4
+XMA1 MD REF MS1 VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=80 nf=4
++ ad=11.6 as=17.4 pd=81.16 ps=121.74
+XMA2 OUT1 FB MS2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=80 nf=4
++ ad=11.6 as=17.4 pd=81.16 ps=121.74
+XMR1 MS1 MT VSS sky130_fd_pr__res_high_po_0p35 L=3
+XMR2 MS2 MT VSS sky130_fd_pr__res_high_po_0p35 L=3
+XML1 MD MD VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=2 W=80 nf=4
++ ad=11.6 as=17.4 pd=81.16 ps=121.74
+XML2 OUT1 MD VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=2 W=80 nf=4
++ ad=11.6 as=17.4 pd=81.16 ps=121.74
+* The tails run whether EN is high or low, since switching them kicks REF through NT and PG.
+XMT MT NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=160 nf=4
 + ad=23.2 as=34.8 pd=161.16 ps=241.74
-XME MTS ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* integrate, with a zero near 500 kHz
-XRZ OUT1 PIZ VSS sky130_fd_pr__res_high_po_0p35 L=30
-XCI VSS PIZ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1200 nf=4
-+ ad=174 as=261 pd=1201.16 ps=1801.74
-XMK OUT1 ENL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* integrate, with a zero near 800 kHz
+XRZ OUT1 PIZ VSS sky130_fd_pr__res_high_po_0p35 L=6
+XCI VSS PIZ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=3000 nf=10
++ ad=435 as=522 pd=3001.16 ps=3601.74
+* hold OUT1 near MN's threshold while disabled, so that the integrator starts near its working level
+* XKN is ten times MN and takes about 100 uA, more than the amplifier can push into VB.
+XMK OUT1 ENL VB VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=40 nf=2
++ ad=5.8 as=11.6 pd=40.58 ps=81.16
+XKP VB PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=320 nf=8
++ ad=46.4 as=58 pd=330.32 ps=440.4
+XKN VB VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100 nf=4
++ ad=14.5 as=17.4 pd=102.32 ps=133.48
 XMP OUT1 VSS VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* set the pass current through the replica MD, about 1/400 of the pass device
-XMN G OUT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=50 nf=1
-+ ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMD G G MDS VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=40 nf=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRMD VDRV MDS VSS sky130_fd_pr__res_high_po_1p41 L=17
+* set the pass current through the replica MD, 1/50 of the pass device
+* MN's source resistor makes the stage's transconductance nearly independent of the load, and limits
+* the gate drive in dropout to about 1 mA. RMD keeps MD's own current bounded once G reaches VSS.
+XMN G OUT1 MNS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* limit MN to about 0.8 mA, which sets the gate drive in dropout and the pass current at start-up
+XML MNS VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=800 nf=20
++ ad=116 as=121.8 pd=816 ps=857.4
+XMD G G MDS VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=320 nf=4
++ ad=46.4 as=58 pd=322.32 ps=483.48
+XRMD VDRV MDS VSS sky130_fd_pr__res_high_po_1p41 L=4
 XPG G ENI VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -114,71 +123,50 @@ XPG G ENI VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=1
 XPASS VDRVI G VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=16000 nf=80
 + ad=2320 as=2378 pd=16023.2 ps=16423.8
 
-* detect FB above REFC
-* This comparator runs from VDRVI, so that its thin-oxide devices never see VDRV.
-XCA1 CD FB CT VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCA2 OUTC REFC CT VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCL1 CD CD VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCL2 OUTC CD VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCT CT NT CTS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=240 nf=4
-+ ad=34.8 as=52.2 pd=241.16 ps=361.74
-XCE CTS ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* square OUTC up, since its low level is the tail node
-XSP1 SHB OUTC VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN1 SHB OUTC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP2 SHG SHB VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSN2 SHG SHB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* turn the pass device off while FB is above REFC
-XOV OVB SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XOL OVB VSS VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.42 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPU G OVB VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=60 nf=4
-+ ad=8.7 as=11.6 pd=62.32 ps=92.9
-
-* pull the gate down while FB is below REFL, for start-up and the RF arrival
-XDA1 OUTD FB DT VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDA2 DD REFL DT VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=8 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDL1 OUTD DD VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDL2 DD DD VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDT DT NT DTS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=40 nf=2
-+ ad=5.8 as=11.6 pd=40.58 ps=81.16
-XDE DTS ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* square OUTD up with a high trip point, since its resting level can sit near 1 V
-XDP1 DNB OUTD VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDN1 DNB OUTD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=0.42 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDP2 DNG DNB VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDN2 DNG DNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN G DNG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* filter REF
+* filter REF and REFS against the amplifiers' kickback
 XRF VSS REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=100 nf=1
 + ad=29 as=29 pd=200.58 ps=200.58
+XRFS VSS REFS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=10 W=100 nf=1
++ ad=29 as=29 pd=200.58 ps=200.58
 
-* bleed 200 uA, so that the output pole stays above 30 kHz with no load
-XRL VDRVI VSS VSS sky130_fd_pr__res_high_po_0p35 L=9
+* compare FB with REFS, on VDRVI
+XHA1 HD FB HC VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+XHA2 HB REFS HC VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+XHT HC NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=240 nf=4
++ ad=34.8 as=52.2 pd=241.16 ps=361.74
+
+* mirror each side's current five times, FB's into HX and REFS's into a sink at HX, so that
+* only FB's excess over REFS reaches the shunt's replica, 1/600 of the shunt
+XHP1 HD HD VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4
++ ad=4.64 as=6.96 pd=34.32 ps=52.48
+XHP2 HX HD VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=160 nf=20
++ ad=23.2 as=25.52 pd=167.32 ps=188.06
+XHPB HB HB VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4
++ ad=4.64 as=6.96 pd=34.32 ps=52.48
+XHPS HQ HB VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=160 nf=20
++ ad=23.2 as=25.52 pd=167.32 ps=188.06
+XHQ HQ HQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+* XHR is a tenth wider than XHQ, so that the shunt stays off with FB and REFS equal
+XHR HX HQ VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=22 nf=2
++ ad=3.19 as=6.38 pd=22.58 ps=45.16
+XHN HX HX VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2.5 nf=1
++ ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* sink about 1 uA at HX, so that XHP2's leakage when hot does not reach the shunt
+XHL HX NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* discharge the integrator with a copy of the shunt's current, so that the series loop takes
+* back the load within tens of ns and the shunt does not burn it for the integrator's whole slew
+XHK PIZ HX VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=2.5 nf=1
++ ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* shunt VDRVI to VSS
+XSH VDRVI HX VSS VSS sky130_fd_pr__nfet_01v8 L=0.35 W=1500 nf=50
++ ad=217.5 as=226.2 pd=1558 ps=1615
 
 * decouple VDRVI, about 4 nF
 * Thin oxide triples the capacitance of the area, and VDRVI never comes near its rating.
@@ -188,7 +176,7 @@ XCO VSS VDRVI VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=260000 nf=2600
 .ends navec_rail_core
 
 .subckt navec_rail_divider VDRVI FB VSS
-XRD1 VDRVI FB VSS sky130_fd_pr__res_high_po_1p41 L=30
+XRD1 VDRVI FB VSS sky130_fd_pr__res_high_po_1p41 L=29
 XRD2 FB VSS VSS sky130_fd_pr__res_high_po_1p41 L=64
 * filter FB over about 3 ns, so that the shunt sees the rail's level rather than each cycle's ripple
 XCD FB VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
