@@ -82,3 +82,44 @@ loaded level to 1.64 V (ff_hot) and 1.71 V (ff_cold) but the peak to 1.93 and 1.
 bench. This is open. A fix needs an error amplifier that can slew OUT1 over MN's whole range within
 about 20 ns (a class-AB output stage, or the amplifier driving the gate directly with the replica removed),
 after which the undershoot comparator can go and the overshoot path acts only on a load stop.
+
+Linear series loop with a shunt clamp
+-------------------------------------
+
+Both comparators were removed. The series loop is now linear (an amplifier with a PI network
+driving MN and the 1/50 replica MD), and a thin-oxide shunt on VDRVI, driven by a current-mode
+amplifier that compares FB with REFS 1.4% above REF, catches the load stops. Every figure below
+comes from the schematic, from the rail's block bench
+(``signoff sim signoff/navec.toml rail --corner C --samples 0 -j 1``) on intermediate versions
+that are not kept, in the order they were tried.
+
+==================================================================  =======  =======  ===========
+Version                                                             Peak     Peak     Quiet rail
+                                                                    ff_hot   ff_cold  current
+==================================================================  =======  =======  ===========
+First cut, the amplifiers' tails switched by ENI                    1.814 V  1.835 V  2.9 mA
+Shunt subtraction from the REFS side's own current                  1.826 V  1.832 V  2.2 to 2.6 mA
+Tails running whether EN is high or low                             1.842 V  1.849 V  1.3 to 2.2 mA
+MN without its source resistor, so that G reaches VSS in dropout    1.865 V  1.894 V  12 to 13 mA
+Integrator discharged by a copy of the shunt current                1.865 V  1.894 V  1.7 to 2.1 mA
+==================================================================  =======  =======  ===========
+
+The first cut looked good only because the enable edge pulled REF about 20 mV low for the whole
+run, and with the tails always on REF sat where the operating point puts it, so the set point and
+the peaks rose by about 15 mV. A subtraction of half the tail current from FB's side set the
+shunt's threshold by the ratio of two mirrors, which moved it by 30 mV between -40 and 85 C and
+left the shunt on in steady state at ff_hot, and short thin-oxide mirrors (L 0.15 um) on VDRVI
+made it worse through their drain conductance. Subtracting the REFS side's own mirrored current at
+HX, with mirrors of L 0.5 um, fixed the threshold. The replica MD with its source resistor and a
+degenerated MN could not pull G below about 0.45 V, which gave 92 mV of dropout at tt and 71 mV
+at ss_hot. Without MN's resistor the dropout is met, but the integrator, slewed by the amplifier's
+45 uA into 35 pF, left the shunt carrying 10 mA for hundreds of ns after start-up and after each
+load stop. XHK, a copy of the shunt current into the integrator, ended that.
+
+What is left is the start-up overshoot. From EN, the loop is saturated while VDRVI ramps at about
+20 mV/ns, the integrator winds up, and the shunt reaches its threshold only 3 to 4 ns before the
+peak. Three fixes were tried and none kept. A limit of 0.8 mA on MN (XML) does not limit the pass
+current, because RMD compresses the mirror at high current. A ramp of that limit over 150 ns
+after EN left the loop saturated longer, so the peak rose to 1.872 V (ff_hot) and 1.891 V
+(ff_cold). A clamp of the integrator node near MN's working level, from a PMOS referenced to VB,
+cost 6 to 40 mV of dropout at tt, since dropout itself needs the integrator high.
