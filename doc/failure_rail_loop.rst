@@ -123,3 +123,7 @@ current, because RMD compresses the mirror at high current. A ramp of that limit
 after EN left the loop saturated longer, so the peak rose to 1.872 V (ff_hot) and 1.891 V
 (ff_cold). A clamp of the integrator node near MN's working level, from a PMOS referenced to VB,
 cost 6 to 40 mV of dropout at tt, since dropout itself needs the integrator high.
+
+Over 30 mismatch samples at ff_cold (``signoff sim signoff/navec.toml rail --corner ff_cold
+--samples 30 -j 2``) the version kept gave peaks from 0.004 to 1.977 V, because REF spreads from
+0.72 to 1.57 V. The cause is the reference, not the loop (see "Local rail").

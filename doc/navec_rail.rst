@@ -64,9 +64,10 @@ Shunt clamp
 A thin-oxide differential pair on VDRVI compares FB with REFS. Each side's current is mirrored five
 times, FB's into HX and REFS's into a sink at HX, so that only FB's excess over REFS reaches the
 shunt's replica XHN (1/600 of the shunt XSH, 1500/0.35 um). The shunt therefore conducts only
-leakage while FB is below REFS and reaches 25 mA within about 20 mV above its threshold (DC,
-schematic: 30 uA at 1.778 V and 25 mA at 1.817 V at ff_hot, 30 uA at 1.803 V and 25 mA at
-1.824 V at ff_cold, with the series loop's set point near 1.78 V).
+leakage while FB is below REFS and reaches 25 mA within about 20 mV above its threshold. A DC
+sweep of VDRVI on the schematic, outside the project's benches, gave 30 uA at 1.778 V and 25 mA at
+1.817 V at ff_hot, and 30 uA at 1.803 V and 25 mA at 1.824 V at ff_cold, with the series loop's
+set point near 1.78 V.
 
 XHK, a 1/600 copy of the shunt on the integrator node PIZ, discharges the integrator while the shunt
 conducts, so that the series loop takes the load back after a load stop instead of leaving the
@@ -104,15 +105,61 @@ its nominal run already (see Open items). At ff the quiet level and current are 
 from the start-up overshoot at 350 to 395 ns, with the shunt conducting, and the loaded level is
 still recovering from the sag at the RF's start (from 1.78 V to 1.648 V at ff_hot).
 
+Mismatch
+~~~~~~~~
+
+``signoff sim signoff/navec.toml rail --corner ff_cold --samples 30 -j 2`` on the working tree of
+branch rail3 gave a peak VDRVI from 0.004 to 1.977 V, with 18 of 30 samples above 1.84 V, because
+REF itself spreads from 0.72 to 1.57 V (mean 1.227 V, standard deviation 0.203 V). The series loop
+and the shunt track REF as designed. In the samples with a high REF the rail sits at VDRV, and in
+those with a low REF it regulates far below the driver's range (one sample never starts). The
+bandgap's error amplifier and its lift resistors RXA and RXB act directly on the 54 mV across R1,
+so a few mV of offset moves REF by several percent. The reference must be redesigned before the
+row rail_mismatch means anything (larger and longer amplifier devices, RXA and RXB matched or
+removed, or a larger PTAT voltage).
+
 Whole circuit
 ~~~~~~~~~~~~~
 
 Each run is ``signoff sim signoff/navec.toml BENCH --corner C --samples 0 -j 1`` on the working tree
 of branch rail3, with the drawn core's merged netlist.
 
-WHOLE_TABLE
+=======  ========  ===========================================================================
+Bench    Corner    Result
+=======  ========  ===========================================================================
+pa       tt        Pout 17.54 dBm, PAE 33.5%, pdc 150.7 mW, VDRV current 25.2 mA
+pa       ss_hot    Pout 16.55 dBm, PAE 31.8%, pdc 122.2 mW, VDRV current 21.8 mA
+pa       ff_hot    Pout 17.69 dBm, PAE 30.5%, pdc 172.2 mW, VDRV current 27.6 mA
+stress   ff_hot    margin_v +0.043 V (steady +0.100 V), worst xpa.xdriver.xrestbias.xrf,
+                   Vgs 1.907 V in en_low_3ns
+stress   ff_cold   margin_v -0.008 V (steady +0.072 V), worst xpa.xdriver.xrestbias.xrf,
+                   Vgs 1.958 V in en_low_3ns
+stab     ff_cold   pm_rail_deg 51.3, pm_deg 51.3
+stab     ss_cold   pm_rail_deg 50.2, pm_deg 50.2
+=======  ========  ===========================================================================
+
+pdc is held to 170 mW at tt only. The PAE at ff_hot is now a valid figure, since VDRVI is settled
+in the pa bench's window (it starts from an operating point with EN high). At ff_cold every steady,
+RF-stop and RF-gap case of the stress bench passes, the least by +0.021 V (rf_stop_34 and
+rf_stop_46). The misses are the cases in which EN rises: en_rise and rf_after_en
+(xpa.xdriver.xn3, Vds 1.956 V), from the rail's start-up overshoot, and the EN-low pulses of 1 to
+100 ns (the rest-bias footer xpa.xdriver.xrestbias.xrf, Vgs 1.954 to 1.958 V on ENIV). The stab
+bench measures the rail at VDRV 1.98 V with 25 mA (71 ohm) and 3 mA (593 ohm), so that it
+regulates at every corner.
 
 Open items
 ----------
 
-OPEN_ITEMS
+- The reference spreads by 0.203 V (one standard deviation) over mismatch, so the rail is
+  unusable on a real part and the row rail_mismatch misses by 0.137 V at ff_cold (see Mismatch).
+  This is the first item to fix.
+- The start-up overshoot (1.859 V at ff_hot, 1.884 V at ff_cold) and the load-stop peak (1.841 V
+  and 1.849 V) miss 1.84 V, so the row rail_mismatch misses, and the stress bench misses at
+  ff_cold by 4 to 8 mV in the cases where EN rises. The overshoot comes from the integrator
+  winding up while the loop is saturated during start-up (see "Local rail loop at the fast
+  corners"). Lowering the set point and the shunt's threshold by about 10 mV (XRD1 L 28.5 instead
+  of 29) would buy that margin in every case and keep the dropout at tt, but it was not run.
+- At ff the rail is still recovering 250 ns after start-up and after the RF's start, because the
+  integrator slews slowly. The pa bench starts from an operating point with EN high and is not
+  affected.
+- The startup bench was not run at ss_cold on this version.
