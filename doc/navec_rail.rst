@@ -136,6 +136,7 @@ stress   ff_cold   margin_v -0.008 V (steady +0.072 V), worst xpa.xdriver.xrestb
                    Vgs 1.958 V in en_low_3ns
 stab     ff_cold   pm_rail_deg 51.3, pm_deg 51.3
 stab     ss_cold   pm_rail_deg 50.2, pm_deg 50.2
+startup  ss_cold   settle_ns 403.2 (VCAS), settle_vdrvi_ns 50.4, vdrvi_droop_pct 29.6
 =======  ========  ===========================================================================
 
 pdc is held to 170 mW at tt only. The PAE at ff_hot is now a valid figure, since VDRVI is settled
@@ -145,7 +146,8 @@ rf_stop_46). The misses are the cases in which EN rises: en_rise and rf_after_en
 (xpa.xdriver.xn3, Vds 1.956 V), from the rail's start-up overshoot, and the EN-low pulses of 1 to
 100 ns (the rest-bias footer xpa.xdriver.xrestbias.xrf, Vgs 1.954 to 1.958 V on ENIV). The stab
 bench measures the rail at VDRV 1.98 V with 25 mA (71 ohm) and 3 mA (593 ohm), so that it
-regulates at every corner.
+regulates at every corner. The startup bench now follows VDRVI rather than VDRV, so its droop
+figure includes the rail's own rise after EN.
 
 Open items
 ----------
@@ -162,4 +164,5 @@ Open items
 - At ff the rail is still recovering 250 ns after start-up and after the RF's start, because the
   integrator slews slowly. The pa bench starts from an operating point with EN high and is not
   affected.
-- The startup bench was not run at ss_cold on this version.
+- The benches function, idle, ctrl, trim, bias and crossings were not run with the rail. The idle
+  bench still takes the first driver inverter's rest level over VDRV, not over VDRVI.
