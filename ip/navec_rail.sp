@@ -9,8 +9,7 @@ XIN ENL ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirror the reference current
-* The reference runs whether EN is high or low. Its thin-oxide devices then never see more than
-* about 1.3 V, whereas switching them off would leave some with the whole of VDRV across them.
+* The reference runs whether EN is high or low, so that REF is valid before EN rises.
 XBP1 QA PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBP2 QB PG VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1
@@ -58,7 +57,7 @@ XBT BT NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=8 nf=1
 XBN NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* bias the other tails from their own diode, so that their enable edges do not kick the reference
+* bias the other tails from their own diode
 XTN NT NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTC VSS NT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=100 nf=1
@@ -106,8 +105,7 @@ XMP OUT1 VSS VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.42 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * set the pass current through the replica MD, 1/50 of the pass device
-* MN's source resistor makes the stage's transconductance nearly independent of the load, and limits
-* the gate drive in dropout to about 1 mA. RMD keeps MD's own current bounded once G reaches VSS.
+* RMD keeps MD's own current bounded once G nears VSS in dropout.
 XMN G OUT1 MNS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 * limit MN to about 0.8 mA, which sets the gate drive in dropout and the pass current at start-up
