@@ -19,10 +19,13 @@ ENI      input     Enable at the VDRV level from navec_enable
 VSS      ground    Common ground
 =======  ========  ======================================================================
 
-In ip/navec.sp, navec_decap decouples VDRVI, and navec_enable makes ENIV and ENBV, copies of ENI
-and ENB that swing to VDRVI, for navec_input and navec_driver. navec_bias and the rail keep ENI and
-ENB, since every device they drive is thick oxide. DRV_OK swings to VDRVI into navec_bias, which
-only holds its thick-oxide PMOS off harder than VDRV would.
+ip/navec.sp does not use navec_rail in this release, because its reference does not hold under
+mismatch (see Mismatch), so VDRVI is still VDRV. The wiring that the rail is built for was run at
+commit 4c7c93d, which gives the whole-circuit figures below. There navec_decap decouples VDRVI, and
+navec_enable makes ENIV and ENBV, copies of ENI and ENB that swing to VDRVI, for navec_input and
+navec_driver. navec_bias and the rail keep ENI and ENB, since every device they drive is thick
+oxide. DRV_OK swings to VDRVI into navec_bias, which only holds its thick-oxide PMOS off harder than
+VDRV would.
 
 While EN is low the pass device's gate is held at VDRV and the integrator at the level where MN
 barely conducts, so VDRVI decays toward VSS through the divider and the thin-oxide blocks see no
@@ -84,7 +87,7 @@ Block bench
 ``signoff sim signoff/navec.toml rail --corner C --samples 0 -j 1`` (tb/rail.sp: the rail with
 navec_decap, the board's VDRV bondwire, 3 mA of static load while enabled and 10 pC a cycle at
 1.95 GHz while the RF runs, from EN low through start-up, RF from 400 to 700 ns and from 800 to
-1000 ns, and EN low at 1100 ns), on the working tree of branch rail3.
+1000 ns, and EN low at 1100 ns), at commit 4c7c93d.
 
 =========  ==========  ==========  =========  ==========  ==========  ==========  ==========
 Corner     VDRVI, no   VDRVI at    VDRV less  Peak VDRVI  Peak after  Lowest      Rail's own
@@ -108,8 +111,8 @@ still recovering from the sag at the RF's start (from 1.78 V to 1.648 V at ff_ho
 Mismatch
 ~~~~~~~~
 
-``signoff sim signoff/navec.toml rail --corner ff_cold --samples 30 -j 2`` on the working tree of
-branch rail3 gave a peak VDRVI from 0.004 to 1.977 V, with 18 of 30 samples above 1.84 V, because
+``signoff sim signoff/navec.toml rail --corner ff_cold --samples 30 -j 2`` at commit 4c7c93d
+gave a peak VDRVI from 0.004 to 1.977 V, with 18 of 30 samples above 1.84 V, because
 REF itself spreads from 0.72 to 1.57 V (mean 1.227 V, standard deviation 0.203 V). The series loop
 and the shunt track REF as designed. In the samples with a high REF the rail sits at VDRV, and in
 those with a low REF it regulates far below the driver's range (one sample never starts). The
@@ -121,8 +124,8 @@ removed, or a larger PTAT voltage).
 Whole circuit
 ~~~~~~~~~~~~~
 
-Each run is ``signoff sim signoff/navec.toml BENCH --corner C --samples 0 -j 1`` on the working tree
-of branch rail3, with the drawn core's merged netlist.
+Each run is ``signoff sim signoff/navec.toml BENCH --corner C --samples 0 -j 1`` at commit
+4c7c93d, with the drawn core's merged netlist.
 
 =======  ========  ===========================================================================
 Bench    Corner    Result
@@ -164,5 +167,7 @@ Open items
 - At ff the rail is still recovering 250 ns after start-up and after the RF's start, because the
   integrator slews slowly. The pa bench starts from an operating point with EN high and is not
   affected.
+- The rail is not wired into ip/navec.sp until the reference holds, so the figures under "Whole
+  circuit" come from commit 4c7c93d, and the stab and rail benches run the rail on its own.
 - The benches function, idle, ctrl, trim, bias and crossings were not run with the rail. The idle
   bench still takes the first driver inverter's rest level over VDRV, not over VDRVI.

@@ -20,6 +20,7 @@ BENCHES = [
     ("navec_driver", "driver"),
     ("navec_core", "stack"),
     ("navec_bias, navec_enable, navec_decap", "bias"),
+    ("navec_rail", "rail"),
     ("every feedback loop", "stab"),
     ("whole circuit without RF", "idle"),
 ]
