@@ -110,8 +110,9 @@ bench in ``signoff run signoff/navec.toml`` on 2026-12-23, on the schematic.
        VDRV at 1.98 V, and no row sees it.
      - navec_rail must hold its peak VDRVI, with the reference spread over mismatch and the ripple,
        within the rating at ff_hot and ff_cold.
-     - Row rail_mismatch, 30 samples at ff_hot and ff_cold on the rail bench. It misses, since the
-       rail's nominal peak is already 1.865 and 1.893 V, and is listed in signoff/pending.
+     - Row rail_mismatch, 30 samples at ff_hot and ff_cold on the rail bench. It misses and is
+       listed in signoff/pending. The rail's bandgap reference spreads by 0.203 V (one standard
+       deviation) over the samples, which puts the worst peak at 1.977 V (see "Local rail").
 
 Review of the first circuit
 ---------------------------
@@ -146,11 +147,13 @@ the drawn core's merged extracted netlist unless they say otherwise.
      - serious
      - On an ideal 1.92 V VDRVI, ENI and ENB still reach thin-oxide gates at 1.98 V, and driver
        logic overshoots VDRVI by 85 to 110 mV, so stress at ff_cold stays at -0.134 V.
-     - Open. Three cuts of navec_rail were built. The first locked up near 1.15 V when it started
+     - Open. Four cuts of navec_rail were built. The first locked up near 1.15 V when it started
        at ff_cold (see "Local rail start-up at ff"), the second fought its own shunt and put thin
-       oxide on VDRV, and the third, all thick oxide on VDRV and without a shunt, limit-cycles at
-       ff while the RF runs (see "Local rail loop at the fast corners"). The third is in the
-       project with its bench and rows, and ip/navec.sp does not use it yet.
+       oxide on VDRV, and the third limit-cycled at ff while the RF runs (see "Local rail loop at
+       the fast corners"). The fourth, a linear series loop with a shunt clamp on VDRVI, regulates
+       at ff and meets rail_dropout. Wired into navec with ENIV and ENBV from VDRVI (commit
+       4c7c93d), it took stress at ff_hot to +0.043 V and at ff_cold to -0.008 V. Its reference
+       does not hold under mismatch, so ip/navec.sp does not use it yet (see "Local rail").
      - rows stress and stress_restart at ff_hot and ff_cold; listed in signoff/pending with
        navec_rail and rail_mismatch
    * - R3
@@ -168,9 +171,9 @@ the drawn core's merged extracted netlist unless they say otherwise.
      - H2 at ss_cold follows M1's slow on-pulse, and fails with 200 fF on G1 instead of 60 fF.
      - The duty trim holds the duty near 0.42 to 0.44 (driver bench at tt and ss_cold). The drawn
        G1 carries 0.88 pF of extracted wiring, so the rows now run on the real load. The rising
-       edge is still about 90 ps at ss_cold, and row gate_rise is listed. Three larger sizings met
-       the edges and each broke pdc, the duty or the trim margin (see "Gate edges on the drawn
-       core").
+       edge is still about 90 ps at ss_cold, and row gate_rise is listed. Four attempts met the
+       edges and each broke pdc, the duty, the trim margin or PAE at ff_hot (see "Gate edges on
+       the drawn core").
      - rows duty, gate_rise and h2 at ss_cold on the extracted core
 
 The lesser cases of the same review:
@@ -178,10 +181,11 @@ The lesser cases of the same review:
 - The pa bench was not settled at the ss corners (0.6 PAE points at ss_hot). It now judges 520 to
   560 ns, where VCAS is within 0.2% of its final value.
 - The stack bench's operating point came from the transient fallback, and its saturation current
-  was read at a drain of 3 V. It now senses the switch's own peak at the core's ground pin, reads
-  M2's saturation current at its knee and M1's drop from a drain sweep, and no analysis falls back
-  (see "Switch peak current in the stack bench"). Rows stack_isat and stack_drop now miss at
-  ss_hot and are listed.
+  was read at a drain of 3 V. It now reads M2's saturation current at its knee and M1's drop from a
+  drain sweep, and no analysis falls back. Once the core was drawn, its ground pin also carried the
+  last stage's current, so the bench now takes the switch's peak at the drain pin and trims DIN
+  until G1's duty is 0.43 (see "Switch peak current in the stack bench"). Rows stack_isat and
+  stack_drop are met at every corner, the drop at ss_hot by 0.2 mV.
 - The rest-bias mismatch row ran at tt only. Row rest_level_mismatch now runs 30 samples at tt and
   ss_cold, and is met at both (0.99992 worst at ss_cold).
 - The duty trim loop had no margin run. The trim bench now breaks it at the trim device's gate with

@@ -46,7 +46,8 @@ The figures of the whole circuit come from `signoff sim signoff/navec.toml BENCH
 --samples 0 -j 1` at each corner on commit 41445cd (2026-12-23), the drawn core's merged netlist
 with the schematic blocks. The stress margins and the mismatch rows come from `signoff run
 signoff/navec.toml` in the CI run of commit a064b13 (fresh clone, empty HOME), whose circuits are
-the same. Over its mismatch samples at tt, the output power is at least 17.64 dBm, the VDDPA
+the same. The phase margin comes from the stab bench on commit 6e38909, which also measures
+navec_rail's loop on its own. Over its mismatch samples at tt, the output power is at least 17.64 dBm, the VDDPA
 current with no drive at most 1.4 nA, and the first inverter's resting output at least 0.994 of
 VDRV (also over 30 samples at ss_cold).
 
@@ -62,7 +63,7 @@ VDRV (also over 30 samples at ss_cold).
 | VDDPA current, EN low | at most 20 uA | 1.4 nA | | met |
 | VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | | met |
 | Voltage stress margin, every device and sequence | at least 0 V | +0.022 V | -0.168 V at ff_cold | met at tt, ss_hot and ss_cold, missed at ff |
-| Least phase margin (input stage and replica) | at least 45 deg | 77.6 deg | 75.8 deg at ss_hot | met |
+| Least phase margin (input stage, replica and navec_rail on its own) | at least 45 deg | 51.1 deg | 50.2 deg at ss_cold | met |
 | Start-up, enable to settled biases | at most 1000 ns | | 383.7 ns at ss_hot | met |
 | Core alone into the board network (signoff/navec_core.toml) | at least 15 dBm | 17.52 dBm | 16.33 dBm at ss_cold | met |
 | Stretch: Pout at tt | at least 18 dBm | 17.67 dBm | | missed |
@@ -70,20 +71,30 @@ VDRV (also over 30 samples at ss_cold).
 | Model rows | | | | not built yet |
 
 The stress margin misses at ff because the thin oxide of the driver runs from VDRV at 1.98 V, as
-navec_rail is not used yet, and its logic overshoots VDRV there. At tt it is met by 22 mV, at ss_hot by
+navec_rail is not used yet, and its logic overshoots VDRV there. With the rail wired in (commit
+4c7c93d, same benches) it was +0.043 V at ff_hot and -0.008 V at ff_cold, but the rail's reference
+does not hold under mismatch yet (see "Blocks not built yet"). At tt it is met by 22 mV, at ss_hot by
 138 mV and at ss_cold by 150 mV, now that the on-time cut's floating nodes are held (see "Thin-oxide overshoot in
 the on-time cut"). The cascode M2 keeps at least 1.46 V of margin over every RF stop at eight phases
 of the cycle, every gap and every EN-low pulse.
 
 The project's own rows hold the block budgets and the cases found in review. The switch duty is held
 by a trim loop within 0.418 to 0.445 at every corner (driver bench), and the trim loop keeps at
-least 59.6 deg of phase margin (trim bench; 59.6 deg at ss_cold, 61.1 deg at ff_cold). These rows
-miss and stand in signoff/pending: the gate edges at ss_cold (rise 90 ps, fall 61 ps against
-60 ps, with the drawn G1's 0.88 pF of wiring), M2's knee current over the switch's peak (1.23 at
-ss_hot against 1.3), M1's drop at the peak (0.113 V at ss_hot against 0.1 V), and the rail rows. The
-three sizings tried for the gate edges each broke pdc, the duty or the trim margin, and are
+least 59.6 deg of phase margin (trim bench; 59.6 deg at ss_cold, 61.1 deg at ff_cold). The stack
+bench takes the switch's peak at the drain pin with G1's duty trimmed to 0.43, and M2's knee current
+is at least 1.37 times that peak (ss_hot) and M1's drop at most 0.0998 V (ss_hot), against 1.3 and
+0.1 V (`signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1` on commit 75b785d,
+extracted core). These rows miss and stand in signoff/pending: the gate edges at ss_cold (rise
+90 ps, fall 61 ps against 60 ps, with the drawn G1's 0.88 pF of wiring) and rail_mismatch. The
+four attempts at the gate edges each broke pdc, the duty, the trim margin or PAE at ff_hot, and are
 recorded in "Gate edges on the drawn core". The core's gate and current-path resistances,
 computed from its geometry, are within their budgets.
+
+The load-pull was rerun on the drawn core's extracted netlist ("Load-pull of the drawn core", from
+`python3 tb/loadpull.py --drawn` on commit e3ac89f). The network of tb/board.sp (16 ohm, X/R -0.15)
+gives 17.7 dBm, 33.9% and -38.2 dBc at a duty of 0.426 there, while the best point in the duty
+window (12 ohm, X/R 0) gives 18.1 dBm, 37.0% and -36.0 dBc. The network is kept, since the lower
+load raises the switch's peak current, on which M1's drop has no margin left.
 
 ### Runs
 
@@ -126,11 +137,14 @@ CI runs `.ci/run`, which installs the packages that these commands use and then 
 ## Blocks not built yet
 
 navec_rail, the local rail of every thin-oxide block, is built (ip/navec_rail.sp) and runs on its own
-bench, but ip/navec.sp does not use it in this release, so VDRVI is VDRV and thin oxide sees 1.98 V at
-the fast corners against its 1.95 V rating. The rail is in dropout at tt and ss_cold within 50 mV,
-misses its drop at ss_hot (74.8 mV), and limit-cycles at ff while the RF runs, with a peak VDRVI of
-1.865 V at ff_hot and 1.893 V at ff_cold against 1.84 V (see "Local rail" and "Local rail loop at the
-fast corners"). The Python model and the planted circuit fault that moves a model figure are not built
+bench and in the stab bench, but ip/navec.sp does not use it in this release, so VDRVI is VDRV and
+thin oxide sees 1.98 V at the fast corners against its 1.95 V rating. A linear series loop with a
+shunt clamp on VDRVI regulates at ff without a limit cycle and is in dropout within 50 mV at tt
+(34.2 mV), ss_hot (43.7 mV) and ss_cold (37.6 mV), so row rail_dropout is met. Its bandgap
+reference spreads by 0.203 V (one standard deviation) over 30 mismatch samples at ff_cold, so the
+peak VDRVI reaches 1.977 V against 1.84 V and one sample does not start, and its nominal peak at ff
+(1.859 V at ff_hot, 1.884 V at ff_cold, from start-up) also misses. The figures come from the rail
+bench at commit 4c7c93d (schematic). See "Local rail" and "Local rail loop at the fast corners". The Python model and the planted circuit fault that moves a model figure are not built
 yet either. Each of these stands in signoff/pending.
 
 ## Files
