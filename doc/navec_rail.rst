@@ -163,7 +163,13 @@ Open items
   ff_cold by 4 to 8 mV in the cases where EN rises. The overshoot comes from the integrator
   winding up while the loop is saturated during start-up (see "Local rail loop at the fast
   corners"). Lowering the set point and the shunt's threshold by about 10 mV (XRD1 L 28.5 instead
-  of 29) would buy that margin in every case and keep the dropout at tt, but it was not run.
+  of 29) was run on a working copy of commit 551e632 with the wiring of commit 4c7c93d, not kept.
+  The rail bench kept its drop within 50 mV (34.3 mV at tt, 43.7 mV at ss_hot, 37.7 mV at
+  ss_cold), and the stress bench gave +0.051 V at ff_hot and -0.0025 V at ff_cold, where only the
+  cases in which EN rises (en_rise, rf_after_en) miss, from the start-up overshoot. Row
+  stress_restart was met there (+0.0001 V). Each figure comes from ``signoff sim
+  signoff/navec.toml BENCH --corner C --samples 0`` on the schematic with the drawn core's merged
+  netlist.
 - At ff the rail is still recovering 250 ns after start-up and after the RF's start, because the
   integrator slews slowly. The pa bench starts from an operating point with EN high and is not
   affected.
