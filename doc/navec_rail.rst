@@ -157,8 +157,11 @@ Peak after load stop    1.842 V     1.822 V     1.867 V     9.8 mV
 VDRVI, no RF            1.815 V     1.794 V     1.841 V     10.4 mV
 ======================  ==========  ==========  ==========  ==========
 
-The peak stays within 20 mV of its nominal, so the row rail_mismatch misses by the nominal run's
-start-up overshoot (1.878 V) plus about 20 mV of spread, in all 30 samples. The earlier bandgap
+The same run at ff_hot (``--corner ff_hot``) gives REF from 1.2106 to 1.2372 V (standard deviation
+5.8 mV) and a peak VDRVI from 1.845 to 1.880 V against 1.860 V nominal, and every sample starts
+within 142 to 159 ns. The peak stays within 20 mV of its nominal at both corners, so the row
+rail_mismatch misses by the nominal run's start-up overshoot plus about 20 mV of spread, in all
+30 samples at each corner. The earlier bandgap
 spread REF from 0.72 to 1.57 V over the same samples (see "Local rail loop at the fast corners").
 
 Stability
