@@ -127,3 +127,26 @@ cost 6 to 40 mV of dropout at tt, since dropout itself needs the integrator high
 Over 30 mismatch samples at ff_cold (``signoff sim signoff/navec.toml rail --corner ff_cold
 --samples 30 -j 2``) the version kept gave peaks from 0.004 to 1.977 V, because REF spreads from
 0.72 to 1.57 V. The cause is the reference, not the loop (see "Local rail").
+
+Reference under mismatch, not kept
+----------------------------------
+
+The reference kept with the linear rail spreads by 0.203 V (one standard deviation of REF over 30
+samples at ff_cold), because its amplifier's offset and the mismatch of its lift resistors RXA and
+RXB act on the 54 mV across R1. A redesign at commit 2edb98d removed the lift resistors (the PNP
+bases and the lower ends of RA and RB sit on a common node about 0.2 V up), used 24 emitters
+against one, made the mirrors 80/20 um with 90 mV of degeneration and the amplifier 80/20 um, and
+took the tails' bias from a diode of their own. On its own bench it held REF to 5.95 mV (one
+standard deviation) at ff_cold and 5.8 mV at ff_hot, every sample started, and the peak VDRVI over
+the samples was 1.860 to 1.898 V at ff_cold and 1.845 to 1.880 V at ff_hot, so row rail_mismatch
+still missed by the start-up overshoot alone (``signoff sim signoff/navec.toml rail --corner C
+--samples 30 -j 2``, schematic).
+
+It was taken back, because the stab bench, which runs the rail at VDRV 1.98 V at every corner, found
+its operating point at ss_hot with REF at 1.371 V against 1.218 V on the kept reference, so VDRVI sat
+at 1.943 V in dropout and the rail's loop gain never crossed 0 dB
+(``signoff sim signoff/navec.toml stab --corner ss_hot --samples 0 -j 1`` on commit a8b4733). The
+stab bench now fails when any of its loops has no crossing, where it used to print a margin of
+180 deg. Whether the reference itself settles at 1.371 V there in a transient was not run. The
+redesign is the starting point for the next reference, once its level at ss with VDRV at 1.98 V is
+understood.

@@ -71,7 +71,7 @@ CG1 rg1 0 0.2p
 echo "stab: operating point"
 op
 let op_error_mv = 1000 * abs(v(gin) - v(xreference.gin))
-print v(gin) v(xreference.gin) v(rdrain) v(rvb) v(rfull) v(rlight)
+print v(gin) v(xreference.gin) v(rdrain) v(rvb) v(rfull) v(rlight) v(xrailfull.ref) v(xraillight.ref)
 echo "op_error_mv = $&op_error_mv"
 
 * voltage injection, then current injection
@@ -153,6 +153,11 @@ dowhile k < points
     end
   end
   let k = k + 1
+end
+* a loop whose gain never crosses 0 dB has no margin to judge, and is a failure of the bench
+if crossings_input eq 0 or crossings_replica eq 0 or crossings_rail eq 0
+  echo "stab: a loop gain never crosses 0 dB (input $&crossings_input, replica $&crossings_replica, rail $&crossings_rail crossings)"
+  quit 1
 end
 let pm_deg = pm_input_deg
 if pm_replica_deg < pm_deg
