@@ -29,6 +29,8 @@ LBOND = 0.25e-9
 WORKERS = int(os.environ.get("LOADPULL_WORKERS", "3"))
 OUT = os.path.join(ROOT, "build", "loadpull")
 DRAWN = os.path.join(ROOT, "build", "extracted", "navec_core_merged.spice")
+# R and X/R of the point whose network is the default of tb/board.sp
+BOARD_POINT = (16, -0.15)
 DRAWN_OUT = os.path.join(ROOT, "build", "loadpull_drawn")
 DOC = os.path.join(ROOT, "doc")
 LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
@@ -420,14 +422,14 @@ def drawn():
         raise SystemExit(f"{DRAWN} is missing; run make first")
     os.makedirs(DRAWN_OUT, exist_ok=True)
 
-    # the board's own point and a grid around it
+    # a grid around the board's own point
     grid = list(itertools.product([10, 12, 14, 16, 18, 20, 22], [-0.45, -0.3, -0.15, 0.0, 0.15], [0], [0.44, 0.48, 0.52, 0.56]))
     rows = sweep(grid, "drawn core")
     if not rows:
         raise SystemExit("no point of the drawn core's sweep ran")
     write_csv(os.path.join(DRAWN_OUT, "results.csv"), rows)
     chosen = best(rows)
-    same = [row for row in rows if row["r_ohm"] == 16 and row["x_over_r"] == -0.15]
+    same = [row for row in rows if (row["r_ohm"], row["x_over_r"]) == BOARD_POINT]
     board = min(same, key=lambda row: abs(row["duty"] - chosen["duty"])) if same else None
     drawn_report(rows, chosen, board, os.path.join(DOC, "loadpull_drawn.rst"))
     print(f"drawn core: best R {chosen['r_ohm']:g} ohm, X/R {chosen['x_over_r']:g}, duty {chosen['duty']:.3f}, "

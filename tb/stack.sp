@@ -15,8 +15,7 @@ Vdrv5 vdrvsrc5 0 {vdd}
 Vsense drain5 core5 0
 Rrf5 rfin5 0 1meg
 Ren5 en5 0 1meg
-Vground ground5 vss5 0
-Xswitch din5 core5 vcas5 vdrv5 ground5 navec_core
+Xswitch din5 core5 vcas5 vdrv5 vss5 navec_core
 Xboard rfin5 drain5 en5 vdrv5 vss5 0 0 vdrvsrc5 vddpa5 out5 board
 
 * switch on, drain forced; swept for the knee

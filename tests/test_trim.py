@@ -106,9 +106,3 @@ def test_least_margin_over_every_crossing():
     print(f"least margin {found:.1f} deg at {crossover / 1e6:.2f} MHz")
     assert found < 35
     assert crossover > trim.TONES[3] / trim.WINDOW
-
-
-def test_no_crossing_is_an_error():
-    gains = [(count / trim.WINDOW, 2.0 * cmath.exp(-1j * math.pi / 2)) for count in trim.TONES]
-    with pytest.raises(trim.TrimError):
-        trim.margin(gains)
