@@ -1,6 +1,6 @@
 * navec enable buffer
 
-.subckt navec_enable EN ENI ENB VDRV VSS
+.subckt navec_enable EN ENI ENB ENIV ENBV VDRV VDRVI VSS
 
 * pull EN down with about 1 uA, so that an open pin is off
 XPD EN VDRV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=0.42 nf=1
@@ -22,9 +22,22 @@ XP3 ENB ENI VDRV VDRV sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=80 nf=4
 XN3 ENB ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=2
 + ad=4.35 as=8.7 pd=30.58 ps=61.16
 
+* copy ENI and ENB onto VDRVI for the thin-oxide gates, each from the other's phase
+* The inputs swing to VDRV, above these stages' own rail, which only holds the PMOS off harder.
+XP4 ENIV ENB VDRVI VDRVI sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=80 nf=4
++ ad=11.6 as=17.4 pd=81.16 ps=121.7
+XN4 ENIV ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=2
++ ad=4.35 as=8.7 pd=30.58 ps=61.16
+XP5 ENBV ENI VDRVI VDRVI sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=80 nf=4
++ ad=11.6 as=17.4 pd=81.16 ps=121.7
+XN5 ENBV ENI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=30 nf=2
++ ad=4.35 as=8.7 pd=30.58 ps=61.16
+
 * wire estimates
 CWA A VSS 10f
 CWENI ENI VSS 150f
 CWENB ENB VSS 150f
+CWENIV ENIV VSS 150f
+CWENBV ENBV VSS 150f
 
 .ends navec_enable

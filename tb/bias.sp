@@ -18,7 +18,7 @@ Vok oksrc 0 pwl(0 0 40n 0 40.1n {vdd} 700n {vdd} 700.1n 0 720n 0 720.1n {vdd})
 Rok oksrc DRV_OK 1k
 
 * blocks under test
-Xenable EN ENI ENB VDRV 0 navec_enable
+Xenable EN ENI ENB ENIV ENBV VDRV VDRV 0 navec_enable
 Xdecap VDRV VDRV 0 navec_decap
 Xbias VCAS DRV_OK ENI ENB VDRV 0 navec_bias
 

@@ -14,7 +14,7 @@ Xboard rfin rfout en vdrv vss rfsrc ensrc vdrvsrc vddpa out board
 
 .control
 set num_threads=1
-save i(vpa) v(xpa.xcore.g1) v(xpa.xdriver.s1) v(vdrv) v(vss)
+save i(vpa) v(xpa.xcore.g1) v(xpa.xdriver.s1) v(xpa.vdrvi) v(vss)
 tran 50p 700n 0 200p
 
 * currents from the transient, because a failed operating point silently turns into one
@@ -22,7 +22,7 @@ meas tran ipa_off avg i(vpa) from=200n to=300n
 meas tran ipa_nodrive avg i(vpa) from=600n to=700n
 meas tran gate_rest max v(xpa.xcore.g1) from=600n to=700n
 meas tran first_rest min v(xpa.xdriver.s1) from=600n to=700n
-meas tran rail avg v(vdrv) from=600n to=700n
+meas tran rail avg v(xpa.vdrvi) from=600n to=700n
 let ipa_off_ua = -1e6*ipa_off
 let ipa_nodrive_ua = -1e6*ipa_nodrive
 let m1_gate_rest_v = gate_rest

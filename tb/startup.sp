@@ -15,14 +15,14 @@ Xboard rfin rfout en vdrv vss rfsrc ensrc vdrvsrc vddpa out board
 .control
 set num_threads=1
 echo "startup: transient to 900 ns"
-save v(xpa.vcas) v(xpa.xdriver.vb) v(xpa.xinput.gin) v(vdrv) v(en) v(xpa.drv_ok) v(vss)
+save v(xpa.vcas) v(xpa.xdriver.vb) v(xpa.xinput.gin) v(xpa.vdrvi) v(en) v(xpa.drv_ok) v(vss)
 tran 5p 900n 0 5p
 
 * refer every node to the chip's VSS, which bounces on the ground bondwire at f0
 let vcas = v(xpa.vcas) - v(vss)
 let vb = v(xpa.xdriver.vb) - v(vss)
 let gin = v(xpa.xinput.gin) - v(vss)
-let vdrvi = v(vdrv) - v(vss)
+let vdrvi = v(xpa.vdrvi) - v(vss)
 let en = v(en) - v(vss)
 let drv_ok = v(xpa.drv_ok) - v(vss)
 wrdata startup.txt vcas vb gin vdrvi en drv_ok

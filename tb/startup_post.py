@@ -61,7 +61,7 @@ def main():
     else:
         failed.append("DRV_OK")
 
-    # VCAS ripple, and the chip's VDRV droop while enabled
+    # VCAS ripple, and the local rail's lowest level below VDRV while enabled
     window = (t >= final_start) & (t <= final_stop)
     print(f"vcas_ripple_v = {np.ptp(wave[window, NODES['vcas']]):.4f}")
     enabled = (t > T_ENABLE) & (t <= final_stop)
