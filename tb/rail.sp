@@ -29,15 +29,16 @@ Xrail vdrv vdrvi eni 0 navec_rail
 
 .control
 set num_threads=1
-save v(vdrvi) v(vdrv) v(vdrvsrc) i(vdrv) i(vload) v(xrail.xcore.g) v(xrail.xcore.out1) v(xrail.xcore.ovb) v(xrail.xcore.ref) v(xrail.xcore.outc)
+save v(vdrvi) v(vdrv) v(vdrvsrc) i(vdrv) i(vload) v(xrail.xcore.g) v(xrail.xcore.out1) v(xrail.xcore.ref) v(xrail.xcore.reff)
 echo "rail: transient to 1200 ns"
 tran 10p 1200n 0 10p
 
-* start-up: final value before the RF load, then the time to within 2% of it
+* the rail's own current with EN low, and the level after EN with no RF
+meas tran off_supply_a avg i(vdrv) from=5n to=18n
+meas tran off_load_a avg i(vload) from=5n to=18n
+let iq_off_ua = -(off_supply_a + off_load_a) * 1e6
+meas tran vdrvi_off_start_v avg v(vdrvi) from=5n to=18n
 meas tran vdrvi_quiet_v avg v(vdrvi) from=350n to=395n
-let settle_level = 0.98 * vdrvi_quiet_v
-meas tran t_settle when v(vdrvi)=settle_level rise=1
-let settle_ns = (t_settle - 20n) * 1e9
 meas tran supply_a avg i(vdrv) from=350n to=395n
 meas tran load_a avg i(vload) from=350n to=395n
 let iq_ua = -(supply_a + load_a) * 1e6
@@ -49,9 +50,9 @@ let dropout_mv = 1000 * (vdd_v - vdrvi_load_v)
 meas tran vdrvi_min_v min v(vdrvi) from=400n to=1000n
 meas tran vdrvi_peak_v max v(vdrvi) from=0 to=1200n
 meas tran vdrvi_stop_peak_v max v(vdrvi) from=700n to=800n
-meas tran ref_v avg v(xrail.xcore.ref) from=350n to=395n
+meas tran ref_v avg v(xrail.xcore.reff) from=350n to=395n
 meas tran vdrvi_off_v max v(vdrvi) from=1150n to=1200n
-echo "settle_ns = $&settle_ns"
+echo "iq_off_ua = $&iq_off_ua"
 echo "iq_ua = $&iq_ua"
 echo "dropout_mv = $&dropout_mv"
 .endc
