@@ -1,4 +1,4 @@
-navec local rail from enable low, through start-up, RF load, a load stop and enable low
+navec local rail under the driver's load: enable, RF, a load stop and enable low
 
 .include $ROOT/ip/navec_rail.sp
 .include $ROOT/ip/navec_decap.sp

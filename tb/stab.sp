@@ -4,6 +4,7 @@
 * source into f. One run injects voltage, the other current, and the loop gain follows from both
 * (Middlebrook's double injection).
 .include $ROOT/ip/navec_rail.sp
+.include $ROOT/ip/navec_decap.sp
 
 .param vac = 1
 .param iac = 0
@@ -46,21 +47,57 @@ Xrestbias rgate rdrain rvb ENI ENB VDRV 0 navec_driver_restbias
 Vreplica rgate rdrain DC 0 AC {vac}
 Ireplica 0 rdrain DC 0 AC {iac}
 
-* local rail at its full and its light load, from the top of the VDRV range so that it regulates
-* at every corner, with its loop broken at FB
-Vrail RVDRV 0 1.98
-Xrailfull RVDRV rfull rfullx RVDRV 0 navec_rail_core
-Xdividerfull rfull rfullf 0 navec_rail_divider
-Xdecapfull RVDRV rfull 0 navec_decap
-Rfull rfull 0 71
-Vrailfull rfullx rfullf DC 0 AC {vac}
-Irailfull 0 rfullf DC 0 AC {iac}
-Xraillight RVDRV rlight rlightx RVDRV 0 navec_rail_core
-Xdividerlight rlight rlightf 0 navec_rail_divider
-Xdecaplight RVDRV rlight 0 navec_decap
-Rlight rlight 0 593
-Vraillight rlightx rlightf DC 0 AC {vac}
-Iraillight 0 rlightf DC 0 AC {iac}
+* local rail, each case with its loop broken at FB: at VDRV 1.98 V with the full (71 ohm), light
+* (593 ohm) and RF-start (50 ohm) load, then at full load from regulation down into dropout
+Vrail1 rs1 0 1.98
+Xrailcore1 rs1 rv1 rx1 rs1 0 navec_rail_core
+Xraildivider1 rs1 rv1 rf1 0 navec_rail_divider
+Xraildecap1 rs1 rv1 0 navec_decap
+Rrail1 rv1 0 71
+Vinj1 rx1 rf1 DC 0 AC {vac}
+Iinj1 0 rf1 DC 0 AC {iac}
+Vrail2 rs2 0 1.98
+Xrailcore2 rs2 rv2 rx2 rs2 0 navec_rail_core
+Xraildivider2 rs2 rv2 rf2 0 navec_rail_divider
+Xraildecap2 rs2 rv2 0 navec_decap
+Rrail2 rv2 0 593
+Vinj2 rx2 rf2 DC 0 AC {vac}
+Iinj2 0 rf2 DC 0 AC {iac}
+Vrail3 rs3 0 1.98
+Xrailcore3 rs3 rv3 rx3 rs3 0 navec_rail_core
+Xraildivider3 rs3 rv3 rf3 0 navec_rail_divider
+Xraildecap3 rs3 rv3 0 navec_decap
+Rrail3 rv3 0 50
+Vinj3 rx3 rf3 DC 0 AC {vac}
+Iinj3 0 rf3 DC 0 AC {iac}
+Vrail4 rs4 0 1.90
+Xrailcore4 rs4 rv4 rx4 rs4 0 navec_rail_core
+Xraildivider4 rs4 rv4 rf4 0 navec_rail_divider
+Xraildecap4 rs4 rv4 0 navec_decap
+Rrail4 rv4 0 71
+Vinj4 rx4 rf4 DC 0 AC {vac}
+Iinj4 0 rf4 DC 0 AC {iac}
+Vrail5 rs5 0 1.86
+Xrailcore5 rs5 rv5 rx5 rs5 0 navec_rail_core
+Xraildivider5 rs5 rv5 rf5 0 navec_rail_divider
+Xraildecap5 rs5 rv5 0 navec_decap
+Rrail5 rv5 0 71
+Vinj5 rx5 rf5 DC 0 AC {vac}
+Iinj5 0 rf5 DC 0 AC {iac}
+Vrail6 rs6 0 1.80
+Xrailcore6 rs6 rv6 rx6 rs6 0 navec_rail_core
+Xraildivider6 rs6 rv6 rf6 0 navec_rail_divider
+Xraildecap6 rs6 rv6 0 navec_decap
+Rrail6 rv6 0 71
+Vinj6 rx6 rf6 DC 0 AC {vac}
+Iinj6 0 rf6 DC 0 AC {iac}
+Vrail7 rs7 0 1.62
+Xrailcore7 rs7 rv7 rx7 rs7 0 navec_rail_core
+Xraildivider7 rs7 rv7 rf7 0 navec_rail_divider
+Xraildecap7 rs7 rv7 0 navec_decap
+Rrail7 rv7 0 71
+Vinj7 rx7 rf7 DC 0 AC {vac}
+Iinj7 0 rf7 DC 0 AC {iac}
 
 * load of vb: the bias resistor into a copy of the first inverter, with the coupling capacitor to AC ground
 XRB rvb rg1 0 sky130_fd_pr__res_high_po_0p35 L=50
@@ -71,7 +108,7 @@ CG1 rg1 0 0.2p
 echo "stab: operating point"
 op
 let op_error_mv = 1000 * abs(v(gin) - v(xreference.gin))
-print v(gin) v(xreference.gin) v(rdrain) v(rvb) v(rfull) v(rlight) v(xrailfull.ref) v(xraillight.ref)
+print v(gin) v(xreference.gin) v(rdrain) v(rvb) v(rv1) v(rv2) v(rv3) v(rv4) v(rv5) v(rv6) v(rv7) v(xrailcore1.reff)
 echo "op_error_mv = $&op_error_mv"
 
 * voltage injection, then current injection
@@ -92,18 +129,6 @@ let tv_replica = -ac1.v(rdrain) / ac1.v(rgate)
 let ia_replica = -ac2.i(vreplica)
 let ti_replica = (1 - ia_replica) / ia_replica
 let t_replica = (tv_replica * ti_replica - 1) / (tv_replica + ti_replica + 2)
-let tv_full = -ac1.v(rfullf) / ac1.v(rfullx)
-let ia_full = -ac2.i(vrailfull)
-let ti_full = (1 - ia_full) / ia_full
-let t_full = (tv_full * ti_full - 1) / (tv_full + ti_full + 2)
-let tv_light = -ac1.v(rlightf) / ac1.v(rlightx)
-let ia_light = -ac2.i(vraillight)
-let ti_light = (1 - ia_light) / ia_light
-let t_light = (tv_light * ti_light - 1) / (tv_light + ti_light + 2)
-let gain_full = db(t_full)
-let gain_light = db(t_light)
-let phase_full = 180 / pi * cph(t_full)
-let phase_light = 180 / pi * cph(t_light)
 let gain_input = db(t_input)
 let gain_replica = db(t_replica)
 let phase_input = 180 / pi * cph(t_input)
@@ -116,8 +141,6 @@ print dc_gain_input dc_gain_replica
 echo "stab: phase margins"
 let pm_input_deg = 180
 let pm_replica_deg = 180
-let pm_rail_deg = 180
-let crossings_rail = 0
 let crossings_input = 0
 let crossings_replica = 0
 let points = length(gain_input)
@@ -138,25 +161,49 @@ dowhile k < points
       let pm_replica_deg = margin
     end
   end
-  if (gain_full[$&j] ge 0) ne (gain_full[$&k] ge 0)
-    let crossings_rail = crossings_rail + 1
-    let margin = 180 + phase_full[$&k]
-    if margin < pm_rail_deg
-      let pm_rail_deg = margin
-    end
-  end
-  if (gain_light[$&j] ge 0) ne (gain_light[$&k] ge 0)
-    let crossings_rail = crossings_rail + 1
-    let margin = 180 + phase_light[$&k]
-    if margin < pm_rail_deg
-      let pm_rail_deg = margin
-    end
-  end
   let k = k + 1
 end
+* rail cases: each crossing counts; a case at 1.98 V must cross, one from the span only where its
+* gain at DC is above 0 dB, since below that the rail is in dropout and has no loop to judge
+echo "stab: rail loop"
+let pm_rail_deg = 180
+let crossings_rail = 0
+let rail_open = 0
+foreach case 1 2 3 4 5 6 7
+  let tv = -ac1.v(rf$case) / ac1.v(rx$case)
+  let ia = -ac2.i(vinj$case)
+  let ti = (1 - ia) / ia
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let gain = db(t)
+  let phase = 180 / pi * cph(t)
+  let dc_gain = gain[0]
+  let case_pm = 180
+  let case_crossings = 0
+  let k = 1
+  dowhile k < points
+    let j = k - 1
+    if (gain[$&j] ge 0) ne (gain[$&k] ge 0)
+      let case_crossings = case_crossings + 1
+      let margin = 180 + phase[$&k]
+      if margin < case_pm
+        let case_pm = margin
+      end
+    end
+    let k = k + 1
+  end
+  if case_crossings eq 0 and ($case le 3 or dc_gain > 0)
+    let rail_open = rail_open + 1
+  end
+  let crossings_rail = crossings_rail + case_crossings
+  if case_pm < pm_rail_deg
+    let pm_rail_deg = case_pm
+  end
+  echo "rail case $case: dc gain $&dc_gain dB, $&case_crossings crossings, margin $&case_pm deg"
+end
+
 * a loop whose gain never crosses 0 dB has no margin to judge, and is a failure of the bench
-if crossings_input eq 0 or crossings_replica eq 0 or crossings_rail eq 0
-  echo "stab: a loop gain never crosses 0 dB (input $&crossings_input, replica $&crossings_replica, rail $&crossings_rail crossings)"
+if crossings_input eq 0 or crossings_replica eq 0 or rail_open > 0
+  echo "stab: a loop gain never crosses 0 dB (input $&crossings_input, replica $&crossings_replica crossings, $&rail_open rail cases)"
   quit 1
 end
 let pm_deg = pm_input_deg
