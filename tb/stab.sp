@@ -105,6 +105,7 @@ Iinj7 0 rf7 DC 0 AC {iac}
 .nodeset v(xrailcore1.refs)=1.235 v(xrailcore2.refs)=1.235 v(xrailcore3.refs)=1.235 v(xrailcore4.refs)=1.235 v(xrailcore5.refs)=1.235 v(xrailcore6.refs)=1.235 v(xrailcore7.refs)=1.235
 .nodeset v(xrailcore1.reff)=1.23 v(xrailcore2.reff)=1.23 v(xrailcore3.reff)=1.23 v(xrailcore4.reff)=1.23 v(xrailcore5.reff)=1.23 v(xrailcore6.reff)=1.23 v(xrailcore7.reff)=1.23
 .nodeset v(xrailcore1.refsf)=1.235 v(xrailcore2.refsf)=1.235 v(xrailcore3.refsf)=1.235 v(xrailcore4.refsf)=1.235 v(xrailcore5.refsf)=1.235 v(xrailcore6.refsf)=1.235 v(xrailcore7.refsf)=1.235
+.nodeset v(rv1)=1.75 v(rv2)=1.75 v(rv3)=1.75 v(rv4)=1.75 v(rv5)=1.75 v(rv6)=1.76 v(rv7)=1.58
 
 * load of vb: the bias resistor into a copy of the first inverter, with the coupling capacitor to AC ground
 XRB rvb rg1 0 sky130_fd_pr__res_high_po_0p35 L=50
@@ -192,13 +193,8 @@ foreach case 1 2 3 4 5 6 7
     if (gain[$&j] ge 0) ne (gain[$&k] ge 0)
       let case_crossings = case_crossings + 1
       let margin = 180 + phase[$&k]
-      * fold the unwrapped phase back, so that a margin is never read as 180 or more
-      dowhile margin > 180
-        let margin = margin - 360
-      end
-      dowhile margin le -180
-        let margin = margin + 360
-      end
+      * fold the unwrapped phase into one turn
+      let margin = margin - 360 * ceil((margin - 180) / 360)
       if margin < case_pm
         let case_pm = margin
       end
