@@ -130,12 +130,62 @@ In every case VDRVI rises monotonically to its final level. VDRVI reaches 1.3 V 
 Mismatch
 ~~~~~~~~
 
-MISMATCH
+``signoff sim signoff/navec.toml rail --corner C --samples 30 -j 2`` (row rail_mismatch) gave:
+
+=========  ==================  ===========  ==================  ==================
+Corner     Peak VDRVI          Worst        REFF, one standard  VDRV current, EN
+                                            deviation           low
+=========  ==================  ===========  ==================  ==================
+ff_hot     1.773 to 1.835 V    sample 22    6.3 mV              2.13 to 4.70 mA
+ff_cold    1.773 to 1.833 V    sample 22    5.5 mV              2.15 to 3.70 mA
+=========  ==================  ===========  ==================  ==================
+
+Row rail_mismatch is met at both corners, by 4.8 mV at ff_hot. XRX raises the reference's share of
+the set point to about 2.15 times REFF, so one standard deviation of REFF moves the set point by
+about 13 mV. The peak spreads less than the quiet level (25 mV at ff_cold, 36 mV at ff_hot),
+because the shunt's threshold moves with REFF and the peak comes from the shunt. In the samples with
+the highest VDRV current the shunt holds VDRVI with EN low.
 
 Loop stability
 ~~~~~~~~~~~~~~
 
-STAB
+``signoff sim signoff/navec.toml stab --corner C --samples 0 -j 1`` (tb/stab.sp) at commit d7124f9
+breaks the rail's loop at FB (double injection) in seven copies of the rail, each with navec_decap.
+Three run at VDRV 1.98 V with the full (71 ohm, about 25 mA), light (593 ohm, about 3 mA) and
+RF-start (50 ohm, about 35 mA) load, and four at full load from 1.9 V down into dropout. A case at
+1.98 V without a crossing fails the bench, and so does a case from the span whose gain at DC is above
+0 dB. The ss corners with VDRV at 1.98 V come from tb/crossings.toml (``signoff sim
+tb/crossings.toml stab --corner C --samples 0 -j 1``). The bench takes 25 to 45 s of CPU time.
+
+==================  ========  ========  ========  =========  =========  ========  ========
+Corner              1.98 V,   1.98 V,   1.98 V,   1.90 V,    1.86 V,    1.80 V,   1.62 V,
+                    full      light     RF start  full       full       full      full
+==================  ========  ========  ========  =========  =========  ========  ========
+tt                  71.6      59.1      83.1      108.3      106.7      dropout   dropout
+ss_hot              76.2      63.1      92.7      106.9      108.1      dropout   dropout
+ss_cold             63.0      52.1      68.5      116.6      103.0      dropout   dropout
+ff_hot              75.2      71.2      84.6      109.6      106.6      dropout   dropout
+ff_cold             65.4      53.3      72.8      114.7      102.5      dropout   dropout
+x_ss_hot_highdrv    76.2      63.1      92.7      106.9      108.1      dropout   dropout
+x_ss_cold_highdrv   60.9      52.0      68.0      115.3      102.9      dropout   dropout
+==================  ========  ========  ========  =========  =========  ========  ========
+
+Each figure is the phase margin in deg at the only 0 dB crossing. In dropout the gain at DC is
+-33 to -51 dB, and at 1.86 V it is 11.7 to 21.1 dB. The row stability's least margin over every
+loop is 59.1 deg at tt, 63.1 deg at ss_hot, 52.1 deg at ss_cold, 71.2 deg at ff_hot and 53.3 deg at
+ff_cold, and 63.1 and 52.0 deg at the two crossings, each set by the rail at light load. The rails
+run from their own ideal 1.98 V source in every corner, so the two ss corners differ from ss_hot and
+ss_cold only in the input and replica loops.
+
+The bench sets .nodeset values for each rail's REF, REFS, REFF, REFSF and VDRVI, because Newton
+alone does not converge and ngspice's transient fallback can stop before the rails' soft start has
+settled. At x_ss_cold_highdrv the operating point printed by the bench still comes from that
+fallback (VDRVI near 0.84 V), while the AC runs' own operating point regulates, as their margins,
+within 1 deg of those at ss_cold, show.
+
+The same rail bench at those two crossings (``signoff sim tb/crossings.toml rail --corner C
+--samples 0 -j 1``) gave a peak VDRVI of 1.815 V at both, a loaded level of 1.632 V (85 C) and
+1.681 V (-40 C), and a VDRV current with EN low of 1.93 and 1.78 mA.
 
 Whole circuit
 ~~~~~~~~~~~~~
