@@ -41,6 +41,10 @@ tran 1n 150u 0 50n
 meas tran ramp1_peak_v max v(vdrvi)
 meas tran ramp1_ref_peak_v max v(xrail.xcore.ref)
 meas tran ramp1_end_v avg v(vdrvi) from=140u to=150u
+let rise_level = 0.98 * ramp1_end_v
+meas tran ramp1_rise_s when v(vdrvi)=rise_level rise=1
+let ramp1_rise_us = ramp1_rise_s * 1e6
+echo "ramp1_rise_us = $&ramp1_rise_us"
 set ramp1 = "$&ramp1_peak_v"
 
 * VDRV over 5 us with EN high
