@@ -148,5 +148,4 @@ at 1.943 V in dropout and the rail's loop gain never crossed 0 dB
 (``signoff sim signoff/navec.toml stab --corner ss_hot --samples 0 -j 1`` on commit a8b4733). The
 stab bench now fails when any of its loops has no crossing, where it used to print a margin of
 180 deg. Whether the reference itself settles at 1.371 V there in a transient was not run. The
-redesign is the starting point for the next reference, once its level at ss with VDRV at 1.98 V is
-understood.
+cause of that level and the reference that is now kept are in "Local rail reference and set point".

@@ -35,12 +35,13 @@ run from VDRVI. The VDRVI decoupling (about 4 nF, 0.52 mm2 of gate) is a thin-ox
 Reference
 ~~~~~~~~~
 
-A current-mode bandgap on VDRV gives REF (1.22 V) and REFS, 0.35% above it, from one ladder. The
+A current-mode bandgap on VDRV gives REF (1.22 V) and REFS, 0.5% above it, from one ladder. The
 PNP bases and the lower ends of RA and RB sit on BL, about 0.2 V above VSS, so that the amplifier's
-thick-oxide inputs can hold EA and EB, and QB has 24 emitters against QA's one. The mirrors XBP1 to
-XBP3 are 80/20 um with about 0.1 V of degeneration and the amplifier is 80/20 um, because an offset
-there reaches REF about seven times. A 120 by 120 um MIM capacitor on PG makes PG the loop's
-dominant pole (about 70 deg of margin near 75 kHz at ff_cold).
+thick-oxide inputs can hold EA and EB, and QB has 24 emitters against QA's one. The amplifier is
+80/20 um, because its offset reaches REF about seven times, and the mirrors XBP1 to XBP3 are 80/20 um
+with about 0.1 V of degeneration, which keeps their mismatch near 0.2%. A 120 by 120 um MIM
+capacitor on PG makes PG the loop's dominant pole. An AC run outside the project's benches, with the
+loop broken at PG, gave 71 deg of margin at 75 kHz at ff_cold.
 
 The start-up (XSP, XSC, XSN, XSS) pulls PG down until REF passes the threshold of XSN. REF sits at
 1.22 V at every corner, well above that threshold, and carries no capacitance, so the start-up lets
@@ -124,8 +125,9 @@ ff_hot     1.7571 V    1.7571 V    1.7572 V    1.7571 V    1.326 V
 ff_cold    1.7575 V    1.7575 V    1.7576 V    1.7575 V    1.462 V
 =========  ==========  ==========  ==========  ==========  ==========
 
-In every case VDRVI rises monotonically to its final level. VDRVI reaches 1.3 V about 20 us and
-1.7 V about 50 us after a fast ramp, because of the soft start.
+In every case VDRVI rises monotonically to its final level, and after the 1 us ramp it reaches 98%
+of that level 60 us (ff_hot) and 59 us (ff_cold) later, because of the soft start. These figures
+come from commit 53f0621.
 
 Mismatch
 ~~~~~~~~
@@ -149,7 +151,7 @@ the highest VDRV current the shunt holds VDRVI with EN low.
 Loop stability
 ~~~~~~~~~~~~~~
 
-``signoff sim signoff/navec.toml stab --corner C --samples 0 -j 1`` (tb/stab.sp) at commit d7124f9
+``signoff sim signoff/navec.toml stab --corner C --samples 0 -j 1`` (tb/stab.sp) at commit 53f0621
 breaks the rail's loop at FB (double injection) in seven copies of the rail, each with navec_decap.
 Three run at VDRV 1.98 V with the full (71 ohm, about 25 mA), light (593 ohm, about 3 mA) and
 RF-start (50 ohm, about 35 mA) load, and four at full load from 1.9 V down into dropout. A case at
@@ -190,9 +192,43 @@ The same rail bench at those two crossings (``signoff sim tb/crossings.toml rail
 Whole circuit
 ~~~~~~~~~~~~~
 
-WHOLE
+Each run is ``signoff sim signoff/navec.toml BENCH --corner C --samples 0 -j J`` (J is 2 for
+stress, 1 otherwise) with the drawn core's merged netlist, at commit d7124f9 for stress at ff_cold
+and at commit a7f00d0 for the others. The rail's netlist is the same as at commit c9decc9 in both.
+
+=======  ========  ===========================================================================
+Bench    Corner    Result
+=======  ========  ===========================================================================
+stress   ff_cold   margin_v +0.024 V (steady +0.138 V, restart +0.024 V), worst
+                   xpa.xdriver.xnk3, Vgs 1.926 V in en_low_30ns
+stress   ff_hot    margin_v +0.063 V (steady +0.178 V, restart +0.063 V), worst
+                   xpa.xdriver.xnk3, Vgs 1.887 V in en_low_30ns
+pa       tt        Pout 17.62 dBm, PAE 33.5%, pdc 153.7 mW, VDRV current 25.9 mA
+pa       ff_hot    Pout 17.65 dBm, PAE 30.4%, pdc 170.6 mW, VDRV current 27.3 mA
+startup  ss_cold   settle_ns 363.2 (VCAS), settle_vdrvi_ns 18.8, vdrvi_droop_pct 2.2
+=======  ========  ===========================================================================
+
+Rows stress and stress_restart are met at ff_hot and ff_cold, where the rail of commit 4c7c93d gave
++0.043 and -0.008 V. The cases in which EN rises (en_rise +0.046 V and rf_after_en +0.046 V at
+ff_cold) no longer see a start-up of the rail, and the thin-oxide devices of the rail itself are
+not the worst anywhere. The operating point of the stress decks converges by gmin stepping with the
+rail regulating (VDRVI 1.759 V with EN low at ff_cold). pdc is held to 170 mW at tt only. At ff_hot
+PAE is 30.4% against 30.5% with the rail of commit 4c7c93d, whose VDRVI sat about 60 mV higher.
 
 Open items
 ----------
 
-OPEN
+- The series loop's integrator is slow (see Series loop). After the RF starts, VDRVI sags to
+  1.514 V at ff_hot, 1.574 V at ff_cold and 1.481 V at ss, 85 C with VDRV at 1.98 V, and is still 60
+  to 100 mV below its quiet level 300 ns later. The loop's phase margin keeps a faster integrator
+  out of reach with this amplifier. An amplifier whose output current grows with the error (a
+  class-AB stage, or a copy of the shunt amplifier's REFS-side current into PIZ during an
+  undershoot) is the next step. The pa bench starts from an operating point with EN high and does
+  not see the sag.
+- The rail draws 1.7 to 2.75 mA from VDRV with EN low (up to 4.7 mA over mismatch at ff_hot),
+  mostly the pass device's least current, which the shunt burns while nothing loads VDRVI.
+- Row rail_mismatch is met by only 4.8 mV at ff_hot. Through XRX the set point carries REFF about
+  2.15 times, and it moves against VDRV by about 0.44 V per V, so VDRV's own ripple below the
+  loop's bandwidth reaches VDRVI at about 0.44 of its size.
+- ENI is not used inside the rail and can be dropped from navec_rail's instance in ip/navec.sp.
+- The benches function, idle, ctrl, trim, bias and crossings were not run with this rail.
