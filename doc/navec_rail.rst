@@ -79,7 +79,9 @@ exceeds what VDRVI draws, so the shunt holds VDRVI at its threshold.
 Results
 -------
 
-Every figure comes from the schematic, at commit c9decc9 unless another is named.
+Every figure comes from the schematic, at commit c9decc9 unless another is named. Commit 1b4e3c4 only
+corrected XSN's junction areas, and the rail and rail_ramp benches at ff_cold gave the same figures
+there to the last printed digit.
 
 Block bench
 ~~~~~~~~~~~
