@@ -172,6 +172,64 @@ def crossing(t, v, level, t_after, rising=True):
     return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
 
 
+def crossings(t, v, level, t_start, t_stop, rising=True):
+    """Every time in t_start to t_stop at which v crosses level upward (or downward)."""
+    t, v = _signal(t, v)
+    level = _number(level, "level")
+    t_start, t_stop = _window(t, t_start, t_stop)
+    above = v > level
+    if rising:
+        change = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        change = np.flatnonzero(above[:-1] & ~above[1:])
+    times = t[change] + (level - v[change]) * (t[change + 1] - t[change]) / (v[change + 1] - v[change])
+    return times[(times >= t_start) & (times <= t_stop)]
+
+
+def duty_cycle(t, v, level, t_start, cycles):
+    """Share of time above level over whole cycles, from the first rising crossing after t_start."""
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive whole number, not {cycles}")
+    cycles = int(cycles)
+    t, v = _signal(t, v)
+    rises = crossings(t, v, level, t_start, t[-1], rising=True)
+    if rises.size < cycles + 1:
+        raise ValueError(f"{rises.size} rising crossings of {level} after {t_start}, need {cycles + 1}")
+    rises = rises[:cycles + 1]
+    falls = crossings(t, v, level, rises[0], rises[-1], rising=False)
+
+    # one fall between each pair of rises, or the cycles are not clean
+    if falls.size != cycles or np.any(falls <= rises[:-1]) or np.any(falls >= rises[1:]):
+        raise ValueError(f"{falls.size} falling crossings over {cycles} cycles, expected one in each")
+    return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
+
+
+def edge_times(t, v, start_level, end_level, t_start, t_stop):
+    """Transition time from start_level to end_level of every edge that ends in t_start to t_stop.
+
+    A rising edge has end_level above start_level. Each edge runs from the last crossing of
+    start_level to the first crossing of end_level after it, so ringing at either level counts once."""
+    t, v = _signal(t, v)
+    start_level = _number(start_level, "start_level")
+    end_level = _number(end_level, "end_level")
+    if start_level == end_level:
+        raise ValueError("an edge needs two different levels")
+    rising = end_level > start_level
+    starts = crossings(t, v, start_level, t[0], t[-1], rising)
+    ends = crossings(t, v, end_level, t_start, t_stop, rising)
+
+    # pair each end with the last start before it, and keep the first end of each start
+    edges = {}
+    for end in ends:
+        earlier = starts[starts < end]
+        if earlier.size == 0 or earlier[-1] < t_start:
+            continue
+        edges.setdefault(float(earlier[-1]), float(end))
+    if not edges:
+        raise ValueError(f"no whole edge from {start_level} to {end_level} in {t_start} to {t_stop}")
+    return np.array([end - start for start, end in edges.items()])
+
+
 def average(t, v, t_start, t_stop):
     """Time average of v over t_start to t_stop, by trapezoid."""
     t, v = _signal(t, v)

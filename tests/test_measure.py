@@ -135,6 +135,77 @@ def test_crossing_picks_the_asked_edge():
         measure.crossing(t, np.where(t > 20e-9, np.nan, v), 0.5, 0.0)
 
 
+def gate_wave(duty, rise, fall, periods, seed, bounce=0.0):
+    """Trapezoid from 0 to 1.6 V at F0 with linear edges, on an uneven grid; duty counted at mid-swing."""
+    t = uneven_grid(periods, 400, seed)
+    corners_t, corners_v = [], []
+    for k in range(periods + 1):
+        begin = k * PERIOD + 0.1 * PERIOD
+        high = begin + duty * PERIOD
+        corners_t += [begin - rise / 2, begin + rise / 2, high - fall / 2, high + fall / 2]
+        corners_v += [0.0, 1.6, 1.6, 0.0]
+    v = np.interp(t, corners_t, corners_v)
+    return t, v + bounce * np.sin(2 * math.pi * 7 * F0 * t)
+
+
+def test_crossings_lists_every_edge():
+    t = np.linspace(0, 50e-9, 2001)
+    v = np.interp(t, [0, 10e-9, 12e-9, 28e-9, 30e-9, 40e-9, 42e-9, 50e-9], [0, 0, 1, 1, 0, 0, 1, 1])
+    assert list(measure.crossings(t, v, 0.5, 0.0, 50e-9)) == pytest.approx([11e-9, 41e-9], rel=1e-6)
+    assert list(measure.crossings(t, v, 0.5, 0.0, 50e-9, rising=False)) == pytest.approx([29e-9], rel=1e-6)
+    assert measure.crossings(t, v, 0.5, 20e-9, 35e-9).size == 0
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5, 35e-9, 20e-9)
+
+
+@pytest.mark.parametrize("duty", [0.408, 0.62])
+def test_duty_cycle_of_a_trapezoid(duty):
+    # unequal edges, so that a level taken from the wrong side would move the duty
+    t, v = gate_wave(duty, 100e-12, 40e-12, 12, seed=8)
+    found = measure.duty_cycle(t, v, 0.8, 1.5 * PERIOD, 8)
+    print(f"duty {duty}: measured {found:.5f}")
+    assert found == pytest.approx(duty, abs=2e-3)
+    assert measure.duty_cycle(t, 1.6 - v, 0.8, 1.5 * PERIOD, 8) == pytest.approx(1 - duty, abs=2e-3)
+
+
+def test_duty_cycle_needs_whole_cycles():
+    t, v = gate_wave(0.43, 60e-12, 60e-12, 6, seed=9)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, v, 0.8, 1.5 * PERIOD, 8)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, v, 2.0, 0.0, 2)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, np.where(t > 3 * PERIOD, np.nan, v), 0.8, 0.0, 2)
+
+
+def test_edge_times_tell_rise_from_fall():
+    t, v = gate_wave(0.43, 100e-12, 40e-12, 12, seed=10)
+    rises = measure.edge_times(t, v, 0.16, 1.44, 2 * PERIOD, 10 * PERIOD)
+    falls = measure.edge_times(t, v, 1.44, 0.16, 2 * PERIOD, 10 * PERIOD)
+    print(f"rises {rises * 1e12} ps, falls {falls * 1e12} ps")
+    assert rises.size == 8 and falls.size == 8
+    assert np.allclose(rises, 80e-12, atol=2e-12)
+    assert np.allclose(falls, 32e-12, atol=2e-12)
+
+
+def test_edge_times_count_ringing_once():
+    # ringing at both levels adds crossings but must not add edges or shorten them
+    t, v = gate_wave(0.43, 100e-12, 40e-12, 12, seed=11, bounce=0.05)
+    rises = measure.edge_times(t, v, 0.16, 1.44, 2 * PERIOD, 10 * PERIOD)
+    falls = measure.edge_times(t, v, 1.44, 0.16, 2 * PERIOD, 10 * PERIOD)
+    assert rises.size == 8 and falls.size == 8
+    assert np.all(rises > 70e-12) and np.all(rises < 95e-12)
+    assert np.all(falls > 25e-12) and np.all(falls < 40e-12)
+
+
+def test_edge_times_reject_a_gate_that_never_swings():
+    t, v = gate_wave(0.43, 100e-12, 40e-12, 12, seed=12)
+    with pytest.raises(ValueError):
+        measure.edge_times(t, 0.5 * v, 0.16, 1.44, 2 * PERIOD, 10 * PERIOD)
+    with pytest.raises(ValueError):
+        measure.edge_times(t, v, 0.5, 0.5, 2 * PERIOD, 10 * PERIOD)
+
+
 # power figures
 
 def test_power_dbm():
