@@ -18,7 +18,7 @@ Vcas vcassrc VSS {0.97*vdd}
 XRCAS vcassrc VCAS VSS sky130_fd_pr__res_high_po_5p73 L=6.0
 XCCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=56
 
-* VDRVI is VDRV until navec_rail exists: the board supply through its bondwire and the on-chip decoupling
+* VDRVI from the board supply through its bondwire and the on-chip decoupling, without the local rail
 Xdecap VDRV VDRV VSS navec_decap
 Xcore DIN RFOUT VCAS VDRV VSS navec_core
 

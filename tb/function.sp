@@ -14,8 +14,12 @@ Xboard rfin rfout en vdrv vss rfsrc ensrc vdrvsrc vddpa out board
 
 .control
 set num_threads=1
-save v(out) v(xpa.vcas) v(xpa.drv_ok)
+save v(out) v(xpa.vcas) v(xpa.drv_ok) v(xpa.vdrvi) v(vss)
 tran 2p 420n 0 2p
-wrdata function.txt v(out) v(xpa.vcas) v(xpa.drv_ok)
+
+* DRV_OK and its rail against the chip's VSS
+let drv_ok = v(xpa.drv_ok) - v(vss)
+let vdrvi = v(xpa.vdrvi) - v(vss)
+wrdata function.txt v(out) v(xpa.vcas) drv_ok vdrvi
 .endc
 .end

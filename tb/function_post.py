@@ -17,8 +17,7 @@ T_ENABLE = 20e-9
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    wave = measure.read_wrdata(os.path.join(folder, "function.txt"), 6)
+    wave = measure.read_wrdata(os.path.join(folder, "function.txt"), 8)
     t = wave[:, 0]
     print(f"# function: {wave.shape[0]} points up to {t[-1] * 1e9:.1f} ns")
 
@@ -28,8 +27,9 @@ def main():
     out1 = measure.harmonic(t, wave[:, 1], F0, 1, t_start, t_stop)
     print(f"pout_dbm = {measure.power_dbm(abs(out1) ** 2 / (2 * RLOAD)):.4f}")
 
-    # time from enable to DRV_OK and to the output within 1 dB of its end value
-    drv_ok = measure.crossing(t, wave[:, 5], vdd / 2, T_ENABLE)
+    # time from enable to DRV_OK at half of VDRVI, and to the output within 1 dB of its end value
+    rail = measure.average(t, wave[:, 7], t_start, t_stop)
+    drv_ok = measure.crossing(t, wave[:, 5], rail / 2, T_ENABLE)
     if math.isnan(drv_ok):
         raise SystemExit("DRV_OK never rose after enable")
     print(f"drvok_ns = {(drv_ok - T_ENABLE) * 1e9:.2f}")

@@ -20,9 +20,14 @@ tran 50p 700n 0 200p
 * currents from the transient, because a failed operating point silently turns into one
 meas tran ipa_off avg i(vpa) from=200n to=300n
 meas tran ipa_nodrive avg i(vpa) from=600n to=700n
-meas tran gate_rest max v(xpa.xcore.g1) from=600n to=700n
-meas tran first_rest min v(xpa.xdriver.s1) from=600n to=700n
-meas tran rail avg v(xpa.vdrvi) from=600n to=700n
+
+* M1's gate and the first inverter against the chip's VSS, the level over VDRVI
+let gate = v(xpa.xcore.g1) - v(vss)
+let first = v(xpa.xdriver.s1) - v(vss)
+let vdrvi = v(xpa.vdrvi) - v(vss)
+meas tran gate_rest max gate from=600n to=700n
+meas tran first_rest min first from=600n to=700n
+meas tran rail avg vdrvi from=600n to=700n
 let ipa_off_ua = -1e6*ipa_off
 let ipa_nodrive_ua = -1e6*ipa_nodrive
 let m1_gate_rest_v = gate_rest

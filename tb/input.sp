@@ -25,18 +25,20 @@ Brf RFSRC 0 V = 1.589 * sin(w0 * time)
 .csparam f0 = {f0}
 .csparam tstart = {tstart}
 .csparam tstop = {tstop}
-.csparam vdd = {vdd}
 
 .control
-save v(rfin) v(rfsrc) v(xboard.rfb) v(xpa.xinput.gin) v(vdrv) v(xpa.drv_ok)
+save v(rfin) v(rfsrc) v(xboard.rfb) v(xpa.xinput.gin) v(xpa.vdrvi) v(vss) v(xpa.drv_ok)
 + v(xpa.xinput.xamp.hd) v(xpa.xinput.xamp.ft) v(xpa.rfdrv)
 + @m.xpa.xinput.xamp.xh.msky130_fd_pr__pfet_01v8[id]
 echo "input: transient, 8 dBm available"
 tran 2p $&tstop 0 2p
 
 * check that the driver switches in the window, so that the input stage sees its real load
-meas tran okmin min v(xpa.drv_ok) from=$&tstart to=$&tstop
-if okmin < $&vdd / 2
+let drv_ok = v(xpa.drv_ok) - v(vss)
+let vdrvi = v(xpa.vdrvi) - v(vss)
+meas tran okmin min drv_ok from=$&tstart to=$&tstop
+meas tran railmin min vdrvi from=$&tstart to=$&tstop
+if okmin < railmin / 2
   echo "input: DRV_OK is low in the window, the driver is not switching"
 end
 
@@ -59,7 +61,7 @@ echo "vgs_enable_max_v = $&vgs_enable_max_v"
 
 * fundamental phasors of the pad voltage and the current into the pad, whole periods
 echo "input: reflection from the fundamental at the pad"
-linearize v(rfin) v(rfsrc) v(xboard.rfb) v(xpa.xinput.gin) v(vdrv) @m.xpa.xinput.xamp.xh.msky130_fd_pr__pfet_01v8[id]
+linearize v(rfin) v(rfsrc) v(xboard.rfb) v(xpa.xinput.gin) v(xpa.vdrvi) v(vss) @m.xpa.xinput.xamp.xh.msky130_fd_pr__pfet_01v8[id]
 let w = 2 * pi * f0
 let cosine = cos(w * time)
 let sine = sin(w * time)
@@ -85,13 +87,15 @@ let s11_source_db = 10 * log10(reflected / incident)
 
 * gate swing of the feedback inverter and its supply current
 echo "input: gate swing and supply current"
-meas tran vgate_max_v max v(xpa.xinput.gin) from=$&tstart to=$&tstop
-meas tran vgate_min_v min v(xpa.xinput.gin) from=$&tstart to=$&tstop
-meas tran vdrv_min min v(vdrv) from=$&tstart to=$&tstop
+let gin = v(xpa.xinput.gin) - v(vss)
+let vgs_top = v(xpa.vdrvi) - v(xpa.xinput.gin)
+meas tran vgate_max_v max gin from=$&tstart to=$&tstop
+meas tran vgate_min_v min gin from=$&tstart to=$&tstop
+meas tran vgs_top_max max vgs_top from=$&tstart to=$&tstop
 meas tran idd avg @m.xpa.xinput.xamp.xh.msky130_fd_pr__pfet_01v8[id] from=$&tstart to=$&tstop
 let vgs_max_v = vgate_max_v
-if vdrv_min - vgate_min_v > vgs_max_v
-  let vgs_max_v = vdrv_min - vgate_min_v
+if vgs_top_max > vgs_max_v
+  let vgs_max_v = vgs_top_max
 end
 let idd_ma = abs(idd) * 1e3
 

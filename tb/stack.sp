@@ -42,7 +42,6 @@ Rm mid 0 10k
 .nodeset v(xswitch.s2)={0.97*vdd - 0.3} v(xoff.s2)={0.97*vdd - 0.3}
 .nodeset v(xon.s2)=0.04
 
-.csparam vdd = {vdd}
 
 .control
 set num_threads=1
@@ -52,10 +51,8 @@ op
 let vs2_on_v = v(xon.s2)
 echo "vs2_on_v = $&vs2_on_v"
 
-* trim DIN's low time until G1 is high for 0.43 of the period, as the driver's duty trim holds it;
+* trim DIN's low time until G1 is above half its rail for 0.43 of the period, as the driver's duty trim holds it;
 * each transient starts a new plot, so the loop keeps its state in variables
-let half = 0.5*vdd
-set half = $&half
 set dinlow = 226e-12
 set duty = 0
 repeat 4
@@ -63,6 +60,8 @@ repeat 4
   reset
   tran 2p 24.6n 19.5n 2p
   let g1v = v(xswitch.g1) - v(vss5)
+  let half = 0.5*mean(v(vdrv5) - v(vss5))
+  set half = $&half
   meas tran g1_rise when g1v=$half rise=1 td=20n
   set rise = $&g1_rise
   meas tran g1_fall when g1v=$half fall=1 td=$rise
@@ -82,7 +81,7 @@ echo "g1_duty = $&g1_duty"
 * Take the peak switch current at the drain pin while G1 is high. The core's ground pin also carries
 * the last stage's current, which drains G1's charge while G1 is still high, and the drain current
 * charges Cp in the off phase, but with G1 high the drain sits near 0.2 V and Cp carries almost none.
-let gate_on = (v(xswitch.g1) - v(vss5)) gt 0.9*$&vdd
+let gate_on = (v(xswitch.g1) - v(vss5)) gt 0.9*(v(vdrv5) - v(vss5))
 let iswitch = i(vsense) * gate_on * (time ge 19.5n)
 let ipk = vecmax(iswitch)
 let vdrain5 = v(core5) - v(vss5)

@@ -54,8 +54,9 @@ def main():
         figures[name] = (settle - T_ENABLE) * 1e9
         print(f"settle_{name}_ns = {figures[name]:.2f}")
 
-    # time from enable to qualified drive
-    drv_ok = measure.crossing(t, wave[:, COLUMN_DRV_OK], vdd / 2, T_ENABLE)
+    # time from enable to qualified drive, DRV_OK at half of VDRVI
+    rail = measure.average(t, wave[:, NODES["vdrvi"]], final_start, final_stop)
+    drv_ok = measure.crossing(t, wave[:, COLUMN_DRV_OK], rail / 2, T_ENABLE)
     if math.isfinite(drv_ok):
         print(f"drvok_ns = {(drv_ok - T_ENABLE) * 1e9:.2f}")
     else:
