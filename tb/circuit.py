@@ -16,8 +16,8 @@ class RunError(Exception):
     pass
 
 
-def circuit_lines(title, header, netlist):
-    """Title, includes and the whole circuit on its board, with both supplies."""
+def circuit_lines(title, header, netlist, vddpa="{vddpa}"):
+    """Title, includes and the whole circuit on its board, with both supplies (VDDPA as given)."""
     return [
         title,
         f".include {header}",
@@ -28,7 +28,7 @@ def circuit_lines(title, header, netlist):
         "Xpa RFIN RFOUT EN VDRV VSS navec",
         "Xboard RFIN RFOUT EN VDRV VSS RFSRC ENSRC VDRVSRC VDDPA OUT board",
         "VDRV VDRVSRC 0 {vdd}",
-        "VPA VDDPA 0 {vddpa}",
+        f"VPA VDDPA 0 {vddpa}",
     ]
 
 

@@ -24,6 +24,9 @@ MAX_STEP = 5e-12
 F0 = 1.95e9
 STOP_GAP = 1e-9
 STOP_RECOVERY = 30e-9
+SUPPLY_STEP = 0.2
+SUPPLY_EDGE = 2e-9
+SUPPLY_HOLD = 30e-9
 PARALLEL = 2
 
 GROUND = {"0", "gnd"}
@@ -215,6 +218,11 @@ def stop(sequence, phase):
     return (sequence, [(0.0, "rf", 0), (STOP_GAP, "rf", 1)], STOP_GAP + STOP_RECOVERY, phase)
 
 
+def supply_step(sequence, change, phase):
+    """VDDPA moved by change volts in SUPPLY_EDGE with the RF running, as the power control does."""
+    return (sequence, [(0.0, "pa", change)], SUPPLY_EDGE + SUPPLY_HOLD, phase)
+
+
 # Stops land at phases k/8 + 0.09 of the RF source's cycle, so that one of them falls in 0.81 to 0.88,
 # where the coupling capacitor holds g1 above its trip and can stretch M1's last pulse.
 PHASES = [k / 8 + 0.09 for k in range(8)]
@@ -230,6 +238,8 @@ RUNS = [
         ("rf_after_en", [(0.0, "en", 1), (50e-9, "rf", 1)], 50e-9 + RESTART),
         gap("rf_gap_10ns", "rf", 10e-9, PHASES[4]),
         gap("rf_gap_3ns", "rf", 3e-9, PHASES[6]),
+        supply_step("vddpa_down", -SUPPLY_STEP, PHASES[0]),
+        supply_step("vddpa_up", 0.0, PHASES[4]),
     ]),
     Run("enable_low", en=0, rf=1, steps=[
         ("en_rise", [(0.0, "en", 1)], SETTLE),
@@ -246,8 +256,8 @@ RUNS = [
 
 
 def timeline(run):
-    """Windows of each step and the PWL corners of EN and the RF gate."""
-    levels = {"en": [(0.0, run.en)], "rf": [(0.0, run.rf)]}
+    """Windows of each step and the PWL corners of EN, the RF gate and VDDPA (volts from its corner value)."""
+    levels = {"en": [(0.0, run.en)], "rf": [(0.0, run.rf)], "pa": [(0.0, 0.0)]}
     windows, start = [], LEAD
     for sequence, events, length, *phase in run.steps:
         # delay the step to the next instant at its phase of the RF cycle
@@ -256,14 +266,15 @@ def timeline(run):
             start = (math.floor(start / period - phase[0]) + 1 + phase[0]) * period
         for offset, signal, level in events:
             time = start + offset
-            levels[signal] += [(time, levels[signal][-1][1]), (time + EDGE, level)]
+            edge = SUPPLY_EDGE if signal == "pa" else EDGE
+            levels[signal] += [(time, levels[signal][-1][1]), (time + edge, level)]
         windows.append((sequence, 0.0 if not windows else start, start + length))
         start += length
     return windows, start, levels
 
 
-def pwl(corners, high):
-    return "PWL(" + " ".join(f"{time:.6g} {high if level else 0}" for time, level in corners) + ")"
+def pwl(corners, value):
+    return "PWL(" + " ".join(f"{time:.6g} {value(level)}" for time, level in corners) + ")"
 
 
 def deck(run, checks):
@@ -272,9 +283,10 @@ def deck(run, checks):
     nodes = sorted({node for _, _, plus, minus, _ in checks for node in (plus, minus) if node != "0"})
 
     # build the bench around the whole circuit, saving only the judged nodes
-    lines = circuit_lines(f"navec stress {run.name}", header, netlist) + [
-        f"VEN ENSRC 0 {pwl(levels['en'], '{vdd}')}",
-        f"VGATE rfgate 0 {pwl(levels['rf'], 1)}",
+    supply = pwl(levels["pa"], lambda level: f"{{vddpa{level:+.6g}}}")
+    lines = circuit_lines(f"navec stress {run.name}", header, netlist, supply) + [
+        f"VEN ENSRC 0 {pwl(levels['en'], lambda level: '{vdd}' if level else 0)}",
+        f"VGATE rfgate 0 {pwl(levels['rf'], lambda level: 1 if level else 0)}",
         f"BRF RFSRC 0 V = {RF_PEAK} * sin(w0 * time) * v(rfgate)",
         "",
         ".save " + " ".join(f"v({node})" for node in nodes),
