@@ -6,8 +6,8 @@
 * timing, in whole RF periods; tb/driver_post.py uses the same times
 .param period = {1/f0}
 .param ten = 2n
-.param toff = {420*period}
-.param ton = {455*period}
+.param toff = {540*period}
+.param ton = {575*period}
 * run 70 ns past the restart, so that a qualification up to 60 ns is still measured
 .param tstop = {ton + 70n}
 

@@ -12,11 +12,12 @@ from model import measure  # noqa: E402
 F0 = 1.95e9
 PERIOD = 1 / F0
 T_ENABLE = 2e-9
-T_STOP_RF = 420 * PERIOD
-T_START_RF = 455 * PERIOD
+T_STOP_RF = 540 * PERIOD
+T_START_RF = 575 * PERIOD
 T_END = T_START_RF + 70e-9
-T_DUTY = 180e-9
+T_DUTY = 260e-9
 CYCLES = 8
+SETTLED = 0.002
 
 # columns of driver.txt, each against the chip's VSS
 G1, RAIL, DRV_OK, S1, VM, VB, VTRIM = range(1, 8)
@@ -37,8 +38,14 @@ def main():
     rail = measure.average(t, wave[:, RAIL], start, stop)
     print(f"# driver: VDRVI {rail:.4f} V over VSS from {start * 1e9:.2f} ns")
 
-    # duty over eight periods, M1 on while G1 is high
+    # Take the duty over eight periods, M1 on while G1 is high. DRV_OK rises up to about 155 ns after
+    # EN, once the local rail is up, and the trim then takes about 100 ns to settle, so check that the
+    # eight periods before give the same duty.
     duty = measure.duty_cycle(t, wave[:, G1], 0.5 * rail, start, CYCLES)
+    before = measure.duty_cycle(t, wave[:, G1], 0.5 * rail, start - CYCLES * PERIOD, CYCLES)
+    print(f"# driver: duty {before:.5f} over the eight periods before")
+    if abs(duty - before) > SETTLED:
+        raise SystemExit(f"driver: the duty moved from {before:.5f} to {duty:.5f}, so the trim has not settled")
 
     # slowest 10 to 90% edges over the same periods
     rises = measure.edge_times(t, wave[:, G1], 0.1 * rail, 0.9 * rail, start, stop)

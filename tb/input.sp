@@ -4,10 +4,11 @@
 .include $ROOT/tb/board.sp
 
 * timing: EN at 2 ns, figures over 20 periods once the driver switches
+* The local rail starts first, and DRV_OK qualifies up to about 155 ns after EN at ff_hot.
 .param period = {1/f0}
 .param ten = 2n
-.param tstart = {90*period}
-.param tstop = {110*period}
+.param tstart = {350*period}
+.param tstop = {370*period}
 
 Xpa RFIN RFOUT EN VDRV VSS navec
 Xboard RFIN RFOUT EN VDRV VSS RFSRC ENSRC VDRVSRC VDDPA OUT board
@@ -40,6 +41,7 @@ meas tran okmin min drv_ok from=$&tstart to=$&tstop
 meas tran railmin min vdrvi from=$&tstart to=$&tstop
 if okmin < railmin / 2
   echo "input: DRV_OK is low in the window, the driver is not switching"
+  quit 1
 end
 
 * inverter gate-source and gate-drain voltages over the whole run, the enable with RF running included
