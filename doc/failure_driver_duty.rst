@@ -136,3 +136,24 @@ x_ss_cold_lowpa   0.408   1.016   ``signoff sim tb/crossings.toml driver --corne
 ss_hot keeps only 5 mV to the top of the window, so a further shift of the duty must come from a
 smaller spread, not from the reference.
 
+
+Duty read before the circuit settled
+------------------------------------
+
+Once the thin-oxide blocks ran from the local rail's VDRVI, DRV_OK rose 82 ns (ss_hot) to 153 ns
+(ff_hot) after EN, against 25 to 47 ns in the first table above. The trim and the VCAS ramp start
+only then. The driver bench still read the duty from 180 ns and gave 0.479 at ss_hot, against 0.45
+at most. A scratch copy of the bench that read M1's gate against ground gave 0.480 at ss_hot, so the
+miss did not come from reading against VSS. In that copy the duty over eight periods was 0.482 at
+180 ns, 0.442 at 200 ns and 0.441 at 210 ns, while vtrim rose from 0.915 to 0.937 V.
+
+Reading from 260 ns (commit 80e3822) brought every corner into the window, but the duty still
+drifted. In two scratch copies at ss_cold with 10 mV added either way at the trim pair's reference
+input, the duty over eight periods fell by 0.006 to 0.008 between 220 and 260 ns while vtrim moved
+by less than 15 mV. VCAS was not probed there, but its ramp runs 100 to 200 ns after DRV_OK, so it
+was most likely still ramping and the drain's swing still growing. The duty
+and the gate edges are therefore now read by the pa bench, over the last eight periods of its
+window (520 to 560 ns, with EN high from the start), where VCAS has settled. The pa bench leaves
+them out, so that their rows fail, if the duty over the first eight saved periods differs by more
+than 0.002. This adds no simulation, and the driver bench keeps only DRV_OK and the rest level,
+read from 303 ns runs as before.

@@ -6,8 +6,8 @@
 * timing, in whole RF periods; tb/driver_post.py uses the same times
 .param period = {1/f0}
 .param ten = 2n
-.param toff = {540*period}
-.param ton = {575*period}
+.param toff = {420*period}
+.param ton = {455*period}
 * run 70 ns past the restart, so that a qualification up to 60 ns is still measured
 .param tstop = {ton + 70n}
 
@@ -28,20 +28,18 @@ Brf RFSRC 0 V = 1.589 * sin(w0 * time) * v(rfgate)
 .csparam tstop = {tstop}
 
 .control
-save v(xpa.xdriver.vtrim) v(vss) v(xpa.xcore.g1) v(xpa.xdriver.s1) v(xpa.drv_ok) v(xpa.xdriver.vm) v(xpa.xdriver.vb) v(xpa.vdrvi)
+save v(vss) v(xpa.xdriver.s1) v(xpa.drv_ok) v(xpa.xdriver.vm) v(xpa.xdriver.vb) v(xpa.vdrvi)
 echo "driver: transient to the RF restart and its qualification"
 tran 2p $&tstop 0 2p
 
-* refer every node to the chip's VSS, M1's source, which bounces on the ground bondwire
-let g1 = v(xpa.xcore.g1) - v(vss)
+* refer every node to the chip's VSS, which bounces on the ground bondwire
 let rail = v(xpa.vdrvi) - v(vss)
 let drv_ok = v(xpa.drv_ok) - v(vss)
 let s1 = v(xpa.xdriver.s1) - v(vss)
 let vm = v(xpa.xdriver.vm) - v(vss)
 let vb = v(xpa.xdriver.vb) - v(vss)
-let vtrim = v(xpa.xdriver.vtrim) - v(vss)
 set wr_singlescale
-wrdata driver.txt g1 rail drv_ok s1 vm vb vtrim
+wrdata driver.txt rail drv_ok s1 vm vb
 let tend = time[length(time) - 1]
 echo "@end $&tend"
 .endc

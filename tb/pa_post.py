@@ -5,19 +5,23 @@ import math
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import measure  # noqa: E402
 
 F0 = 1.95e9
 PIN_W = 10 ** (8 / 10) / 1000
 RLOAD = 50.0
+CYCLES = 8
+SETTLED = 0.002
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddpa = float(os.environ["SIGNOFF_VDDPA"])
-    wave = measure.read_wrdata(os.path.join(folder, "pa.txt"), 12)
+    wave = measure.read_wrdata(os.path.join(folder, "pa.txt"), 16)
     t = wave[:, 0]
 
     # judge the last 20 periods
@@ -44,6 +48,33 @@ def main():
     print(f"vcas_v = {vcas.mean():.4f}")
     print(f"vcas_ripple_v = {vcas.max() - vcas.min():.4f}")
     print(f"vdrain_peak_v = {drain.max():.4f}")
+    gate(t, wave[:, 13], wave[:, 15], t_stop)
+
+
+def gate(t, g1, rail, t_stop):
+    """Duty and slowest edges at M1's gate over the last eight periods, at fractions of VDRVI."""
+    period = 1 / F0
+    start = t_stop - (CYCLES + 1) * period
+    level = measure.average(t, rail, start, t_stop)
+    print(f"# pa: VDRVI {level:.4f} V over VSS")
+
+    # Leave the gate's figures out, so that their rows fail, if the duty still moves; the
+    # power figures above stand.
+    try:
+        duty = measure.duty_cycle(t, g1, 0.5 * level, start, CYCLES)
+        early = measure.duty_cycle(t, g1, 0.5 * level, t[0], CYCLES)
+        rises = measure.edge_times(t, g1, 0.1 * level, 0.9 * level, start, t_stop)
+        falls = measure.edge_times(t, g1, 0.9 * level, 0.1 * level, start, t_stop)
+    except ValueError as error:
+        print(f"# pa: no duty or edges at M1's gate: {error}")
+        return
+    print(f"# pa: duty {early:.5f} over the first eight periods saved")
+    if abs(duty - early) > SETTLED:
+        print(f"# pa: no duty or edges at M1's gate, since the duty moved by {duty - early:+.5f} over the run")
+        return
+    print(f"duty = {duty:.5f}")
+    print(f"edge_rise_ps = {np.max(rises) * 1e12:.2f}")
+    print(f"edge_fall_ps = {np.max(falls) * 1e12:.2f}")
 
 
 if __name__ == "__main__":
