@@ -18,15 +18,16 @@ DEVICES = ["XPRB", "XRRB", "XNRB", "XNAT", "XNAE", "XNAR", "XNAV", "XPAM", "XPAO
           [f"XRR{k}" for k in range(1, 17)]
 PORTS = ["avg", "vtrim", "ref", "VDRVI", "VSS", "ENI", "ENB", "DRV_OK"]
 
-# Nominal duty and trim level from the driver bench at ss_cold, commit b346aa9. Two more runs with 10 mV
-# added at the pair's reference input (a scratch copy of the driver) gave the duty's sensitivity to the
-# loop's balance point. It is one-sided there: the natural pulse is already the shortest that the on-time
-# cut allows, so the loop cannot lengthen it and barely shortens it. A changed driver fails here until
-# these are measured again.
-NOMINAL_DUTY = 0.40210
-TRIM_V = 0.7647
-SENSITIVITY_UP = -0.00069 / 0.010
-SENSITIVITY_DOWN = 0.00002 / -0.010
+# Nominal duty from the pa bench at ss_cold (commit 5c52ead) and trim level from the driver bench there
+# (commit 80e3822, read from 260 ns). Three more pa runs on scratch copies of the driver, with a source of
+# -10, 0 and +10 mV in series with the pair's reference input, gave the duty's sensitivity to the loop's
+# balance point on each side. They agree with each other but not with the nominal run, which settles at
+# a duty 0.017 higher (see the switch-duty record), so only their differences are used. A changed driver
+# fails here until these are measured again.
+NOMINAL_DUTY = 0.40309
+TRIM_V = 0.802
+SENSITIVITY_UP = (0.38390 - 0.38648) / 0.010
+SENSITIVITY_DOWN = (0.38806 - 0.38648) / -0.010
 DRIVER_HASH = "fcd5b5c3f1cf819b"
 
 SWEEP = 0.08
@@ -85,6 +86,7 @@ def deck(header, cell):
         f".include {header}",
         f".include {cell}",
         "",
+        "* VDRVI at VDRV, since the rail is in dropout at ss and within 50 mV of it",
         "Vrail VDRVI 0 {vdd}",
         "Veni ENI 0 {vdd}",
         "Venb ENB 0 0",
