@@ -4,6 +4,10 @@ Gate edges on the drawn core
 What failed
 -----------
 
+The figures of this section and of the four attempts that follow were read against the simulator's
+ground. Against the chip's VSS, which is M1's source, the edges are slower, and the section "Read
+against the chip's VSS" gives the current figures and three further attempts judged that way.
+
 On the first drawn core, the driver bench gave a 10-90% rise at G1 of 91.4 ps and a fall of
 62.1 ps at ss_cold, against 60 ps for rows gate_rise and gate_fall
 (``signoff sim signoff/navec.toml driver --corner ss_cold``, extracted core).
@@ -165,3 +169,62 @@ margin. The drawn core and the driver therefore keep their first sizes and the s
 attempt is on branch core3 as commits adf5aaf and 54be52f, so that it can be taken up again once the
 stack bench reads the switch's own current. Read that way, the first core misses only stack_drop,
 by 1 mV at ff_hot, and a wider M1 to mend it would cost pdc that the faster stage has already spent.
+
+
+Read against the chip's VSS
+---------------------------
+
+The pa bench now reads M1's gate against VSS at full power and takes its 10%, 50% and 90% levels as
+fractions of VDRVI over VSS, averaged over the last eight periods of its window (``tb/pa_post.py``).
+It reports the slowest edge of those periods. The thin-oxide blocks run from navec_rail's VDRVI.
+Every figure below comes from ``signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1`` on
+commit 5c52ead, with the drawn core's merged netlist (capacitance only) and every other block a
+schematic.
+
+=========  ======  ============  ============  ========  ======
+Corner     Duty    Rise at G1    Fall at G1    pdc       PAE
+=========  ======  ============  ============  ========  ======
+tt         0.429   90.1 ps       61.0 ps       150.7 mW  33.5%
+ss_hot     0.437   106.2 ps      79.9 ps       122.2 mW  31.8%
+ss_cold    0.403   112.5 ps      71.8 ps       112.3 mW  34.8%
+ff_hot     0.433   86.8 ps       62.1 ps       172.2 mW  30.5%
+ff_cold    0.412   78.6 ps       46.0 ps       167.8 mW  34.1%
+=========  ======  ============  ============  ========  ======
+
+Rows gate_rise and gate_fall miss at ss_cold by 52.5 and 11.8 ps. In the waveform of a scratch run at
+ss_cold (the 180 ns version of the driver bench below, with 10 mV moved on the trim's reference), G1
+rises quickly to about 1.0 V in 50 ps and then creeps to 90% of the rail over another 60 ps, while M1
+turns on. G1 spends only about 30 ps at the top before it falls again.
+
+Attempts judged against VSS
+---------------------------
+
+Each attempt was a scratch copy of commit 04b7cb3, run with
+``signoff sim signoff/navec.toml driver --corner ss_cold --samples 0 -j 1``. That version of the driver
+bench read the duty and edges from 180 ns, before the trim and VCAS had settled, and gave 107.3 ps, 69.5 ps and a
+duty of 0.402 at ss_cold for the committed design, which is the baseline the attempts are judged on. Attempts 6 and 7 changed
+the core's last stage in a copy of ip/navec_core.sp and, to match it, in a copy of the merged netlist
+(the device multipliers of XPL and XNL), so that the drawn wiring stays in the run. A run with the
+schematic core alone would have left out G1's 0.88 pF of drawn wiring. That wiring is the
+640/280 um stage's, so both are optimistic about G1's load. None was kept.
+
+==  ====================================================  ========  ========  ======  ===========================
+#   Change                                                Rise      Fall      Duty    Result
+==  ====================================================  ========  ========  ======  ===========================
+5   Driver only: XN4 90 to 180 um, XP3 126 to 182 um      105.5 ps  71.6 ps   0.400   both edges miss
+6   As 5, with XPL 1280 um (XNL 280 um)                   86.0 ps   82.3 ps   0.411   both edges miss
+7   As 5, with XP4 300 um, XN4 270 um, XN3 42 um,         none      none      none    M1 never turns on
+    XPL 1920 um and XNL 420 um
+==  ====================================================  ========  ========  ======  ===========================
+
+A faster DIN (attempt 5) leaves the rise nearly unchanged, so the slow part of the edge is set by
+XPL against G1's load, not by DIN. Doubling XPL (attempt 6) takes 21 ps off the rise, but its drain capacitance
+slows the fall by 13 ps. In attempt 7, G1 peaks at 0.26 V in every cycle with DRV_OK high,
+and the trim runs to its floor (vtrim 0.37 V and still falling at 200 ns) without lengthening the
+pulse. DIN was not probed. The likely cause is that the on-time cut, timed from node a, ends each low
+pulse of DIN before DIN, loaded by 2340 um of gate, has fallen far enough. No attempt kept the
+rise within 60 ps. The fourth attempt above cost about 15 mW at tt for 640 um more of XPL, and pdc at
+tt is now 150.7 mW, so a stage large enough for 60 ps against VSS, well beyond the 1280 um of
+attempt 6, would most likely break pdc as well. Rows gate_rise and
+gate_fall stay unmet, with 112.5 and 71.8 ps at ss_cold as the figures of the committed design.
+

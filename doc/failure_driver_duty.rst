@@ -31,15 +31,15 @@ Cause
 You can follow the loss stage by stage. The table gives the fraction of the period in which each
 node is in its M1-on state, from steady runs with the RF on from the start, read 60 ns after EN.
 
-=========  ====================  ======  ======  ======  ======  ======  ======
-Corner     g1 above the trip     s1 low  a high  b low   c high  DIN low M1 gate
-=========  ====================  ======  ======  ======  ======  ======  ======
-tt         0.433                 0.414   0.408   0.416   0.411   0.434   0.445
-ss_cold    0.424                 0.387   0.333   0.357   0.313   0.365   0.365
-ss_hot     0.424                 0.390   0.373   0.367   0.350   0.376   0.392
-ff_hot     0.437                 0.424   0.434   0.428   0.440   0.447   0.464
-ff_cold    0.434                 0.427   0.418   0.431   0.425   0.446   0.451
-=========  ====================  ======  ======  ======  ======  ======  ======
+=========  ====================  ======  ======  ======  ======  =======  =======
+Corner     g1 above the trip     s1 low  a high  b low   c high  DIN low  M1 gate
+=========  ====================  ======  ======  ======  ======  =======  =======
+tt         0.433                 0.414   0.408   0.416   0.411   0.434    0.445
+ss_cold    0.424                 0.387   0.333   0.357   0.313   0.365    0.365
+ss_hot     0.424                 0.390   0.373   0.367   0.350   0.376    0.392
+ff_hot     0.437                 0.424   0.434   0.428   0.440   0.447    0.464
+ff_cold    0.434                 0.427   0.418   0.431   0.425   0.446    0.451
+=========  ====================  ======  ======  ======  ======  =======  =======
 
 The rest offset holds the crossing at g1 within 0.013 over the corners. The spread comes after
 it. At ss_cold (1.62 V, -40 C) the p-channel devices are weak, so every rising output is slower
@@ -157,3 +157,53 @@ window (520 to 560 ns, with EN high from the start), where VCAS has settled. The
 them out, so that their rows fail, if the duty over the first eight saved periods differs by more
 than 0.002. This adds no simulation, and the driver bench keeps only DRV_OK and the rest level,
 read from 303 ns runs as before.
+
+The figures below come from ``signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1`` on
+commit 5c52ead (drawn core's merged netlist, other blocks schematic), read against VSS.
+
+=========  ======  ==================================================
+Corner     Duty    Note
+=========  ======  ==================================================
+tt         0.429
+ss_hot     0.437
+ss_cold    0.403   0.386 with a 0 V source added in the driver, below
+ff_hot     0.433
+ff_cold    0.412
+=========  ======  ==================================================
+
+Two steady states at ss_cold
+----------------------------
+
+At ss_cold the same circuit settles at two different duties. A scratch copy of the pa bench whose
+driver has a 0 V source in series with the trim pair's reference input (XNAR's gate) gave a duty of
+0.386 and 108.6 mW, against 0.403 and 112.3 mW for the committed netlist. Each run passed the pa
+bench's settling check (the duty moved by less than 0.002 between 520 and 560 ns), and the edges
+were within 1.3 ps of each other. The source changes nothing in the circuit, only the simulator's
+path to the steady state, so the duty at ss_cold has at least two stable values about 0.017 apart.
+The lower one misses row duty by 0.014. Its mechanism has not been found yet. The trim loop, the
+on-time cut and the slow VCAS ramp all act on the pulse width at once, and at ss_cold the loop has
+little authority over it (see below).
+
+Duty under the trim pair's mismatch
+-----------------------------------
+
+The trim loop integrates every offset away except its own, so the duty's spread from the trim comes
+from the transconductor's pair, its loads, its bias and the 9/16 reference divider. The trimpair
+bench (``tb/trimpair.py``) takes exactly those devices from navec_driver, holds vtrim at its working
+point and finds the input at which the pair's output current is zero, with and without the sample's
+mismatch. The shift of that balance point becomes a duty shift through the sensitivity that three
+scratch pa runs at ss_cold gave, with -10, 0 and +10 mV in series with the pair's reference input
+(duty 0.388, 0.386 and 0.384). The duty therefore moves by -0.26 per volt above the balance point and
+by -0.16 per volt below it, much less than 1/VDRVI, because at ss_cold the on-time cut has little
+authority over the pulse.
+
+Row duty_trim_mismatch adds that shift to the pa bench's nominal duty of 0.403 at ss_cold, over 30
+samples (``signoff sim signoff/navec.toml trimpair --corner ss_cold --samples 30 -j 1``, commit
+923824e, schematic driver). The balance point spreads by 7.66 mV (one standard deviation, -15.0 to
++16.5 mV), and the duty by 0.0016, from 0.399 to 0.405. Two samples fall below 0.40, so the row
+misses. The whole row takes about 30 s of CPU (about 1 s for each sample, two small DC runs).
+
+The bench uses the nominal duty and the sensitivities as constants, and stops with an error once
+navec_driver differs from the driver that they were measured on. With the nominal at 0.403, any
+spread at all reaches the floor. Lifting the duty at ss_cold by about 0.01 without taking ss_hot
+(0.437) past 0.45, and explaining the two steady states above, come before any change to the pair.
