@@ -6,6 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RUN_BENCHES := pa function ctrl idle startup stress
 
+.DELETE_ON_ERROR:
+
 .PHONY: gds extracted layout-png run test unit signoff pending loadpull crossings clean
 
 # drawn core and its merged netlist, the default target
@@ -17,10 +19,17 @@ build/gds/navec_core.gds: layout/navec_core.py
 	@mkdir -p build/gds
 	$(LAYOUT_PYTHON) layout/navec_core.py --gds $@
 
+# resistances that the layout script computes from its geometry, for the merge
+build/extracted/navec_core_resistance.txt: layout/navec_core.py
+	@mkdir -p build/extracted
+	$(LAYOUT_PYTHON) layout/navec_core.py --report > $@
+
 # extract with Magic's own netlist, since the configuration names the merged one
-build/extracted/navec_core_merged.spice: build/gds/navec_core.gds layout/merge_extracted.py ip/navec_core.sp
+build/extracted/navec_core_merged.spice: build/gds/navec_core.gds build/extracted/navec_core_resistance.txt \
+		layout/navec_core.py layout/merge_extracted.py ip/navec_core.sp
 	signoff extract signoff/navec_core.toml navec_core -D extracted=
-	$(PYTHON) layout/merge_extracted.py build/extracted/navec_core.spice $@
+	$(PYTHON) layout/merge_extracted.py --resistance build/extracted/navec_core_resistance.txt \
+		build/extracted/navec_core.spice $@
 
 layout-png: build/gds/navec_core.gds
 	$(PYTHON) layout/plot_core.py build/gds/navec_core.gds doc/navec_core.png

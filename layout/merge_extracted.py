@@ -10,6 +10,18 @@ SUMMED = ("w", "nf", "ad", "as", "pd", "ps")
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
+# Series resistance at the switch's terminals, from the figures of layout/navec_core.py --report.
+# Each entry moves one terminal of a device (model, gate net) onto an inner node behind a resistor.
+# The extracted capacitance stays on the bus or plate net, the device sits behind the wire.
+SERIES = [
+    ("sky130_fd_pr__nfet_01v8", "g1", "g1", "g1_m1", "m1_gate_mohm", "Rg1_m1"),
+    ("sky130_fd_pr__nfet_01v8", "g1", "vss", "vss_m1", "vss_path_mohm", "Rvss_m1"),
+    ("sky130_fd_pr__nfet_01v8", "g1", "s2", "s2_m1", "m1_drain_mohm", "Rs2_m1"),
+    ("sky130_fd_pr__nfet_g5v0d10v5", "vcas", "vcas", "vcas_m2", "m2_gate_mohm", "Rvcas_m2"),
+    ("sky130_fd_pr__nfet_g5v0d10v5", "vcas", "s2", "s2_m2", "m2_source_mohm", "Rs2_m2"),
+    ("sky130_fd_pr__nfet_g5v0d10v5", "vcas", "rfout", "rfout_m2", "rfout_path_mohm", "Rrfout_m2"),
+]
+
 
 class NetlistError(Exception):
     pass
@@ -164,12 +176,74 @@ def merge(lines, summed=False):
     return out, fingers, len(groups)
 
 
+def read_resistance(path):
+    """Figures of the layout script's report, in mohm, keyed by name; every one that SERIES uses must be there."""
+    values = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read the resistances: {error}")
+    for number, raw in enumerate(text.splitlines(), 1):
+        if not raw.strip():
+            continue
+        name, equals, value = raw.partition("=")
+        name, value = name.strip(), value.strip()
+        if not equals or not name or not NUMBER.match(value):
+            raise NetlistError(f"{path} line {number}: {raw!r} is no 'name = number'")
+        values[name] = float(value)
+    for *_, key, _ in SERIES:
+        if key not in values:
+            raise NetlistError(f"{path}: no {key}")
+        if not 0 < values[key] < 1e4:
+            raise NetlistError(f"{path}: {key} = {values[key]:g} mohm is out of range")
+    return values
+
+
+def series_resistors(values):
+    """(element name, outer net, inner net, ohm) of every series resistor."""
+    return [(element, outer, inner, values[key] / 1e3) for _, _, outer, inner, key, element in SERIES]
+
+
+def add_series(out, values):
+    """Move the switch's terminals behind their resistors and add the resistors before .ends."""
+    # refuse a netlist that already uses an inner name
+    words_seen = {word.lower() for line in out if not line.startswith("*") for word in line.split()}
+    for *_, inner, _, element in SERIES:
+        if inner in words_seen:
+            raise NetlistError(f"the netlist already has a net {inner}")
+
+    found, spelling = {}, {}
+    for index, line in enumerate(out):
+        words = line.split()
+        if len(words) < 6 or not MOSFET.match(words[5]):
+            continue
+        model_of, gate_of = words[5], words[2].lower()
+        for model, gate, outer, inner, key, element in SERIES:
+            if model_of != model or gate_of != gate:
+                continue
+            for pin in (1, 2, 3):
+                if words[pin].lower() == outer:
+                    spelling[element] = words[pin]
+                    words[pin] = inner
+                    found[element] = found.get(element, 0) + 1
+        out[index] = " ".join(words)
+    for _, _, outer, inner, key, element in SERIES:
+        if not found.get(element):
+            raise NetlistError(f"no device has a terminal on {outer} for {element}")
+    end = max(index for index, line in enumerate(out) if line.lower().startswith(".ends"))
+    added = ["* wire resistance of the drawn switch, computed by layout/navec_core.py from its geometry"]
+    added += [f"{element} {spelling[element]} {inner} {ohm:.6g}" for element, _, inner, ohm in series_resistors(values)]
+    out[end:end] = added
+    return len(added) - 1
+
+
 def main():
     parser = argparse.ArgumentParser(description="merge exactly parallel MOSFETs of a flat extracted subcircuit")
     parser.add_argument("source", nargs="?", default="build/extracted/navec_core.spice")
     parser.add_argument("target", nargs="?", default="build/extracted/navec_core_merged.spice")
     parser.add_argument("--summed", action="store_true",
                         help="one instance with summed w, nf, ad, as, pd and ps in place of m")
+    parser.add_argument("--resistance", help="figures of layout/navec_core.py --report, put in series at the switch")
     args = parser.parse_args()
 
     # read and merge
@@ -177,11 +251,17 @@ def main():
     try:
         lines = read_lines(args.source)
         out, fingers, devices = merge(lines, args.summed)
+        if args.resistance:
+            print(f"merge_extracted: reading {args.resistance}")
+            added = add_series(out, read_resistance(args.resistance))
+            print(f"merge_extracted: {added} series resistors at the switch's terminals")
     except NetlistError as error:
         sys.exit(f"merge_extracted: {args.source}: {error}")
 
     # write with a generated header
     title = f"* generated by layout/merge_extracted.py from {args.source}, parallel fingers merged"
+    if args.resistance:
+        title += f", resistance from {args.resistance}"
     kept = [line for line in out if not line.startswith("* ") or "extracted by" not in line]
     Path(args.target).write_text("\n".join([title, *kept, ""]))
     print(f"merge_extracted: {fingers} MOSFETs into {devices}, wrote {args.target}")

@@ -28,15 +28,21 @@ GATE_M2_CLEARANCE = POLY_GAP + 0.12
 STRIPE_GAP = 1.0        # wide gaps between source and drain stripes hold down their coupling
 BAR_CONTACTS = {"XM1": 3, "XM2": 1, "XNL": 1, "XPL": 1}
 STRIPES = {"XM1": 2, "XM2": 2, "XNL": 4, "XPL": 4}
+FIRST_STRIPE = {"XM1": "D", "XM2": "S", "XNL": "S", "XPL": "S"}
+WIDE_MET4 = {"XM1"}     # met4 stripes spread over the gate bars, which end at met3
+MET4_GAP = 1.0          # between the spread stripes of neighbouring columns
+LANDING_EDGE = 0.8      # half the met5 spacing, so that neighbouring landings keep 1.6 um
 
 # kit resistances at the typical corner, ohm per square and ohm per cut
-SHEET = {"poly": 48.2, "li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
-CUT = {"licon_ndiff": 185.0, "licon_poly": 152.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
+SHEET = {"poly": 48.2, "li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT = {"licon_ndiff": 185.0, "licon_poly": 152.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41,
+       "via4": 0.38}
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "hvntm": (125, 20), "capm": (89, 44),
     "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
     "met3_label": (70, 5), "met4_label": (71, 5),
@@ -45,7 +51,7 @@ LAYERS = {
 # cut sizes, spacings and enclosures in um
 CUTS = {
     "licon": (0.17, 0.19), "mcon": (0.17, 0.19), "via1": (0.15, 0.17),
-    "via2": (0.20, 0.20), "via3": (0.20, 0.20),
+    "via2": (0.20, 0.20), "via3": (0.20, 0.20), "via4": (0.80, 0.80),
 }
 GRID = 0.005
 
@@ -118,6 +124,9 @@ class Bank:
         self.bus_high = (y0 + self.height + 0.3, y0 + self.height + 0.3 + GATE_BUS)
         self.top = y0 + self.height
         self.reach = {"S": (self.bus_low[0] - 1.0, self.top), "D": (y0, self.bus_high[1] + 1.0)}
+        self.met4 = {"S": [], "D": []}
+        self.leads = {}
+        self.landings = {}
 
     def diff_x(self, column):
         return self.x0 + column * PITCH + self.margin
@@ -136,8 +145,21 @@ class Bank:
         right = self.diff_x(column) + self.finger - 0.2
         gap = STRIPE_GAP
         width = (right - left - gap * (self.stripes - 1)) / self.stripes
-        return [(left + k * (width + gap), left + k * (width + gap) + width, "S" if k % 2 == 0 else "D")
+        first = FIRST_STRIPE[self.name]
+        other = "D" if first == "S" else "S"
+        return [(left + k * (width + gap), left + k * (width + gap) + width, first if k % 2 == 0 else other)
                 for k in range(self.stripes)]
+
+    def met4_span(self, column, index, left, right):
+        """x span of a stripe's met4, spread over the gate bars beside the column where the bank allows it."""
+        if self.name not in WIDE_MET4:
+            return left, right
+        # column 0 keeps its left stripe narrow, because G1's met4 enters the gate grid there
+        if index == 0 and column > 0:
+            left = self.x0 + column * PITCH + MET4_GAP / 2
+        if index == self.stripes - 1:
+            right = self.x0 + (column + 1) * PITCH - MET4_GAP / 2
+        return left, right
 
     def draw(self, drawing):
         self.drawing = drawing
@@ -182,7 +204,7 @@ class Bank:
             d.box("li", x0, self.y0, x1, self.y0 + self.height)
 
         # collection stripes on met2 to met4
-        for left, right, net in self.stripe_spans(column):
+        for index, (left, right, net) in enumerate(self.stripe_spans(column)):
             d.box("met2", left, self.y0, right, self.y0 + self.height)
             # met3 stops 0.1 um short of the column ends, so that wide stripes keep 0.4 um to the gate buses
             d.box("met3", left, self.y0 + 0.1, right, self.top - 0.1)
@@ -191,7 +213,9 @@ class Bank:
             d.cuts("via3", left + 0.09, self.y0 + 0.19, right - 0.09, self.top - 0.19,
                    tag=f"{self.name}.via3.{net}")
             bottom, top = self.reach[net]
-            d.box("met4", left, bottom, right, top)
+            left4, right4 = self.met4_span(column, index, left, right)
+            d.box("met4", left4, bottom, right4, top)
+            self.met4[net].append((left4, right4))
 
     def gate_metal(self, clearance):
         """Rectangles of the gate network: bars between columns, then the two buses."""
@@ -264,8 +288,19 @@ class Bank:
         parts["met1"] = SHEET["met1"] * reach / (self.strip - 0.03) / 3 / strips
         # stripes collect along the column and deliver at one end
         width = own[0][1] - own[0][0]
-        sheet = 1 / (1 / SHEET["met2"] + 1 / SHEET["met3"] + 1 / SHEET["met4"])
-        parts["stripes"] = sheet * self.height / width / 3 / (len(own) * self.columns)
+        met4 = [right - left for left, right in self.met4[net]]
+        conductance = len(met4) * width * (1 / SHEET["met2"] + 1 / SHEET["met3"]) + sum(met4) / SHEET["met4"]
+        parts["stripes"] = self.height / conductance / 3
+
+        # met4 alone from the column's end to its bus or plate
+        parts["lead"] = SHEET["met4"] * self.leads[net] / sum(met4)
+
+        # into the via4 landings on the bus, where the pads' straps take the current
+        if net in self.landings:
+            landing = self.landings[net]
+            spread = (sum(met4) / len(met4) + landing["width"]) / 2
+            parts["via4"] = CUT["via4"] / landing["cuts"]
+            parts["landing"] = SHEET["met4"] * landing["depth"] / spread / 3 / self.columns
         return parts
 
 
@@ -308,6 +343,21 @@ def via_stack(d, x0, y0, x1, y1, top="met4"):
     for cut, upper in (("via1", "met2"), ("via2", "met3"), ("via3", "met4")):
         if layers.index(upper) <= layers.index(top):
             d.cuts(cut, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1)
+
+
+def landing(d, x0, y0, x1, y1):
+    """A met5 landing over a met4 bus, joined by a via4 field; returns its number of cuts."""
+    d.box("met5", x0, y0, x1, y1)
+    return d.cuts("via4", x0 + 0.31, y0 + 0.31, x1 - 0.31, y1 - 0.31)
+
+
+def bank_landings(d, bank, y0, y1):
+    """One landing over a bus at every column of a bank; returns the figures of its resistance."""
+    cuts = 0
+    for column in range(bank.columns):
+        left = bank.x0 + column * PITCH + LANDING_EDGE
+        cuts += landing(d, left, y0, left + PITCH - 2 * LANDING_EDGE, y1)
+    return {"cuts": cuts, "depth": y1 - y0, "width": PITCH - 2 * LANDING_EDGE}
 
 
 def resistor(d, x0, y0):
@@ -419,6 +469,17 @@ def build():
     via_stack(d, high[0] - 0.3, high[1], high[2] + 0.3, high[3])
     d.box("met4", x_mim + MIM_W - 2.0, high[1], high[2] + 0.3, high[3])
 
+    # Land the level above's straps on the buses: one via4 field under every switch column and every
+    # cascode column, one under each half of the driver and one at each MIM plate
+    plate = s2[3] - s2[1]
+    xm1.leads = {"S": xm1.y0 - vss_bus[3], "D": s2[1] - xm1.top + plate / 2}
+    xm2.leads = {"S": xm2.y0 - s2[3] + plate / 2, "D": rfout_bus[1] - xm2.top}
+    xm1.landings["S"] = bank_landings(d, xm1, vss_bus[1], vss_bus[3])
+    xm2.landings["D"] = bank_landings(d, xm2, rfout_bus[1], rfout_bus[3])
+    bank_landings(d, xnl, vss_bus[1], vss_bus[3])
+    for y0, y1 in ((vss_bus[1], vss_bus[3]), (rfout_bus[1], rfout_bus[3])):
+        landing(d, x_mim + LANDING_EDGE, y0, x_mim + MIM_W - LANDING_EDGE, y1)
+
     # ports
     d.label("met4_label", "VSS", vss_bus[0] + 1.0, (vss_bus[1] + vss_bus[3]) / 2)
     d.label("met4_label", "RFOUT", rfout_bus[0] + 1.0, (rfout_bus[1] + rfout_bus[3]) / 2)
@@ -445,7 +506,7 @@ def report(drawing, banks):
         values[f"{name}_ohm"] = sum(parts.values())
         lines.append(f"{name}: " + ", ".join(f"{k} {v * 1e3:.1f} mohm" for k, v in parts.items()))
     values["vss_path_ohm"] = values.pop("m1_source_ohm")
-    values["s2_path_ohm"] = values.pop("m1_drain_ohm") + values.pop("m2_source_ohm")
+    values["s2_path_ohm"] = values["m1_drain_ohm"] + values["m2_source_ohm"]
     values["rfout_path_ohm"] = values.pop("m2_drain_ohm")
     box = drawing.top.dbbox()
     values["area_um2"] = box.width() * box.height()
