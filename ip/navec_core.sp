@@ -3,15 +3,17 @@
 .subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=20
 
 * last driver stage, taper 3.2 from the driver; p 640 um gives a rising edge at M1 of about 82 ps at ss_cold
+* n 240 um (280 before) keeps G1 high for the same share of the period with M1 at 2160 um
 XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=640 nf=64
 + ad=92.8 as=95.7 pd=658.6 ps=679.1
-XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=280 nf=28
-+ ad=40.6 as=43.5 pd=288.1 ps=308.7
+XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=24
++ ad=34.8 as=37.7 pd=246.96 ps=267.54
 
-* M1, thin-oxide switch: 1.1 ohm with M2 at tt, 0.1 V drop at the 213 mA peak (0.14 V at ss_hot)
-* 5 um fingers keep the poly share of the gate resistance near 0.4 ohm; strips of two contact rows
-XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1800 nf=360
-+ ad=598 as=598 pd=2079.2 ps=2079.2
+* M1, thin-oxide switch: 2160 um holds the drop at the peak within 0.1 V at ss_hot with the drawn
+* wire resistance of its source and drain in series (1800 um gave 0.113 V)
+* 5 um fingers keep the poly share of the gate resistance near 0.35 ohm; strips of two contact rows
+XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2160 nf=432
++ ad=702 as=728 pd=2440.8 ps=2531.2
 
 * M2, thick-oxide cascode: output capacitance 2.6 pF of Cp; its knee sits at the switch peak at ss_hot
 XM2 RFOUT VCAS S2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6400 nf=640

@@ -10,9 +10,9 @@ import klayout.db as db
 
 # device sizes, kept equal to ip/navec_core.sp
 DEVICES = {
-    "XNL": dict(kind="nfet", width=280.0, length=0.15, fingers=28, columns=2, rows=1),
+    "XNL": dict(kind="nfet", width=240.0, length=0.15, fingers=24, columns=2, rows=1),
     "XPL": dict(kind="pfet", width=640.0, length=0.15, fingers=64, columns=2, rows=1),
-    "XM1": dict(kind="nfet", width=1800.0, length=0.15, fingers=360, columns=8, rows=2),
+    "XM1": dict(kind="nfet", width=2160.0, length=0.15, fingers=432, columns=8, rows=2),
     "XM2": dict(kind="nfet_hv", width=6400.0, length=0.5, fingers=640, columns=8, rows=1),
 }
 MIM_W, MIM_L = 30.0, 20.0
@@ -31,6 +31,7 @@ STRIPES = {"XM1": 2, "XM2": 2, "XNL": 4, "XPL": 4}
 FIRST_STRIPE = {"XM1": "D", "XM2": "S", "XNL": "S", "XPL": "S"}
 WIDE_MET4 = {"XM1"}     # met4 stripes spread over the gate bars, which end at met3
 MET4_GAP = 1.0          # between the spread stripes of neighbouring columns
+GATE_BAR = {"XM1": 1.6}  # narrow gate bars beside the columns, to hold down G1's wiring capacitance
 LANDING_EDGE = 0.8      # half the met5 spacing, so that neighbouring landings keep 1.6 um
 
 # kit resistances at the typical corner, ohm per square and ohm per cut
@@ -226,8 +227,17 @@ class Bank:
             x = self.diff_x(column)
             edges += [x - clearance, x + self.finger + clearance]
         edges.append(self.x1)
+        bar = GATE_BAR.get(self.name)
+        last = len(edges) - 2
         for k in range(0, len(edges), 2):
-            boxes.append((edges[k], low, edges[k + 1], high))
+            left, right = edges[k], edges[k + 1]
+            # the leftmost bar stays whole, since G1 drops into it on via3
+            if bar is None or k == 0:
+                boxes.append((left, low, right, high))
+                continue
+            boxes.append((left, low, left + bar, high))
+            if k < last:
+                boxes.append((right - bar, low, right, high))
         boxes.append((self.x0, self.bus_low[0], self.x1, self.bus_low[1]))
         boxes.append((self.x0, self.bus_high[0], self.x1, self.bus_high[1]))
         return boxes
@@ -269,7 +279,11 @@ class Bank:
             CUT["mcon"] / self.count(f"{self.name}.mcon.G")
         sheet = 1 / (2 / SHEET["met1"] + 1 / SHEET["met3"])
         bus = sheet * (self.x1 - self.x0) / GATE_BUS / 2 / 3
-        bars = sheet * (self.bus_high[1] - self.bus_low[0]) / (PITCH - self.finger - 2 * GATE_M2_CLEARANCE) / 12 / (self.columns + 1)
+        length = self.bus_high[1] - self.bus_low[0]
+        if self.name in GATE_BAR:
+            bars = sheet * length / GATE_BAR[self.name] / 12 / (2 * self.columns)
+        else:
+            bars = sheet * length / (PITCH - self.finger - 2 * GATE_M2_CLEARANCE) / 12 / (self.columns + 1)
         return {"fingers": fingers, "contacts": contacts, "bus": bus, "bars": bars}
 
     def side_resistance(self, net):
