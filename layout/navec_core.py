@@ -530,7 +530,8 @@ def report(drawing, banks):
 def netlist_widths(path):
     """Total width of each transistor of navec_core in a netlist, keyed by the names of the size table."""
     gates = {("nfet_01v8", "din"): "XNL", ("pfet_01v8", "din"): "XPL",
-             ("nfet_01v8", "g1"): "XM1", ("nfet_g5v0d10v5", "vcas"): "XM2"}
+             ("nfet_01v8", "g1"): "XM1", ("nfet_g5v0d10v5", "vcas"): "XM2",
+             ("nfet_01v8", "g1_m1"): "XM1", ("nfet_g5v0d10v5", "vcas_m2"): "XM2"}
     lines, inside = [], False
     with open(path) as handle:
         for raw in handle:
@@ -568,6 +569,36 @@ def check_netlist(path):
     return good
 
 
+def check_series(path, values):
+    """Fail unless the netlist carries exactly the series resistors of the drawn geometry."""
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from merge_extracted import series_resistors
+
+    found = {}
+    with open(path) as handle:
+        for raw in handle:
+            words = raw.split()
+            if len(words) == 4 and words[0][0] in "Rr":
+                found[words[0].lower()] = (words[1].lower(), words[2].lower(), words[3])
+    print(f"checking the series resistors of {path} against the geometry", file=sys.stderr)
+    figures = {f"{key[:-4]}_mohm": 1e3 * value for key, value in values.items() if key.endswith("_ohm")}
+    good = True
+    for element, outer, inner, ohm in series_resistors(figures):
+        entry = found.get(element.lower())
+        if entry is None:
+            print(f"{element}: not in the netlist", file=sys.stderr)
+            good = False
+            continue
+        try:
+            value = float(entry[2])
+        except ValueError:
+            value = float("nan")
+        if entry[:2] != (outer, inner) or not abs(value - ohm) <= 0.005 * ohm:
+            print(f"{element}: {' '.join(entry)} in the netlist, {outer} {inner} {ohm:.6g} drawn", file=sys.stderr)
+            good = False
+    return good
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/gds/navec_core.gds")
@@ -583,6 +614,8 @@ def main():
     lines, values = report(drawing, banks)
     for line in lines:
         print(line, file=sys.stderr)
+    if args.report and args.netlist and not check_series(args.netlist, values):
+        sys.exit(1)
     if args.report:
         for key, value in values.items():
             if key.endswith("_ohm"):

@@ -78,3 +78,62 @@ def test_garbled_line_fails(tmp_path):
     assert result.returncode != 0
     assert "line 6" in result.stderr
     assert not target.exists()
+
+
+def series(target):
+    found = {}
+    for line in target.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("R"):
+            found[words[0]] = (words[1], words[2], float(words[3]))
+    return found
+
+
+def test_resistance_goes_in_series_at_each_terminal(tmp_path):
+    result, target = run_merge("merge_core.spice", tmp_path, "--resistance",
+                               os.path.join(CASES, "merge_resistance.txt"))
+    assert result.returncode == 0
+    expected = {
+        "Rg1_m1": ("g1", "g1_m1", 0.6),
+        "Rvss_m1": ("VSS", "vss_m1", 0.05),
+        "Rs2_m1": ("s2", "s2_m1", 0.03),
+        "Rvcas_m2": ("VCAS", "vcas_m2", 0.4),
+        "Rs2_m2": ("s2", "s2_m2", 0.02),
+        "Rrfout_m2": ("RFOUT", "rfout_m2", 0.04),
+    }
+    found = series(target)
+    assert sorted(found) == sorted(expected)
+    for name, (outer, inner, ohm) in expected.items():
+        assert found[name][:2] == (outer, inner)
+        assert found[name][2] == pytest.approx(ohm, rel=1e-6)
+
+
+def test_switch_moves_behind_its_resistors_and_the_rest_stays(tmp_path):
+    result, target = run_merge("merge_core.spice", tmp_path, "--resistance",
+                               os.path.join(CASES, "merge_resistance.txt"))
+    devices = mosfets(target)
+    assert devices["X0"][0] == ["vss_m1", "g1_m1", "s2_m1", "VSS"]
+    assert devices["X0"][1]["m"] == pytest.approx(2)
+    assert devices["X2"][0] == ["rfout_m2", "vcas_m2", "s2_m2", "VSS"]
+    assert devices["X4"][0] == ["VSS", "DIN", "g1", "VSS"]
+    lines = target.read_text().splitlines()
+    assert "Cw0 g1 s2 4e-13" in lines
+    assert lines[-1] == ".ends core"
+
+
+def test_no_resistance_without_its_input(tmp_path):
+    result, target = run_merge("merge_core.spice", tmp_path)
+    assert result.returncode == 0
+    assert series(target) == {}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("merge_resistance_missing.txt", "no vss_path_mohm"),
+    ("merge_resistance_garbled.txt", "line 3"),
+    ("merge_resistance_absent.txt", "cannot read the resistances"),
+])
+def test_missing_or_garbled_resistance_fails(tmp_path, name, message):
+    result, target = run_merge("merge_core.spice", tmp_path, "--resistance", os.path.join(CASES, name))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not target.exists()
