@@ -39,6 +39,13 @@ SHEET = {"poly": 48.2, "li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, 
 CUT = {"licon_ndiff": 185.0, "licon_poly": 152.0, "mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41,
        "via4": 0.38}
 
+# electromigration limits of the kit's technology LEF at Tj = 90 C: DC average and RMS in mA per um
+# of width, or in mA per cut
+CURRENT_LIMIT = {"met1": (2.8, 6.1), "met2": (2.8, 6.1), "met3": (6.8, 14.9), "met4": (6.8, 14.9),
+                 "mcon": (0.36, None), "via1": (0.29, None), "via2": (0.48, None), "via3": (0.48, None),
+                 "via4": (2.49, None)}
+SWITCH_DC, SWITCH_PEAK = 0.060, 0.300   # A, the switch current's average and the top of its peak
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
@@ -286,6 +293,26 @@ class Bank:
             bars = sheet * length / (PITCH - self.finger - 2 * GATE_M2_CLEARANCE) / 12 / (self.columns + 1)
         return {"fingers": fingers, "contacts": contacts, "bus": bus, "bars": bars}
 
+    def side_density(self, net, current):
+        """Worst current density on the path of one side, in mA per um or per cut, keyed by layer."""
+        spans = self.stripe_spans(0)
+        own = [s for s in spans if s[2] == net]
+        width = own[0][1] - own[0][0]
+        met4 = [right - left for left, right in self.met4[net]]
+        milliamps = 1e3 * current
+        out = {layer: milliamps / self.count(f"{self.name}.{layer}.{net}") for layer in ("mcon", "via1", "via2", "via3")}
+
+        # the narrowest stripe carries the most per um, sharing its current with the layers below by conductance
+        narrow = min(met4)
+        stripe = milliamps / len(met4)
+        share = width / SHEET["met2"] + width / SHEET["met3"] + narrow / SHEET["met4"]
+        for layer in ("met2", "met3", "met4"):
+            out[layer] = stripe / (SHEET[layer] * share)
+        out["met4"] = max(out["met4"], milliamps / sum(met4))
+        if net in self.landings:
+            out["via4"] = milliamps / self.landings[net]["cuts"]
+        return out
+
     def side_resistance(self, net):
         """Contacts, strips and stripes from the diffusion of one side to its bus."""
         strips = sum(1 for s in self.strips() if s[2] == net) * self.columns
@@ -524,6 +551,18 @@ def report(drawing, banks):
     values["rfout_path_ohm"] = values.pop("m2_drain_ohm")
     box = drawing.top.dbbox()
     values["area_um2"] = box.width() * box.height()
+
+    # current density of the switch path against the kit's limits, DC average and peak
+    for name, bank, net in (("m1_source", banks["xm1"], "S"), ("m1_drain", banks["xm1"], "D"),
+                            ("m2_source", banks["xm2"], "S"), ("m2_drain", banks["xm2"], "D")):
+        dc, peak = bank.side_density(net, SWITCH_DC), bank.side_density(net, SWITCH_PEAK)
+        parts = []
+        for layer, value in dc.items():
+            average, rms = CURRENT_LIMIT[layer]
+            unit = "mA/cut" if rms is None else "mA/um"
+            parts.append(f"{layer} {value:.3g} of {average} and {peak[layer]:.3g} of {rms or average} {unit}")
+        lines.append(f"{name} density at {1e3 * SWITCH_DC:.0f} mA DC and {1e3 * SWITCH_PEAK:.0f} mA peak: "
+                     + ", ".join(parts))
     return lines, values
 
 
