@@ -11,6 +11,14 @@ the switch current flows straight up: ground bus, M1, the S2 plate, M2, the RFOU
 driver stage sits left of M1 with XNL under XPL, G1 between them on met4, and G1 drops into M1's
 gate grid at its left edge. The MIM pair and the midpoint resistor sit right of the switch.
 
+M1 differs from the other banks in three ways. Its drain stripe is the left one of each column,
+so that it lies under M2's source stripe across the S2 plate. Its gate bars are two 1.6 um bars beside each column
+rather than one bar across the gap between columns, which holds G1's wiring capacitance down.
+Its met4 stripes spread over the gate bars, which end at met3, so that each stripe is about
+5.5 um wide on met4 against 1.8 um on met2 and met3. Column 0 keeps its left stripe narrow,
+because G1's met4 enters the gate grid there. Met5 landings with via4 fields sit on the ground
+and RFOUT buses (see Pad landings below).
+
 .. image:: navec_core.png
 
 The script keeps every size in one table at its top (DEVICES, MIM_W, MIM_L, RES_L), equal to
@@ -20,17 +28,20 @@ divide the finger count.
 =========  ==================  ========  ======  ====  =======  ======  ============
 Device     Kit device          W (um)    L (um)  nf    Columns  Finger  Contact rows
 =========  ==================  ========  ======  ====  =======  ======  ============
-XNL        nfet_01v8           280       0.15    28    2        10 um   1
+XNL        nfet_01v8           240       0.15    24    2        10 um   1
 XPL        pfet_01v8           640       0.15    64    2        10 um   1
-M1         nfet_01v8           1800      0.15    360   8        5 um    2
+M1         nfet_01v8           2160      0.15    432   8        5 um    2
 M2         nfet_g5v0d10v5      6400      0.5     640   8        10 um   1
 XCP1/2     cap_mim_m3_1        30        20                             equal units
 XRCP       res_high_po_0p35    0.35      11.5
 =========  ==================  ========  ======  ====  =======  ======  ============
 
-M1 has 5 um fingers (nf = 360, 180 before), which brings the poly share of its gate resistance
-from about 1.6 ohm to 0.43 ohm. Two rows of contacts in each of M1's strips halve its contact
-resistance, at the cost of twice the junction area on S2 and VSS.
+M1 has 5 um fingers, which keeps the poly share of its gate resistance near 0.36 ohm. Two rows of
+contacts in each of M1's strips halve its contact resistance, at the cost of twice the junction
+area on S2 and VSS. M1 is 2160 um wide (1800 um before), so that its drop at the peak current
+stays within 0.1 V with the wire resistance of its source and drain in series. XNL is 240 um
+(280 um before), which keeps G1 high for the same share of the period with the larger gate
+charge. doc/failure_core_resistance.rst records the versions that missed.
 
 Ports
 -----
@@ -49,105 +60,195 @@ A substrate tie runs under the ground bus and between every pair of switch colum
 split at the thick-oxide marker and joined across on li. XPL has well ties above and below it.
 VSS is the only substrate ground.
 
+Pad landings
+------------
+
+The core has no bond pad of its own. The level above brings VSS from the downbonds and RFOUT
+from its four bond pads on met5, and lands on the core's met4 buses only at the met5 landings
+that the script draws. Each landing is 11.4 um wide, spans the full height of its bus, and holds
+a via4 field (28 cuts on the ground bus, 35 on the RFOUT bus). The level above must join every
+landing, because the resistance rows count the buses only up to them.
+
+=========  =========  ===========================================================
+Bus        Landings   Place
+=========  =========  ===========================================================
+VSS        11         one under each of M1's 8 columns, one under each half of XNL, one under XCP2
+RFOUT      9          one over each of M2's 8 columns, one over XCP1
+=========  =========  ===========================================================
+
+Each switch column's current thus leaves the bus within its own 13 um pitch. The ground bus is
+175.8 um long and 6.7 um tall (about 26 squares of met4, 1.2 ohm end to end), so a single pad at
+one end would have added several hundred mohm to M1's source. Only M1's source and M2's drain
+are counted to the landings. The last stage's ground current and Cp's current reach the same bus
+but are not counted. The met5 of the level above, from the landings to the pads, is not drawn and
+not counted either.
+
 Resistance
 ----------
 
 The extraction is capacitance only, so the script computes the gate and current-path
 resistances from its own geometry, with the kit's typical sheet and contact resistances (poly
-48.2 ohm/sq, met1 and met2 0.125, met3 and met4 0.047, contacts to n diffusion 185 ohm, to poly
-152 ohm, mcon 9.3 ohm, via 4.5 ohm, via2 and via3 3.41 ohm). The script counts the cuts it
-draws. A finger contacted at both ends counts as 1/12 of its poly resistance, plus its end caps.
-A bus or stripe that collects current along its length and delivers it at one end counts as 1/3
-of its resistance. The bench ``resistance`` prints the figures, and the configuration's own rows
-hold them to the budgets below, which leave about 10% over the drawn values. The reference column
+48.2 ohm/sq, met1 and met2 0.125, met3 and met4 0.047, met5 0.029, contacts to n diffusion 185 ohm,
+to poly 152 ohm, mcon 9.3 ohm, via 4.5 ohm, via2 and via3 3.41 ohm, via4 0.38 ohm). The script
+counts the cuts it draws. A finger contacted at both ends counts as 1/12 of its poly resistance,
+plus its end caps. A bus, stripe or via field that collects current along its length and
+delivers it at one end counts as 1/3 of its resistance. Each current path is counted in these
+parts:
+
+- contacts, strips and vias from the diffusion up to the stripes;
+- the stripes along the column, met2 to met4 in parallel;
+- the lead, met4 alone from the column's end to its bus, or to the middle of the S2 plate;
+- on VSS and RFOUT, the landing (met4 across the bus into the via4 field) and the via4 cuts.
+
+The S2 plate between M1 and M2 is counted half on each side. The bench ``resistance`` prints the
+figures, and the configuration's own rows hold them to the budgets below. The reference column
 is the case that the first circuit's review simulated, which took PAE at ss_hot from 25.35% to
-23.87%.
+23.87%. The drawn figures come from ``python3 layout/navec_core.py --report`` on commit a9bdbf0.
 
-=========================  ==========  ==========  ===========  ================================
-Figure                     Drawn       Budget      Reference    Largest part
-=========================  ==========  ==========  ===========  ================================
-M1 gate                    658 mohm    700 mohm    2000 mohm    fingers 430, G1 buses 194
+=========================  ==========  ==========  ===========  =========================================
+Figure                     Drawn       Budget      Reference    Largest parts
+=========================  ==========  ==========  ===========  =========================================
+M1 gate                    584 mohm    700 mohm    2000 mohm    fingers 358, G1 buses 194
 M2 gate                    393 mohm    450 mohm    500 mohm     VCAS buses 194, fingers 135
-VSS to M1's source         62.6 mohm   70 mohm     50 mohm      contacts 38.7, stripes 16.8
-S2, M1 drain to M2 source  99.6 mohm   110 mohm    50 mohm      contacts 59.6, stripes 29.0
-M2's drain to RFOUT        37.5 mohm   45 mohm     50 mohm      contacts 21.4, stripes 12.2
-=========================  ==========  ==========  ===========  ================================
+VSS to M1's source         55.1 mohm   70 mohm     50 mohm      contacts 31.8, stripes 10.8, lead 3.4, landing 3.3
+S2, M1 drain to M2 source  94.7 mohm   110 mohm    50 mohm      contacts 53.8, stripes 23.6, leads 7.4
+M2's drain to RFOUT        41.6 mohm   45 mohm     50 mohm      contacts 21.4, stripes 12.2, landing 3.4
+=========================  ==========  ==========  ===========  =========================================
 
-Note that the gates are well inside the reference, while the current path comes to 0.20 ohm
-against 0.15 ohm, mostly in the contacts to diffusion. More contact rows lower it, and add
-junction capacitance to S2.
+The G1 strap on met4 from the last stage's drains to M1's gate grid is not counted, because it is
+in series with the last stage's own output resistance of some 30 ohm.
+
+Resistance in the simulated netlist
+-----------------------------------
+
+layout/merge_extracted.py writes these resistances into the merged netlist as plain resistors
+in series at the switch's terminals, so that every row that simulates the core (the core, stack,
+pa and stress benches and the rest) sees them. Each resistor moves one terminal of M1 or M2 onto
+an inner node. The extracted capacitance stays on the bus or plate net, and the bodies stay on
+VSS. ``make`` writes the script's report to build/extracted/navec_core_resistance.txt and merges
+with it, so that the merged netlist is remade whenever layout/navec_core.py changes. The merge
+fails on a report that is missing, lacks a figure or has a line that is not ``name = number``.
+
+==========  ============  ============  ========================  =========
+Resistor    Outer net     Inner net     Figure of the report      Value
+==========  ============  ============  ========================  =========
+Rg1_m1      g1            g1_m1         m1_gate_mohm              584 mohm
+Rvss_m1     VSS           vss_m1        vss_path_mohm             55.1 mohm
+Rs2_m1      s2            s2_m1         m1_drain_mohm             53.8 mohm
+Rvcas_m2    VCAS          vcas_m2       m2_gate_mohm              393 mohm
+Rs2_m2      s2            s2_m2         m2_source_mohm            40.9 mohm
+Rrfout_m2   RFOUT         rfout_m2      rfout_path_mohm           41.6 mohm
+==========  ============  ============  ========================  =========
+
+G1 and S2 keep their names on the driver's side and on the plate, so benches that read
+``xcore.g1`` see the last stage's output, and the stack bench's M1 drop (read at ``s2``) counts
+M1's source and drain wiring. The bench ``resistance`` also reads the simulated netlist and fails
+unless it carries exactly these six resistors with the geometry's values, within 0.5%, and unless
+every transistor has the width of the script's size table.
 
 Results
 -------
 
-Every figure below comes from one run of ``signoff run signoff/navec_core.toml -j 2`` on
-2026-12-23 (17 minutes), whose verdict was SIGNOFF PASS, except the schematic column, which
-comes from ``signoff sim signoff/navec_core.toml core --corner C --schematic`` on the same day.
-DRC (the kit's KLayout deck and Magic's full rules), LVS and the capacitance extraction pass.
-The layout is 175.8 x 124.5 um (21,894 um2). The layout fault tests/faults/short_end_cap.patch
-is caught by DRC (2,224 li.3 errors in the KLayout deck).
+The figures below come from the extracted core with its resistance in series. The stack runs and the
+pa runs at tt and ff_hot were made on commit a9bdbf0, the pa run at ss_hot on 6c41308, and the
+core and resistance runs on d7679fb. All three draw the same geometry. ``signoff run signoff/navec_core.toml -j 2`` on d7679fb (55 s) gave SIGNOFF PASS: DRC
+(the kit's KLayout deck and Magic's full rules), LVS, the capacitance extraction, every row at
+every corner and the layout fault tests/faults/short_end_cap.patch. The layout is 175.8 x
+131.7 um (23,160 um2), and Magic finds 4,201 fF of wiring capacitance.
 
 The core bench (tb/core.sp) drives DIN with 40 ps edges, low for 43% of each period, through
-32 ohm. That value is 0.75 VDD/Idsat of XP4 and XN4 at tt (35 and 30 ohm), averaged, from a
-scratch operating-point run that is not kept. VCAS comes from 0.97 VDRV through the divider's
-upper leg and 56 MIM units, VDRV through the board's bondwire and navec_decap, and RFOUT drives
-the network of tb/board.sp. The figure is the fundamental over the last 20 periods of 25 ns,
-which lies within 0.02 dB of the same window ending at 60 ns.
+32 ohm. VCAS comes from 0.97 VDRV through the divider's upper leg and 56 MIM units, VDRV through
+the board's bondwire and navec_decap, and RFOUT drives the network of tb/board.sp. The figure is
+the fundamental over the last 20 periods of 25 ns. The second column is the 1800 um core without
+resistance, from the same command on 2026-12-23. The row core_pout (at least 15 dBm) is met at
+every corner, worst 16.15 dBm at ss_cold (also from ``signoff sim signoff/navec_core.toml core
+--corner ss_cold --samples 0 -j 1`` on d7679fb).
 
-=========  =======================  ==================  ===================
-Corner     core.pout_dbm, extracted  Same, schematic     Drain peak, extracted
-=========  =======================  ==================  ===================
-tt         17.52 dBm                17.90 dBm           4.17 V
-ss_hot     16.53 dBm                16.46 dBm           3.85 V
-ss_cold    16.33 dBm                16.57 dBm           3.81 V
-ff_hot     17.83 dBm                18.10 dBm           4.35 V
-ff_cold    18.08 dBm                18.57 dBm           4.41 V
-=========  =======================  ==================  ===================
+=========  =========================  ======================
+Corner     core.pout_dbm, extracted   Before (1800 um, no R)
+=========  =========================  ======================
+tt         17.48 dBm                  17.52 dBm
+ss_hot     16.47 dBm                  16.53 dBm
+ss_cold    16.15 dBm                  16.33 dBm
+ff_hot     17.83 dBm                  17.83 dBm
+ff_cold    18.03 dBm                  18.08 dBm
+=========  =========================  ======================
 
-The row core_pout (at least 15 dBm) is met at every corner, worst 16.33 dBm at ss_cold.
-Extraction adds 2.10 pF of wiring on S2, 1.53 pF on RFOUT (1.01 pF of it to S2), 1.26 pF on
-VCAS and 0.88 pF on G1, against the schematic's former estimates of 120, 80 and 60 fF. The extra
-Cp detunes the load, so the drain peak falls by 0.5 to 0.8 V and the drain current with it. G1's
-load is about 15 times its estimate, which will slow M1's gate edges in the whole circuit, where
-the duty and gate-rise rows are still open.
+The stack bench (``signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1``) gives the
+following. At ss_cold its trim of the DIN pulse does not settle, so the three rows are not
+measured there (doc/failure_core_resistance.rst gives a scratch figure of 0.0715 V).
 
-Because the extraction has no resistance, the computed resistances were also put into a scratch
-copy of the schematic as lumped resistors (not kept). At ss_hot, Pout fell from 16.46 to
-16.12 dBm and drain efficiency from 40.7% to 38.9%, and at ss_cold from 16.57 to 16.17 dBm. The
-whole circuit had 0.35 points of PAE margin at ss_hot, so you should expect row pae to fail there
-once the drawn core is simulated with its resistance. The whole circuit has not been run on the
-drawn core yet.
+=========  ==========  ===========  ==========  ===========
+Corner     Peak (mA)   M1 drop (V)  isat ratio  Coss / Cp
+=========  ==========  ===========  ==========  ===========
+tt         165.0       0.0790       2.13        0.869
+ss_hot     143.0       0.0913       1.47        0.855
+ss_cold    not settled
+ff_hot     174.8       0.0969       2.51        0.884
+ff_cold    188.4       0.0637       3.02        0.883
+=========  ==========  ===========  ==========  ===========
+
+The rows stack_drop (at most 0.1 V), stack_isat (at least 1.3) and stack_coss (at most 0.9) are
+met at the four corners that settle. Note that the drop is closest to its limit at ff_hot, where
+the peak current is highest.
+
+The whole circuit (``signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1``, every
+other block a schematic, the thin-oxide blocks on navec_rail's VDRVI) gives:
+
+=========  ==========  =========  ==========
+Corner     Pout (dBm)  PAE (%)    H2 (dBc)
+=========  ==========  =========  ==========
+tt         17.49       31.33      -38.4
+ss_hot     16.48       30.02      -43.5
+ff_hot     17.67       28.28      -36.0
+=========  ==========  =========  ==========
+
+The rows pout (at least 15 dBm), pae (at least 25%) and h2 (at most -30 dBc) are met at these
+three corners. The other benches of the whole circuit were not run on this core.
+
+Current density
+---------------
+
+The script also computes the current density on each side of M1 and M2 (printed on stderr by
+``--report``) for a switch current of 60 mA DC and a peak of 300 mA, and holds it against the
+kit's electromigration limits at Tj = 90 C from its technology LEF (DC average, and RMS for the
+peak, which the peak bounds from above). The current is taken as shared evenly between cuts, and
+between the stripes' layers by their conductance. The worst figures are these.
+
+===========  =================  ============  =================  ===========
+Layer        At 60 mA DC        DC limit      At 300 mA peak     RMS limit
+===========  =================  ============  =================  ===========
+met2         0.66 mA/um         2.8 mA/um     3.30 mA/um         6.1 mA/um
+met3, met4   1.75 mA/um         6.8 mA/um     8.77 mA/um         14.9 mA/um
+mcon         0.011 mA/cut       0.36 mA/cut   0.053 mA/cut
+via1         0.028 mA/cut       0.29 mA/cut   0.139 mA/cut
+via2, via3   0.017 mA/cut       0.48 mA/cut   0.086 mA/cut
+via4         0.27 mA/cut        2.49 mA/cut   1.34 mA/cut
+===========  =================  ============  =================  ===========
+
+The worst met2 to met4 figures are on the narrow drain stripe of M1's column 0. Every figure is
+within its limit, the peak within 59% of the RMS limit. The buses between landings and the gate
+networks are not computed.
 
 Merged netlist
 --------------
 
-Magic's netlist has every finger as its own device (1,092 of them), and the core bench takes
+Magic's netlist has every finger as its own device (1,160 of them), and the core bench takes
 about 5 minutes a corner on it. layout/merge_extracted.py reads build/extracted/navec_core.spice
 and writes build/extracted/navec_core_merged.spice, in which each set of exactly parallel fingers
 (same model, the same nets with drain and source in either order, the same sizes) is one finger
-with m equal to their count. Capacitors and every other element are copied unchanged, and a line
-that the script cannot read stops it with its line number. The configuration names the merged
-netlist as the cell's ``extracted``, through the variable ``extracted``, so sign-off checks it
-against the schematic and against Magic's capacitance and simulates it. ``make`` extracts with
-``-D extracted=``, which gives Magic's own netlist, and then merges.
+with m equal to their count, and then adds the series resistors above. Capacitors and every other
+element are copied unchanged, and a line that the script cannot read stops it with its line
+number. The configuration names the merged netlist as the cell's ``extracted``, through the
+variable ``extracted``, so sign-off checks it against the schematic and against Magic's
+capacitance and simulates it. ``make`` extracts with ``-D extracted=``, which gives Magic's own
+netlist, and then merges.
 
 The fingers are merged with m rather than with summed nf, because the kit's body resistors do
-not scale with nf (see the note on the body resistance of merged fingers). The two netlists were
-compared with ``signoff sim signoff/navec_core.toml core --corner C`` on 2026-12-23, with
-``-D extracted=`` for Magic's.
-
-=========  ===================  ==========  ===================  ==========
-Corner     Magic's netlist      Bench time  Merged netlist       Bench time
-=========  ===================  ==========  ===================  ==========
-tt         17.519 dBm           4 min 58 s  17.519 dBm           18 s
-ss_cold    16.327 dBm           5 min 27 s  16.327 dBm           21 s
-=========  ===================  ==========  ===================  ==========
-
-The merged netlist has 9 transistors in place of 1,092 and all 3,883 fF of Magic's wiring
-capacitance. ``signoff run signoff/navec_core.toml -j 2`` on it (2026-12-23, 1 min 52 s, SIGNOFF
-PASS) passes pex, lvs, drc, every row and the layout fault, and gives core.pout_dbm of 17.52,
-16.53, 16.33, 17.83 and 18.08 dBm at tt, ss_hot, ss_cold, ff_hot and ff_cold, the figures of the
-results table above.
+not scale with nf (see the note on the body resistance of merged fingers). On the 1800 um core
+without resistance, ``signoff sim signoff/navec_core.toml core --corner C`` gave the same power
+on both netlists (17.519 dBm at tt, 16.327 dBm at ss_cold, on 2026-12-23), in 18 to 21 s on the
+merged one against about 5 minutes on Magic's.
 
 Commands
 --------

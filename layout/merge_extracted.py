@@ -12,7 +12,7 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 # Series resistance at the switch's terminals, from the figures of layout/navec_core.py --report.
 # Each entry moves one terminal of a device (model, gate net) onto an inner node behind a resistor.
-# The extracted capacitance stays on the bus or plate net, the device sits behind the wire.
+# The extracted capacitance stays on the bus or plate net, and the device sits behind the wire.
 SERIES = [
     ("sky130_fd_pr__nfet_01v8", "g1", "g1", "g1_m1", "m1_gate_mohm", "Rg1_m1"),
     ("sky130_fd_pr__nfet_01v8", "g1", "vss", "vss_m1", "vss_path_mohm", "Rvss_m1"),
