@@ -2,12 +2,12 @@
 
 .subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=20
 
-* last driver stage, taper 3.2 from the driver; p 640 um gives a rising edge at M1 of about 82 ps at ss_cold
-* n 240 um (280 before) keeps G1 high for the same share of the period with M1 at 2160 um
-XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=640 nf=64
-+ ad=92.8 as=95.7 pd=658.6 ps=679.1
-XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=24
-+ ad=34.8 as=37.7 pd=246.96 ps=267.54
+* last driver stage, taper 3.5 from the driver; p 760 um and n 260 um keep G1's duty within 0.40 to 0.45
+* with M1 at 2160 um, at the cost of slower edges at M1 (87 ps falling at ff_hot against 60 ps of budget)
+XPL G1 DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=760 nf=76
++ ad=110.2 as=113.1 pd=782.04 ps=802.62
+XNL G1 DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=260 nf=26
++ ad=37.7 as=40.6 pd=267.54 ps=288.12
 
 * M1, thin-oxide switch: 2160 um holds the drop at the peak within 0.1 V at ss_hot with the drawn
 * wire resistance of its source and drain in series (1800 um gave 0.113 V)

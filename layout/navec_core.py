@@ -10,8 +10,8 @@ import klayout.db as db
 
 # device sizes, kept equal to ip/navec_core.sp
 DEVICES = {
-    "XNL": dict(kind="nfet", width=240.0, length=0.15, fingers=24, columns=2, rows=1),
-    "XPL": dict(kind="pfet", width=640.0, length=0.15, fingers=64, columns=2, rows=1),
+    "XNL": dict(kind="nfet", width=260.0, length=0.15, fingers=26, columns=2, rows=1),
+    "XPL": dict(kind="pfet", width=760.0, length=0.15, fingers=76, columns=2, rows=1),
     "XM1": dict(kind="nfet", width=2160.0, length=0.15, fingers=432, columns=8, rows=2),
     "XM2": dict(kind="nfet_hv", width=6400.0, length=0.5, fingers=640, columns=8, rows=1),
 }
