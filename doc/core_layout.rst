@@ -28,8 +28,8 @@ divide the finger count.
 =========  ==================  ========  ======  ====  =======  ======  ============
 Device     Kit device          W (um)    L (um)  nf    Columns  Finger  Contact rows
 =========  ==================  ========  ======  ====  =======  ======  ============
-XNL        nfet_01v8           240       0.15    24    2        10 um   1
-XPL        pfet_01v8           640       0.15    64    2        10 um   1
+XNL        nfet_01v8           260       0.15    26    2        10 um   1
+XPL        pfet_01v8           760       0.15    76    2        10 um   1
 M1         nfet_01v8           2160      0.15    432   8        5 um    2
 M2         nfet_g5v0d10v5      6400      0.5     640   8        10 um   1
 XCP1/2     cap_mim_m3_1        30        20                             equal units
@@ -39,8 +39,8 @@ XRCP       res_high_po_0p35    0.35      11.5
 M1 has 5 um fingers, which keeps the poly share of its gate resistance near 0.36 ohm. Two rows of
 contacts in each of M1's strips halve its contact resistance, at the cost of twice the junction
 area on S2 and VSS. M1 is 2160 um wide (1800 um before), so that its drop at the peak current
-stays within 0.1 V with the wire resistance of its source and drain in series. XNL is 240 um
-(280 um before), which keeps G1 high for the same share of the period with the larger gate
+stays within 0.1 V with the wire resistance of its source and drain in series. The last stage is
+760/260 um (640/280 um before), which keeps G1's duty within 0.40 to 0.45 with the larger gate
 charge. doc/failure_core_resistance.rst records the versions that missed.
 
 Ports
@@ -64,7 +64,7 @@ Pad landings
 ------------
 
 The core has no bond pad of its own. The level above brings VSS from the downbonds and RFOUT
-from its four bond pads on met5, and lands on the core's met4 buses only at the met5 landings
+from its bond pads (four bondwires in the board model) on met5, and lands on the core's met4 buses only at the met5 landings
 that the script draws. Each landing is 11.4 um wide, spans the full height of its bus, and holds
 a via4 field (28 cuts on the ground bus, 35 on the RFOUT bus). The level above must join every
 landing, because the resistance rows count the buses only up to them.
@@ -78,7 +78,7 @@ RFOUT      9          one over each of M2's 8 columns, one over XCP1
 
 Each switch column's current thus leaves the bus within its own 13 um pitch. The ground bus is
 175.8 um long and 6.7 um tall (about 26 squares of met4, 1.2 ohm end to end), so a single pad at
-one end would have added several hundred mohm to M1's source. Only M1's source and M2's drain
+one end would have added a large share of that to M1's source. Only M1's source and M2's drain
 are counted to the landings. The last stage's ground current and Cp's current reach the same bus
 but are not counted. The met5 of the level above, from the landings to the pads, is not drawn and
 not counted either.
@@ -103,7 +103,7 @@ parts:
 The S2 plate between M1 and M2 is counted half on each side. The bench ``resistance`` prints the
 figures, and the configuration's own rows hold them to the budgets below. The reference column
 is the case that the first circuit's review simulated, which took PAE at ss_hot from 25.35% to
-23.87%. The drawn figures come from ``python3 layout/navec_core.py --report`` on commit a9bdbf0.
+23.87%. The drawn figures come from ``python3 layout/navec_core.py --report`` on commit 9e7afd4.
 
 =========================  ==========  ==========  ===========  =========================================
 Figure                     Drawn       Budget      Reference    Largest parts
@@ -149,43 +149,41 @@ every transistor has the width of the script's size table.
 Results
 -------
 
-The figures below come from the extracted core with its resistance in series. The stack runs and the
-pa runs at tt and ff_hot were made on commit a9bdbf0, the pa run at ss_hot on 6c41308, and the
-core and resistance runs on d7679fb. All three draw the same geometry. ``signoff run signoff/navec_core.toml -j 2`` on d7679fb (55 s) gave SIGNOFF PASS: DRC
-(the kit's KLayout deck and Magic's full rules), LVS, the capacitance extraction, every row at
-every corner and the layout fault tests/faults/short_end_cap.patch. The layout is 175.8 x
-131.7 um (23,160 um2), and Magic finds 4,201 fF of wiring capacitance.
+Every figure below comes from the extracted core with its resistance in series, on commit
+9e7afd4. ``signoff run signoff/navec_core.toml -j 1`` (1 min 48 s) gave SIGNOFF PASS: DRC (the
+kit's KLayout deck and Magic's full rules), LVS, the capacitance extraction, every row at every
+corner and the layout fault tests/faults/short_end_cap.patch. The layout is 175.8 x 131.7 um
+(23,160 um2), and Magic finds 4,252 fF of wiring capacitance.
 
 The core bench (tb/core.sp) drives DIN with 40 ps edges, low for 43% of each period, through
 32 ohm. VCAS comes from 0.97 VDRV through the divider's upper leg and 56 MIM units, VDRV through
 the board's bondwire and navec_decap, and RFOUT drives the network of tb/board.sp. The figure is
 the fundamental over the last 20 periods of 25 ns. The second column is the 1800 um core without
 resistance, from the same command on 2026-12-23. The row core_pout (at least 15 dBm) is met at
-every corner, worst 16.15 dBm at ss_cold (also from ``signoff sim signoff/navec_core.toml core
---corner ss_cold --samples 0 -j 1`` on d7679fb).
+every corner, worst 16.31 dBm at ss_cold.
 
 =========  =========================  ======================
 Corner     core.pout_dbm, extracted   Before (1800 um, no R)
 =========  =========================  ======================
-tt         17.48 dBm                  17.52 dBm
-ss_hot     16.47 dBm                  16.53 dBm
-ss_cold    16.15 dBm                  16.33 dBm
-ff_hot     17.83 dBm                  17.83 dBm
-ff_cold    18.03 dBm                  18.08 dBm
+tt         17.55 dBm                  17.52 dBm
+ss_hot     16.58 dBm                  16.53 dBm
+ss_cold    16.31 dBm                  16.33 dBm
+ff_hot     17.88 dBm                  17.83 dBm
+ff_cold    18.07 dBm                  18.08 dBm
 =========  =========================  ======================
 
 The stack bench (``signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1``) gives the
 following. At ss_cold its trim of the DIN pulse does not settle, so the three rows are not
-measured there (doc/failure_core_resistance.rst gives a scratch figure of 0.0715 V).
+measured there (doc/failure_core_resistance.rst gives a scratch figure of 0.0719 V).
 
 =========  ==========  ===========  ==========  ===========
 Corner     Peak (mA)   M1 drop (V)  isat ratio  Coss / Cp
 =========  ==========  ===========  ==========  ===========
-tt         165.0       0.0790       2.13        0.869
-ss_hot     143.0       0.0913       1.47        0.855
+tt         166.0       0.0794       2.12        0.869
+ss_hot     145.9       0.0932       1.44        0.855
 ss_cold    not settled
-ff_hot     174.8       0.0969       2.51        0.884
-ff_cold    188.4       0.0637       3.02        0.883
+ff_hot     176.7       0.0979       2.49        0.884
+ff_cold    189.9       0.0642       3.00        0.883
 =========  ==========  ===========  ==========  ===========
 
 The rows stack_drop (at most 0.1 V), stack_isat (at least 1.3) and stack_coss (at most 0.9) are
@@ -198,13 +196,26 @@ other block a schematic, the thin-oxide blocks on navec_rail's VDRVI) gives:
 =========  ==========  =========  ==========
 Corner     Pout (dBm)  PAE (%)    H2 (dBc)
 =========  ==========  =========  ==========
-tt         17.49       31.33      -38.4
-ss_hot     16.48       30.02      -43.5
-ff_hot     17.67       28.28      -36.0
+tt         17.56       31.02      -37.8
+ss_hot     16.61       29.92      -42.5
+ff_hot     17.72       27.97      -35.7
 =========  ==========  =========  ==========
 
 The rows pout (at least 15 dBm), pae (at least 25%) and h2 (at most -30 dBc) are met at these
-three corners. The other benches of the whole circuit were not run on this core.
+three corners, and pdc at tt is 163.4 mW against 170 mW. The driver bench (``signoff sim signoff/navec.toml driver --corner C --samples 0
+-j 1``) reads G1 at the last stage's output, ahead of Rg1_m1.
+
+=========  ======  ==============  ==============
+Corner     Duty    G1 rise (ps)    G1 fall (ps)
+=========  ======  ==============  ==============
+ss_cold    0.409   110.1           87.8
+ff_hot     0.443   127.9           86.6
+=========  ======  ==============  ==============
+
+The row duty (0.40 to 0.45) is met at both corners. The rows gate_rise and gate_fall (at most
+60 ps at ss_cold) stay missed, at 110 and 88 ps, where the pending list gives 90 and 61 ps for the 1800 um core. The
+other benches of the whole circuit (function, ctrl, idle, startup, stress and the rest) were not
+run on this core.
 
 Current density
 ---------------
@@ -233,7 +244,7 @@ networks are not computed.
 Merged netlist
 --------------
 
-Magic's netlist has every finger as its own device (1,160 of them), and the core bench takes
+Magic's netlist has every finger as its own device (1,174 of them), and the core bench takes
 about 5 minutes a corner on it. layout/merge_extracted.py reads build/extracted/navec_core.spice
 and writes build/extracted/navec_core_merged.spice, in which each set of exactly parallel fingers
 (same model, the same nets with drain and source in either order, the same sizes) is one finger
