@@ -214,8 +214,10 @@ ff_hot     0.443   127.9           86.6
 
 The row duty (0.40 to 0.45) is met at both corners. The rows gate_rise and gate_fall (at most
 60 ps at ss_cold) stay missed, at 110 and 88 ps, where the pending list gives 90 and 61 ps for the 1800 um core. The
-other benches of the whole circuit (function, ctrl, idle, startup, stress and the rest) were not
-run on this core.
+stress bench (``signoff sim signoff/navec.toml stress --corner tt --samples 0 -j 1``, 16 minutes)
+gives a least margin of 0.043 V at tt, so the rows stress, stress_restart (0.043 V) and
+m2_restart (1.88 V) are met there. The other benches of the whole circuit (function, ctrl, idle,
+startup and the rest) and the other corners of the stress bench were not run on this core.
 
 Current density
 ---------------
