@@ -99,3 +99,25 @@ ff_cold    0.430       193 mA      0.053 V      3.16
 
 The whole circuit's duty at ss_hot is 0.441 (driver bench), above the bench's 0.43, so M1's drop there
 at the whole circuit's own duty may be a little above 0.1 V. That case is not covered by a row.
+
+Duty search at ss_cold
+----------------------
+
+With M1 at 2160 um and the last stage at 760/260 um, the stack bench failed at ss_cold on commit
+15b947a. G1's duty moved about four times as fast as DIN's low time there, because the slow last
+stage only just reaches its rail at the short pulses, so the search's unit-slope step swung between
+0.27 and 0.60 and never settled. The search now steps by the secant of its last two runs after the
+first, over six transients, and reaches 0.430 at ss_cold in four. The figures below come from
+``signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1`` on commit 15b947a with this
+search (extracted core with its series resistances).
+
+=========  ===========  ==========
+Corner     M1 drop      isat_ratio
+=========  ===========  ==========
+tt         0.0636 V     2.62
+ss_hot     0.0557 V     2.35
+ss_cold    0.0537 V     2.08
+=========  ===========  ==========
+
+At ff_hot and ff_cold the first search settled before the change (0.0869 V and 0.0587 V, isat_ratio
+2.79 and 3.27).

@@ -53,9 +53,14 @@ echo "vs2_on_v = $&vs2_on_v"
 
 * trim DIN's low time until G1 is above half its rail for 0.43 of the period, as the driver's duty trim holds it;
 * each transient starts a new plot, so the loop keeps its state in variables
+* Step by the secant after the first run, because the duty's slope against DIN's low time reaches about 4
+* at ss_cold, where a unit-slope step oscillates.
 set dinlow = 226e-12
 set duty = 0
-repeat 4
+set lastlow = 0
+set lastduty = 0
+set pass = 0
+repeat 6
   alterparam dinlow = $dinlow
   reset
   tran 2p 24.6n 19.5n 2p
@@ -68,8 +73,19 @@ repeat 4
   let g1_duty = (g1_fall - g1_rise)/512.8e-12
   set duty = $&g1_duty
   echo "stack: DIN low for $dinlow s gives a duty of $duty at G1"
-  let next = $dinlow + (0.43 - g1_duty)*512.8e-12
+  let slope = 1/512.8e-12
+  if $pass > 0
+    let slope = (g1_duty - $lastduty)/($dinlow - $lastlow)
+  end
+  if slope <= 0
+    let slope = 1/512.8e-12
+  end
+  let next = $dinlow + (0.43 - g1_duty)/slope
+  set lastlow = $dinlow
+  set lastduty = $duty
   set dinlow = $&next
+  let count = $pass + 1
+  set pass = $&count
 end
 let g1_duty = $duty
 if abs(g1_duty - 0.43) > 0.01
