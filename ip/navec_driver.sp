@@ -40,7 +40,7 @@ XCB VB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 .ends navec_driver_restbias
 
-.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS llim=20 wtrim=8 wct=45
+.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS llim=20 wtrim=8 wct=45 wcr=3.7 lmix=160
 
 * edge rounding, about 25 ps, so that the rest offset moves the crossings by a useful time
 XRS IN p VSS sky130_fd_pr__res_high_po_1p41 L=1.5
@@ -220,20 +220,44 @@ XPD4 lim d1 VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
 XND4 lim d1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* duty trim: DIN averaged over 5 ns against 9/16 of VDRVI, integrated on vtrim
+* duty trim: a copy of M1's gate, averaged over 5 ns, against 9/16 of VDRVI, integrated on vtrim
+* The loop held DIN until commit 15b947a, and the core's last stage then moved the duty at M1's gate by
+* corner outside it (0.421 at ss_cold to 0.461 at ss_hot). It now senses g1r, the output of a 1/40
+* replica of the last stage (XPL 760 um, XNL 260 um) driven by DIN and loaded by 1/40 of M1's gate and of
+* G1's drawn wiring, so that the last stage is inside the loop while the core keeps its five pins.
 * A charge pump on DIN was tried first. The charge that its switch nodes dump into vtrim each cycle
 * moved its balance by 0.03 to 0.05 of duty between corners, so the loop compares averages instead.
-XRF1 dsw avg VSS sky130_fd_pr__res_high_po_0p35 L=24
-XCF1 avg VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XPLR g1r DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=19 nf=2
++ ad=2.755 as=5.51 pd=19.58 ps=39.16
+XNLR g1r DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.5 nf=1
++ ad=1.885 as=1.885 pd=13.58 ps=13.58
+* 54 um of gate, M1's 2160 um over 40, with its channel ends at VSS
+XM1R VSS g1r VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=54 nf=10
++ ad=7.83 as=9.396 pd=59.58 ps=71.5
+* G1's drawn wiring, about 1.1 pF, over 40
+XCG1R g1r VSS sky130_fd_pr__cap_mim_m3_1 W={wcr} L={wcr}
 
-* While DRV_OK is low, DIN is held high: open the filter and park avg at ref, so that the loop
-* resumes balanced instead of first pulling vtrim down for the filter's settling time.
-XTFN DIN DRV_OK dsw VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+* The loop compares g1r's average, mixed with VDRVI (R_a into R_b, 1 to 3 in length), with 9/16 of VDRVI,
+* so that the pair's inputs sit near 0.9 V at ss_cold, where the transconductor has its headroom. It
+* balances when g1r's average is near (9 - 7 R_a / R_b) / 16 of VDRVI. The mix current flows through no
+* switch: the replica's output stage and the header XPMX each add under 1% to their resistor.
+XRF1 g1r mx VSS sky130_fd_pr__res_high_po_0p35 L=48
+XRMX rmx mx VSS sky130_fd_pr__res_high_po_0p35 L={lmix}
+* while DRV_OK is low the header cuts the mix's current, about 12 uA
+XPMX rmx okb VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* While DRV_OK is low, DIN is held high: open the filter and park avg at ref, so that the loop resumes
+* balanced instead of first pulling vtrim down for the filter's settling time. The pass gate carries
+* no DC current, so its resistance does not move the balance.
+XTFN mx DRV_OK avg VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTFP DIN okb dsw VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XTFP mx okb avg VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNAP avg okb ref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 ns with R_a and R_b in parallel, about 37 kohm
+XCF1 avg VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
 * reference 9/16, sixteen matched 10 kohm units, cut by a footer while disabled
 * 9/16 rather than 4/7: DIN then rests low for 7/16 of the period, which centres the duty at M1's
@@ -267,21 +291,24 @@ XRRB rbh nb VSS sky130_fd_pr__res_high_po_0p35 L=10
 XNRB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* transconductor, vtrim rises while DIN is low for more than 7/16 of the period
+* transconductor, vtrim rises while the mixed average of g1r is above the reference, which shortens the on-time
 * Low-threshold devices: the inputs sit near 0.9 V at ss_cold, and a standard p-channel load would
 * need 1.2 V of the 1.62 V there.
+* 16/1 um, four times the area of the first 4/0.5 um: the pair and its loads set nearly all of the
+* loop's own offset, which the loop cannot integrate away, and at 4/0.5 um it moved the duty by 0.0059
+* (one standard deviation over 30 samples at ss_cold, trimpair bench), against 0.0027 at 16/1 um.
 XNAT tail nb tn VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNAE tn DRV_OK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNAR om ref tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNAV vtrim avg tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPAM om om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPAO vtrim om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAR om avg tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+XNAV vtrim ref tail VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+XPAM om om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
+XPAO vtrim om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * integrator, preset to nb while DRV_OK is low and the transconductor is off
 * The preset puts the trim near its working point at each start, so that it settles within a few tens
