@@ -257,7 +257,7 @@ XTFP mx okb avg VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 XNAP avg okb ref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 5 ns with R_a and R_b in parallel, about 37 kohm
-XCF1 avg VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XCF1 avg VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * reference 9/16, sixteen matched 10 kohm units, cut by a footer while disabled
 * 9/16 rather than 4/7: DIN then rests low for 7/16 of the period, which centres the duty at M1's

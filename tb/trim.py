@@ -15,8 +15,11 @@ sys.path.insert(0, str(ROOT))
 from tb.circuit import RF_PEAK, RunError, circuit_lines, run_ngspice  # noqa: E402
 
 EN_TIME = 2e-9
-INJECT_START = 140e-9
-WINDOW_START = 220e-9
+# DRV_OK rises 82 to 153 ns after EN now that the thin-oxide blocks run from navec_rail, and VCAS ramps
+# for 100 to 200 ns after it, so the tones start at 400 ns and are read from 480 ns. From 140 and 220 ns
+# the window held the ramp, and the lowest tone read +67 deg of phase at ff_cold on commit 15b947a.
+INJECT_START = 400e-9
+WINDOW_START = 480e-9
 WINDOW = 400e-9
 STOP = WINDOW_START + WINDOW
 TONES = [1, 2, 4, 8, 16, 32]
