@@ -40,7 +40,7 @@ XCB VB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 .ends navec_driver_restbias
 
-.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS llim=20 wtrim=8 wct=45 wcr=3.7 lmix=160
+.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS llim=20 wtrim=8 wct=60 wcr=3.7 lmix=160
 
 * edge rounding, about 25 ps, so that the rest offset moves the crossings by a useful time
 XRS IN p VSS sky130_fd_pr__res_high_po_1p41 L=1.5
@@ -237,13 +237,14 @@ XM1R VSS g1r VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=54 nf=10
 * G1's drawn wiring, about 1.1 pF, over 40
 XCG1R g1r VSS sky130_fd_pr__cap_mim_m3_1 W={wcr} L={wcr}
 
-* The loop compares g1r's average, mixed with VDRVI (R_a into R_b, 1 to 3 in length), with 9/16 of VDRVI,
-* so that the pair's inputs sit near 0.9 V at ss_cold, where the transconductor has its headroom. It
-* balances when g1r's average is near (9 - 7 R_a / R_b) / 16 of VDRVI. The mix current flows through no
-* switch: the replica's output stage and the header XPMX each add under 1% to their resistor.
+* The loop compares g1r's average, mixed with VDRVI (R_a 48 um into R_b lmix = 160 um), with 9/16 of
+* VDRVI, so that the pair's inputs sit near 0.9 V at ss_cold, where the transconductor has its headroom.
+* It balances when g1r's average is near (9 - 7 R_a / R_b) / 16 of VDRVI, 0.431 at DC (trimpair bench);
+* lmix = 144 put every regulated corner 0.015 lower. The mix current flows through no switch: the
+* replica's output stage and the header XPMX each add under 1% to their resistor.
 XRF1 g1r mx VSS sky130_fd_pr__res_high_po_0p35 L=48
 XRMX rmx mx VSS sky130_fd_pr__res_high_po_0p35 L={lmix}
-* while DRV_OK is low the header cuts the mix's current, about 12 uA
+* while DRV_OK is low the header cuts the mix's current, about 8 uA with g1r low
 XPMX rmx okb VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 
@@ -256,12 +257,11 @@ XTFP mx okb avg VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNAP avg okb ref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 5 ns with R_a and R_b in parallel, about 37 kohm
+* about 6 ns with R_a and R_b in parallel (39 kohm) and the pair's 16/1 um gate
 XCF1 avg VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * reference 9/16, sixteen matched 10 kohm units, cut by a footer while disabled
-* 9/16 rather than 4/7: DIN then rests low for 7/16 of the period, which centres the duty at M1's
-* gate between the slow, cold corner at VDDPA 0.6 V and the fast ones
+* 9/16 rather than 4/7 from the loop that held DIN; the pair's inputs keep the 9/16 level with the mix
 XRR1 VDRVI r1 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XRR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XRR3 r2 r3 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
@@ -314,6 +314,8 @@ XPAO vtrim om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2
 * The preset puts the trim near its working point at each start, so that it settles within a few tens
 * of ns of DRV_OK instead of slewing up from VSS. With EN low the bias is off and vtrim rests at VSS.
 * 4 pF: the loop gain is 14 dB higher at ff_cold than at ss_hot, and 2 pF left 37 deg there
+* 7.2 pF (wct = 60) with the 16/1 um pair and the replica's sense: at 4 pF the loop crossed near 15 MHz
+* at ff_cold with about 38 deg (trim bench's tones on commit b7a47dc)
 XCT vtrim VSS sky130_fd_pr__cap_mim_m3_1 W={wct} L={wct}
 XNTR vtrim okb nb VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
