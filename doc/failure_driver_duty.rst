@@ -187,6 +187,10 @@ little authority over it (see below).
 Duty under the trim pair's mismatch
 -----------------------------------
 
+This section describes the bench of commit 923824e, which held DIN. It was replaced on commit
+8fcaf1a; see "Trim pair offset through the loop's own equation" below.
+
+
 The trim loop integrates every offset away except its own, so the duty's spread from the trim comes
 from the transconductor's pair, its loads, its bias and the 9/16 reference divider. The trimpair
 bench (``tb/trimpair.py``) takes exactly those devices from navec_driver, holds vtrim at its working
@@ -207,3 +211,183 @@ The bench uses the nominal duty and the sensitivities as constants, and stops wi
 navec_driver differs from the driver that they were measured on. With the nominal at 0.403, any
 spread at all reaches the floor. Lifting the duty at ss_cold by about 0.01 without taking ss_hot
 (0.437) past 0.45, and explaining the two steady states above, come before any change to the pair.
+
+
+Duty at M1's gate with the last stage in the loop
+-------------------------------------------------
+
+What failed
+~~~~~~~~~~~
+
+On commit 15b947a (drawn core with M1 at 2160 um and its last stage at 760/260 um, series resistances
+in the merged netlist, the thin-oxide blocks on navec_rail's VDRVI), row duty missed at two corners:
+0.4614 at ss_hot and 0.4548 at ff_hot, against 0.45 (``signoff sim signoff/navec.toml pa --corner C
+--samples 0 -j 1``). The spread over the five corners was 0.421 to 0.461.
+
+Cause
+~~~~~
+
+The loop held DIN's average at 9/16 of VDRVI, so the core's last stage, inside navec_core and outside
+the loop, added its own corner and temperature skew to the duty at M1's gate (hot corners high).
+
+Fix
+~~~
+
+The loop now senses a copy of M1's gate. The core's pins stay as they were: a new pin would have to be
+drawn, and tb/stack.sp, tb/stab.sp, tb/core.sp and tb/loadpull.py instantiate navec_core with its five
+pins. navec_driver holds g1r, the output of a replica of the core's last stage at 1/40 (XPLR 19 um,
+XNLR 6.5 um), driven by DIN and loaded by 54 um of nfet_01v8 gate (XM1R, M1 over 40) and a 3.7 um MIM
+square (XCG1R, about 1/40 of G1's 1.1 pF of drawn wiring). g1r's average goes through XRF1 (48 um)
+into a node mx, which XRMX (160 um, header XPMX) mixes with VDRVI, and then through the pass gate to
+avg. The mix keeps the pair's inputs near 9/16 of VDRVI, where the low-threshold pair has its
+headroom at ss_cold; g1r's own average (about 0.40 of VDRVI) would leave the tail too little. The pair's
+inputs are swapped (avg at XNAR, ref at XNAV), since g1r is high while M1 is on and DIN was low. The
+pass gate now carries no DC current: in a first version with the mix ahead of it, its resistance
+added to XRF1 and moved the balance by corner. The pair and its loads grew from 4/0.5 um to 16/1 um
+(see the offset below), the filter capacitor XCF1 went from 10 to 5 um squares beside the larger
+gate, and the integrator XCT from 45 to 60 um squares (4 to 7.2 pF), because the loop's gain at
+ff_cold was higher than before (about 5 dB at 10 MHz on commit 8fcaf1a against commit 15b947a, trim
+bench). g1r, seen in scratch copies of the pa bench that also wrote it, stays within 0.0037 of G1's
+duty at every corner (0.4244 against 0.4271 at tt, 0.4300 against 0.4337 at ff_hot).
+
+The first pa runs, on scratch copies with extra probes (same circuits as the commits named):
+
+===================================  =======  =======  =======  =======  =======
+Version                              tt       ss_hot   ss_cold  ff_hot   ff_cold
+===================================  =======  =======  =======  =======  =======
+15b947a, loop on DIN                 0.4488   0.4614   0.4211   0.4548   0.4270
+replica, lmix 144 (scratch)          0.4119   0.4085   0.4203   0.4189   0.4072
+8fcaf1a, lmix 160                    0.4271   0.4243   0.4203   0.4338   0.4238
+===================================  =======  =======  =======  =======  =======
+
+lmix sets the balance: 144 put every regulated corner about 0.015 lower. At ss_cold the duty did not
+move, because the loop has no authority there (below).
+
+The figures of commit b7a47dc (XCF1 at 5 um, integrator still 4 pF) from
+``signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1``:
+
+=========  ======  =======  =======  =========  ======  ========  =========
+Corner     duty    rise ps  fall ps  pout dBm   pae %   pdc mW    h2 dBc
+=========  ======  =======  =======  =========  ======  ========  =========
+tt         0.4273  89.3     75.4     17.48      30.79   161.4     -38.7
+ss_hot     0.4244  109.8    104.0    16.30      29.24   124.4     -44.7
+ss_cold    0.4203  116.7    92.4     16.56      32.74   118.9     -43.5
+ff_hot     0.4335  92.4     81.1     17.54      27.81   181.2     -36.9
+ff_cold    0.4237  84.0     59.1     17.95      31.30   179.2     -36.7
+=========  ======  =======  =======  =========  ======  ========  =========
+
+The figures of commit 52bf2ef (integrator at 7.2 pF), the same command:
+
+=========  ======  =======  =======  =========  ======  ========  =========
+Corner     duty    rise ps  fall ps  pout dBm   pae %   pdc mW    h2 dBc
+=========  ======  =======  =======  =========  ======  ========  =========
+tt         0.4273  89.3     75.4     17.48      30.79   161.4     -38.7
+ss_hot     0.4244  109.8    104.0    16.30      29.24   124.4     -44.7
+ss_cold    0.4204  116.7    92.4     16.56      32.74   119.0     -43.5
+ff_hot     0.4332  92.4     81.1     17.53      27.81   181.1     -36.9
+ff_cold    0.4236  84.0     59.1     17.95      31.30   179.2     -36.7
+=========  ======  =======  =======  =========  ======  ========  =========
+
+Row duty is met at every corner, from 0.4204 (ss_cold) to 0.4332 (ff_hot), with 0.017 to the top of
+the window and 0.020 to its floor, and row duty_trim_room is met at ss_cold. The ss_cold figure is
+the pa bench's at reltol 1e-3; see below for its error.
+
+The edges are those of commit 15b947a within 1 ps, except the fall at ss_hot (104.0 against
+101.8 ps), so rows gate_rise and gate_fall are no worse at ss_cold. pdc at tt falls from 166.8 to
+161.4 mW, as the duty at tt falls from 0.449 to 0.427, and PAE at ff_hot from 27.96% to 27.81%.
+
+No authority at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold the on-time cut never fires. In a scratch copy of the pa bench on commit 8fcaf1a that wrote
+the driver's nodes, d1 falls only to 1.46 V in each pulse and lim stays at 0 V, so the pulse is the
+taper's own, and vtrim runs to its floor (0.19 V, avg 116 mV below ref). A longer fixed discharge
+changes nothing (llim 24 and 28 gave 0.4087 and 0.4088 in the run with the source below, against
+0.4085 at 20). The loop that held DIN was in the same state: on commit 15b947a, in a scratch copy
+with probes, vtrim was still rising at 0.25 V/us between 520 and 560 ns, with avg 13.5 mV below ref.
+Every other corner regulates (avg within 7.5 mV of ref, vtrim 0.89 to 0.98 V).
+
+Two steady states at ss_cold: the simulator's tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch copy of commit 8fcaf1a with a 0 V source in series with XNAR's gate gave 0.4085 at ss_cold
+against 0.4203 without it, so the new loop shows the two states too. Reading every stage of the
+driver in both runs (fraction of the period in the M1-on state) shows where they part:
+
+==========================  ======  ======  ======  ======  ======  ======
+Run at ss_cold              s1 low  a high  b low   c high  DIN low  G1
+==========================  ======  ======  ======  ======  ======  ======
+reltol 1e-3, no source      0.3720  0.3238  0.3756  0.3514  0.4174  0.4203
+reltol 1e-3, 0 V source     0.3704  0.3207  0.3710  0.3444  0.4084  0.4085
+reltol 1e-4, no source      0.3706  0.3210  0.3715  0.3450  0.4092  0.4095
+reltol 1e-4, 0 V source     0.3706  0.3210  0.3715  0.3450  0.4093  0.4097
+==========================  ======  ======  ======  ======  ======  ======
+
+The first inverter's input agrees within 0.0007 in all four (high for 0.378 of the period, average 0.512 V),
+and vb, VDRVI and VCAS agree within 1 mV. A difference of 0.0016 at s1 (0.8 ps) becomes 0.012 at G1:
+at ss_cold the taper's pulses barely reach the rail (a peaks at 1.50 V, c at 1.55 V, against 1.58 V),
+and a chain of such pulses multiplies each timing error, here by about 7 from s1 to G1. With reltol 1e-3, the
+project's setting, the simulator's timing error at the first stages is of that order, and it settles
+differently with the extra source. With reltol 1e-4 (``options = "method=gear reltol=1e-4"`` in
+scratch copies of signoff/navec.toml) the two runs agree within 0.0002 at every stage, and both sit
+at the lower value. So there is one steady state, at about 0.410 on commit 8fcaf1a, and the pa
+bench's 0.4203 at ss_cold is 0.011 high. The loop that held DIN was in the same regime at ss_cold,
+which explains the earlier 0.403 and 0.386. The loop cannot take the error away there, because it
+has no authority at ss_cold.
+
+Trim pair offset through the loop's own equation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tb/trimpair.py no longer types in a nominal duty, sensitivities or a hash. It takes the pair, its
+bias and tail, its loads, the 9/16 divider and the sense path (XRF1, XRMX, XPMX, XTFN, XTFP, XNAP)
+from $SIGNOFF_NETLIST with the driver's own parameters, holds vtrim at the bias gate nb (the level
+that the driver presets it to), drives the sense node g1r with a DC source and finds where the pair's
+output current is zero, with and without the sample's mismatch. The loop holds g1r's average at that
+point, and g1r swings from VSS to VDRVI, so the shift of the point over VDRVI is the duty's shift to
+first order, and an upper bound where the loop has less authority. Row duty_trim_mismatch holds that
+shift within 0.008 over 30 samples at ss_cold, and the new row duty_trim_room holds the pa bench's
+duty at ss_cold within 0.408 to 0.442, so that duty plus shift stays within 0.40 to 0.45.
+
+``signoff sim signoff/navec.toml trimpair --corner ss_cold --samples 30 -j 2`` on commit 52bf2ef
+(and 8fcaf1a, the same devices): the balance is 0.4313 of VDRVI, its shift spreads by 4.20 mV (one
+standard deviation, -9.45 to +7.23 mV), and the duty shift by 0.0026, from -0.0058 to +0.0045. The
+row is met. With the first 4/0.5 um pair and loads (scratch copy, same bench) the spread was 9.47 mV
+and 0.0059, from -0.0119 to +0.0095, so the 16/1 um devices halve it. Each sample takes about 4 s of
+CPU.
+
+Trim loop margin
+~~~~~~~~~~~~~~~~
+
+The trim bench injected its tones from 140 ns and read them from 220 ns. DRV_OK now rises 82 to 153 ns
+after EN and VCAS ramps for 100 to 200 ns after it, so the window held the ramp: on commit 15b947a
+the bench printed 426.4 deg at ff_cold, with the lowest tone at +66.8 deg, which no loop can give. It
+now injects from 400 ns and reads from 480 ns (commit b7a47dc). On commit b7a47dc
+(``signoff sim signoff/navec.toml trim --corner C --samples 0 -j 1``) it gave 73.8 deg at 5.8 MHz at
+tt, 72.5 deg at 5.0 MHz at ss_hot and 62.1 deg at 8.5 MHz at ff_hot. At ff_cold the lowest tone
+still read +71.5 deg and the figure (397.4 deg) is void; between 10 and 20 MHz the gain fell from
++4.6 to -3.1 dB with -130.5 and -150.8 deg, about 38 deg at the crossover. At ss_cold the bench
+stops with no crossing, as the loop has no authority there (gain -18 dB at 2.5 MHz). Commit 52bf2ef
+raises the integrator to 7.2 pF for ff_cold.
+
+On commit 52bf2ef the same command gave 78.4 deg at 3.5 MHz at tt (tones from +3.2 dB and -97 deg at
+2.5 MHz to -18.0 dB and -142 deg at 20 MHz, an integrator with one further pole). At ff_hot and
+ff_cold the lowest tone still reads a positive phase (+65 and +57 deg) and the printed figures
+(95.9 and 405.3 deg) are void. At ff_cold the gain falls from +0.6 dB at 10 MHz (-133.7 deg) to
+-8.1 dB at 20 MHz (-148.4 deg), about 46 deg at a crossover near 10.5 MHz if those two tones are
+trusted. ss_hot and ss_cold were not run on this commit.
+
+Not run, and open
+~~~~~~~~~~~~~~~~~
+
+The stress bench was not run. Thin-oxide devices added: XPLR (pfet_01v8, 19 um), XNLR (nfet_01v8,
+6.5 um), XM1R (nfet_01v8, 54 um, all terminals but the gate on VSS), XPMX (pfet_01v8, 8 um); rewired:
+XTFN and XTFP (now between mx and avg); resized: XNAR, XNAV (nfet_01v8_lvt) and XPAM, XPAO
+(pfet_01v8_lvt), 4/0.5 to 16/1 um. The stack, function, ctrl, idle, startup, driver, stab and
+crossings benches were not run on the new driver.
+
+The duty at ss_cold is the open-loop taper's, about 0.410 with reltol 1e-4, and the pa bench at the
+project's reltol 1e-3 reads it 0.011 high. It is 0.002 above the floor of row duty_trim_room. To give
+the loop authority there, the taper's pulse at ss_cold must be longer than the target, so that the cut
+fires (for example wider p-channel devices in stages a and c); this also takes the chain out of the
+regime in which it multiplies timing errors. It was not tried. The trim bench at ff_cold still reads a
+void lowest tone.

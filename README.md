@@ -79,8 +79,13 @@ the on-time cut"). The cascode M2 keeps at least 1.46 V of margin over every RF 
 of the cycle, every gap and every EN-low pulse.
 
 The project's own rows hold the block budgets and the cases found in review. The switch duty is held
-by a trim loop within 0.418 to 0.445 at every corner (driver bench), and the trim loop keeps at
-least 59.6 deg of phase margin (trim bench; 59.6 deg at ss_cold, 61.1 deg at ff_cold). The stack
+by a trim loop that senses a 1/40 replica of the core's last stage and M1's gate, within 0.420 to
+0.434 at every corner (`signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1` on commit
+52bf2ef). At ss_cold the loop has no authority and the pa bench reads the duty 0.011 high at the
+project's reltol of 1e-3 (see doc/failure_driver_duty.rst, "Duty at M1's gate with the last stage in
+the loop"); the trim pair's own offset moves the duty by at most 0.0058 over 30 samples there
+(trimpair bench, row duty_trim_mismatch). The trim bench read its tones during the VCAS ramp until
+commit b7a47dc; see the same record for the loop's margin. The stack
 bench takes the switch's peak at the drain pin with G1's duty trimmed to 0.43, and M2's knee current
 is at least 1.37 times that peak (ss_hot) and M1's drop at most 0.0998 V (ss_hot), against 1.3 and
 0.1 V (`signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1` on commit 75b785d,
