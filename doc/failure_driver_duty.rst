@@ -374,7 +374,18 @@ On commit 52bf2ef the same command gave 78.4 deg at 3.5 MHz at tt (tones from +3
 ff_cold the lowest tone still reads a positive phase (+65 and +57 deg) and the printed figures
 (95.9 and 405.3 deg) are void. At ff_cold the gain falls from +0.6 dB at 10 MHz (-133.7 deg) to
 -8.1 dB at 20 MHz (-148.4 deg), about 46 deg at a crossover near 10.5 MHz if those two tones are
-trusted. ss_hot and ss_cold were not run on this commit.
+trusted. At ss_hot it gave 75.5 deg at 3.1 MHz, a clean set of tones. A scratch copy of commit
+52bf2ef whose tones were 10 mV instead of 3 mV read 47.1 deg at 10.5 MHz at ff_cold (+18.5 dB and
+-43.6 deg at 2.5 MHz, +0.6 dB and -131.6 deg at 10 MHz) and 103.7 deg at 3.7 MHz at ff_hot, whose
+lowest tone still reads -59.7 deg. So something at the fast corners, where navec_rail regulates,
+disturbs the lowest tones, and 3 mV is too small against it. At ff_cold the loop keeps about 47 deg,
+against about 61 deg for the loop that held DIN; its crossover there is three times that at tt. The
+bench at ss_cold was not run on this commit; on commit b7a47dc it found no crossing.
+
+On the same commit the driver bench (tt, ss_cold, ff_hot: drvok_fall at most 1.79 ns, rest level at
+least 0.984), the idle bench (tt, ss_cold, ff_hot: rest_gate at most 68 uV, rest_level at least 0.984)
+and the startup bench at tt (settled in 292.9 ns) meet their rows
+(``signoff sim signoff/navec.toml BENCH --corner C --samples 0``).
 
 Not run, and open
 ~~~~~~~~~~~~~~~~~
