@@ -379,7 +379,7 @@ trusted. At ss_hot it gave 75.5 deg at 3.1 MHz, a clean set of tones. A scratch 
 -43.6 deg at 2.5 MHz, +0.6 dB and -131.6 deg at 10 MHz) and 103.7 deg at 3.7 MHz at ff_hot, whose
 lowest tone still reads -59.7 deg. So something at the fast corners, where navec_rail regulates,
 disturbs the lowest tones, and 3 mV is too small against it. At ff_cold the loop keeps about 47 deg,
-against about 61 deg for the loop that held DIN; its crossover there is three times that at tt. The
+against 61.1 deg that the README gave for the loop that held DIN, from an earlier commit with the earlier window; its crossover there is three times that at tt. The
 bench at ss_cold was not run on this commit; on commit b7a47dc it found no crossing.
 
 On the same commit the driver bench (tt, ss_cold, ff_hot: drvok_fall at most 1.79 ns, rest level at
