@@ -382,6 +382,12 @@ disturbs the lowest tones, and 3 mV is too small against it. At ff_cold the loop
 against 61.1 deg that the README gave for the loop that held DIN, from an earlier commit with the earlier window; its crossover there is three times that at tt. The
 bench at ss_cold was not run on this commit; on commit b7a47dc it found no crossing.
 
+Halving the mix's resistors (XRF1 24 um, lmix 80 um) in a scratch copy of commit 52bf2ef moved the
+filter's pole up and gave 52.3 deg at 12.3 MHz at ff_cold (10 mV tones), but the balance moved by
+corner: the pa bench gave 0.4180 at tt, 0.4019 at ss_hot, 0.4204 at ss_cold, 0.4279 at ff_hot and
+0.4216 at ff_cold, so ss_hot fell by 0.023 while ff_cold fell by 0.002. It was not kept; the cause was
+not looked into. Its trimpair spread was 0.0027 (one standard deviation, -0.0065 to +0.0043).
+
 On the same commit the driver bench (tt, ss_cold, ff_hot: drvok_fall at most 1.79 ns, rest level at
 least 0.984), the idle bench (tt, ss_cold, ff_hot: rest_gate at most 68 uV, rest_level at least 0.984)
 and the startup bench at tt (settled in 292.9 ns) meet their rows
