@@ -240,8 +240,9 @@ XCG1R g1r VSS sky130_fd_pr__cap_mim_m3_1 W={wcr} L={wcr}
 * The loop compares g1r's average, mixed with VDRVI (R_a 48 um into R_b lmix = 160 um), with 9/16 of
 * VDRVI, so that the pair's inputs sit near 0.9 V at ss_cold, where the transconductor has its headroom.
 * It balances when g1r's average is near (9 - 7 R_a / R_b) / 16 of VDRVI, 0.431 at DC (trimpair bench);
-* lmix = 144 put every regulated corner 0.015 lower. The mix current flows through no switch: the
-* replica's output stage and the header XPMX each add under 1% to their resistor.
+* lmix = 144 put every regulated corner 0.015 lower. The mix current flows through no switch, only
+* through the replica's output stage and the header XPMX. Halving both resistors moved the balance by
+* corner (ss_hot 0.023 lower, ff_cold 0.002), so keep them long.
 XRF1 g1r mx VSS sky130_fd_pr__res_high_po_0p35 L=48
 XRMX rmx mx VSS sky130_fd_pr__res_high_po_0p35 L={lmix}
 * while DRV_OK is low the header cuts the mix's current, about 8 uA with g1r low
@@ -315,7 +316,8 @@ XPAO vtrim om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2
 * of ns of DRV_OK instead of slewing up from VSS. With EN low the bias is off and vtrim rests at VSS.
 * 4 pF: the loop gain is 14 dB higher at ff_cold than at ss_hot, and 2 pF left 37 deg there
 * 7.2 pF (wct = 60) with the 16/1 um pair and the replica's sense: at 4 pF the loop crossed near 15 MHz
-* at ff_cold with about 38 deg (trim bench's tones on commit b7a47dc)
+* at ff_cold with about 38 deg by its 10 and 20 MHz tones (trim bench on commit b7a47dc); 47 deg at
+* 10.5 MHz now (10 mV tones)
 XCT vtrim VSS sky130_fd_pr__cap_mim_m3_1 W={wct} L={wct}
 XNTR vtrim okb nb VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
