@@ -172,52 +172,28 @@ ff_hot     17.88 dBm                  17.83 dBm
 ff_cold    18.07 dBm                  18.08 dBm
 =========  =========================  ======================
 
-The stack bench (``signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1``) gives the
-following. At ss_cold its trim of the DIN pulse does not settle, so the three rows are not
-measured there (doc/failure_core_resistance.rst gives a scratch figure of 0.0719 V).
+The stack bench (``signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1`` on commit
+4f7907d, whose core is that of 9e7afd4) gives the following. Its search of DIN's low time steps by
+the secant since commit 2708ec9, so it settles at ss_cold too (see "Switch peak current in the
+stack bench").
 
 =========  ==========  ===========  ==========  ===========
 Corner     Peak (mA)   M1 drop (V)  isat ratio  Coss / Cp
 =========  ==========  ===========  ==========  ===========
-tt         166.0       0.0794       2.12        0.869
-ss_hot     145.9       0.0932       1.44        0.855
-ss_cold    not settled
-ff_hot     176.7       0.0979       2.49        0.884
-ff_cold    189.9       0.0642       3.00        0.883
+tt         134.0       0.0636       2.62        0.869
+ss_hot     89.4        0.0557       2.35        0.855
+ss_cold    112.9       0.0537       2.08        0.855
+ff_hot     157.7       0.0871       2.78        0.884
+ff_cold    172.9       0.0583       3.29        0.883
 =========  ==========  ===========  ==========  ===========
 
 The rows stack_drop (at most 0.1 V), stack_isat (at least 1.3) and stack_coss (at most 0.9) are
-met at the four corners that settle. Note that the drop is closest to its limit at ff_hot, where
-the peak current is highest.
+met at every corner. The drop is closest to its limit at ff_hot, where the peak current is
+highest. ``signoff run signoff/navec_core.toml`` on the same commit gives SIGNOFF PASS, with
+core_pout 16.31 dBm at worst (ss_cold).
 
-The whole circuit (``signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1``, every
-other block a schematic, the thin-oxide blocks on navec_rail's VDRVI) gives:
-
-=========  ==========  =========  ==========
-Corner     Pout (dBm)  PAE (%)    H2 (dBc)
-=========  ==========  =========  ==========
-tt         17.56       31.02      -37.8
-ss_hot     16.61       29.92      -42.5
-ff_hot     17.72       27.97      -35.7
-=========  ==========  =========  ==========
-
-The rows pout (at least 15 dBm), pae (at least 25%) and h2 (at most -30 dBc) are met at these
-three corners, and pdc at tt is 163.4 mW against 170 mW. The driver bench (``signoff sim signoff/navec.toml driver --corner C --samples 0
--j 1``) reads G1 at the last stage's output, ahead of Rg1_m1.
-
-=========  ======  ==============  ==============
-Corner     Duty    G1 rise (ps)    G1 fall (ps)
-=========  ======  ==============  ==============
-ss_cold    0.409   110.1           87.8
-ff_hot     0.443   127.9           86.6
-=========  ======  ==============  ==============
-
-The row duty (0.40 to 0.45) is met at both corners. The rows gate_rise and gate_fall (at most
-60 ps at ss_cold) stay missed, at 110 and 88 ps, where the pending list gives 90 and 61 ps for the 1800 um core. The
-stress bench (``signoff sim signoff/navec.toml stress --corner tt --samples 0 -j 1``, 16 minutes)
-gives a least margin of 0.043 V at tt, so the rows stress, stress_restart (0.043 V) and
-m2_restart (1.88 V) are met there. The other benches of the whole circuit (function, ctrl, idle,
-startup and the rest) and the other corners of the stress bench were not run on this core.
+The whole circuit's figures on this core, with the thin-oxide blocks on navec_rail's VDRVI, are
+in the README's results table, each with its run.
 
 Current density
 ---------------
