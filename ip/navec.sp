@@ -4,7 +4,7 @@
 
 * enables at both levels, the local rail and its decoupling
 Xenable EN ENI ENB ENIV ENBV VDRV VDRVI VSS navec_enable
-Xrail VDRV VDRVI ENI VSS navec_rail
+Xrail VDRV VDRVI VSS navec_rail
 Xdecap VDRV VDRVI VSS navec_decap
 
 * thin-oxide blocks on VDRVI, with the VDRVI-level enables

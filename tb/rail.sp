@@ -13,9 +13,6 @@ Rdrv2 vdrvd 0 0.04
 Lbdrv vdrvb vdrv1 1n
 Rbdrv vdrv1 vdrv 0.1
 
-* enable at the VDRV level, high from 20 ns to 1100 ns
-Veni eni 0 pwl(0 0 20n 0 20.5n {vdd} 1100n {vdd} 1100.5n 0)
-
 * driver load: 10 pC a cycle at 1.95 GHz while the RF runs, 3 mA of static load while enabled,
 * each scaled with VDRVI as a CMOS load is
 Vpulse pulse 0 pulse(0 1 0 50p 50p 100p 512.82p)
@@ -25,7 +22,7 @@ Vload vdrvi loadin 0
 Bload loadin 0 i = (3m * v(enon) + 66.7m * v(rfon) * v(pulse)) * max(v(loadin), 0) / 1.8
 
 Xdecap vdrv vdrvi 0 navec_decap
-Xrail vdrv vdrvi eni 0 navec_rail
+Xrail vdrv vdrvi 0 navec_rail
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ Vload vdrvi loadin 0
 Bload loadin 0 i = 3m * min(max(v(eni) / 1.6, 0), 1) * max(v(loadin), 0) / 1.8
 
 Xdecap vdrv vdrvi 0 navec_decap
-Xrail vdrv vdrvi eni 0 navec_rail
+Xrail vdrv vdrvi 0 navec_rail
 
 .control
 set num_threads=1

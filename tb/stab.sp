@@ -50,49 +50,49 @@ Ireplica 0 rdrain DC 0 AC {iac}
 * local rail, each case with its loop broken at FB: at VDRV 1.98 V with the full (71 ohm), light
 * (593 ohm) and RF-start (50 ohm) load, then at full load from regulation down into dropout
 Vrail1 rs1 0 1.98
-Xrailcore1 rs1 rv1 rx1 rs1 0 navec_rail_core
+Xrailcore1 rs1 rv1 rx1 0 navec_rail_core
 Xraildivider1 rs1 rv1 rf1 0 navec_rail_divider
 Xraildecap1 rs1 rv1 0 navec_decap
 Rrail1 rv1 0 71
 Vinj1 rx1 rf1 DC 0 AC {vac}
 Iinj1 0 rf1 DC 0 AC {iac}
 Vrail2 rs2 0 1.98
-Xrailcore2 rs2 rv2 rx2 rs2 0 navec_rail_core
+Xrailcore2 rs2 rv2 rx2 0 navec_rail_core
 Xraildivider2 rs2 rv2 rf2 0 navec_rail_divider
 Xraildecap2 rs2 rv2 0 navec_decap
 Rrail2 rv2 0 593
 Vinj2 rx2 rf2 DC 0 AC {vac}
 Iinj2 0 rf2 DC 0 AC {iac}
 Vrail3 rs3 0 1.98
-Xrailcore3 rs3 rv3 rx3 rs3 0 navec_rail_core
+Xrailcore3 rs3 rv3 rx3 0 navec_rail_core
 Xraildivider3 rs3 rv3 rf3 0 navec_rail_divider
 Xraildecap3 rs3 rv3 0 navec_decap
 Rrail3 rv3 0 50
 Vinj3 rx3 rf3 DC 0 AC {vac}
 Iinj3 0 rf3 DC 0 AC {iac}
 Vrail4 rs4 0 1.90
-Xrailcore4 rs4 rv4 rx4 rs4 0 navec_rail_core
+Xrailcore4 rs4 rv4 rx4 0 navec_rail_core
 Xraildivider4 rs4 rv4 rf4 0 navec_rail_divider
 Xraildecap4 rs4 rv4 0 navec_decap
 Rrail4 rv4 0 71
 Vinj4 rx4 rf4 DC 0 AC {vac}
 Iinj4 0 rf4 DC 0 AC {iac}
 Vrail5 rs5 0 1.86
-Xrailcore5 rs5 rv5 rx5 rs5 0 navec_rail_core
+Xrailcore5 rs5 rv5 rx5 0 navec_rail_core
 Xraildivider5 rs5 rv5 rf5 0 navec_rail_divider
 Xraildecap5 rs5 rv5 0 navec_decap
 Rrail5 rv5 0 71
 Vinj5 rx5 rf5 DC 0 AC {vac}
 Iinj5 0 rf5 DC 0 AC {iac}
 Vrail6 rs6 0 1.80
-Xrailcore6 rs6 rv6 rx6 rs6 0 navec_rail_core
+Xrailcore6 rs6 rv6 rx6 0 navec_rail_core
 Xraildivider6 rs6 rv6 rf6 0 navec_rail_divider
 Xraildecap6 rs6 rv6 0 navec_decap
 Rrail6 rv6 0 71
 Vinj6 rx6 rf6 DC 0 AC {vac}
 Iinj6 0 rf6 DC 0 AC {iac}
 Vrail7 rs7 0 1.62
-Xrailcore7 rs7 rv7 rx7 rs7 0 navec_rail_core
+Xrailcore7 rs7 rv7 rx7 0 navec_rail_core
 Xraildivider7 rs7 rv7 rf7 0 navec_rail_divider
 Xraildecap7 rs7 rv7 0 navec_decap
 Rrail7 rv7 0 71
