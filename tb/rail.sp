@@ -49,8 +49,20 @@ meas tran vdrvi_peak_v max v(vdrvi) from=0 to=1200n
 meas tran vdrvi_stop_peak_v max v(vdrvi) from=700n to=800n
 meas tran ref_v avg v(xrail.xcore.reff) from=350n to=395n
 meas tran vdrvi_off_v max v(vdrvi) from=1150n to=1200n
+
+* sag at the RF start and the time to come back within 50 mV of the quiet level for good
+meas tran vdrvi_rf_min_v min v(vdrvi) from=400n to=700n
+let rf_sag_mv = 1000 * (vdrvi_quiet_v - vdrvi_rf_min_v)
+let rf_level = vdrvi_quiet_v - 0.05
+let rf_recovery_ns = 0
+if vdrvi_rf_min_v < rf_level
+  meas tran rf_back_s when v(vdrvi)=$&rf_level cross=last from=400n to=700n
+  let rf_recovery_ns = rf_back_s * 1e9 - 400
+end
 echo "iq_off_ua = $&iq_off_ua"
 echo "iq_ua = $&iq_ua"
 echo "dropout_mv = $&dropout_mv"
+echo "rf_sag_mv = $&rf_sag_mv"
+echo "rf_recovery_ns = $&rf_recovery_ns"
 .endc
 .end
