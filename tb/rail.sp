@@ -50,7 +50,7 @@ meas tran vdrvi_stop_peak_v max v(vdrvi) from=700n to=800n
 meas tran ref_v avg v(xrail.xcore.reff) from=350n to=395n
 meas tran vdrvi_off_v max v(vdrvi) from=1150n to=1200n
 
-* sag at the RF start and the time to come back within 50 mV of the quiet level for good
+* measure the RF start's sag, and the time until VDRVI stays within 50 mV of its quiet level
 meas tran vdrvi_rf_min_v min v(vdrvi) from=400n to=700n
 let rf_sag_mv = 1000 * (vdrvi_quiet_v - vdrvi_rf_min_v)
 let rf_level = vdrvi_quiet_v - 0.05
