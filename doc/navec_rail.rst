@@ -18,19 +18,21 @@ Port     Kind      Use
 =======  ========  ======================================================================
 VDRV     supply    Raw driver supply, 1.62 to 1.98 V
 VDRVI    output    Local rail for navec_input, navec_driver and navec_core
-ENI      input     Not used inside, kept for navec's wiring
 VSS      ground    Common ground
 =======  ========  ======================================================================
 
-In ip/navec.sp navec_decap decouples VDRVI, and navec_enable makes ENIV and ENBV, copies of ENI and
-ENB that swing to VDRVI, for navec_input and navec_driver. navec_bias keeps ENI and ENB.
+The rail has no enable. In ip/navec.sp navec_decap decouples VDRVI, and navec_enable makes ENIV and
+ENBV, copies of ENI and ENB that swing to VDRVI, for navec_input and navec_driver. navec_bias keeps
+ENI and ENB.
 
 Design
 ------
 
 Every device on VDRV is thick oxide (pfet_g5v0d10v5 and nfet_g5v0d10v5, L at least 0.5 um), a
 res_high_po resistor or a MIM capacitor. The shunt, its amplifier and its mirrors are thin oxide and
-run from VDRVI. The VDRVI decoupling (about 4 nF, 0.52 mm2 of gate) is a thin-oxide MOS capacitor.
+run from VDRVI, and so are the boost's copies of that amplifier's two sides (XUA, XUF, XUG and XUB).
+The rest of the boost (XUN, XUE, XUD, XUO and XUI) is thick oxide. The VDRVI decoupling (about
+6 nF, 0.78 mm2 of gate) is a thin-oxide MOS capacitor.
 
 Reference
 ~~~~~~~~~
@@ -62,9 +64,34 @@ MD's current bounded once G nears VSS in dropout.
 
 FB is a 64/45.1 divider of VDRVI, and XRX (101.5 um of res_high_po_1p41) feeds VDRV into FB, so
 that the set point falls by about 0.44 V per V of VDRV. The integrator is slow, since the error
-amplifier's degeneration lets only about 15 uA reach its 36 pF for a 90 mV error, so after the RF
-starts the rail takes microseconds to return to its set point. At 1.8 V the rail sits in dropout
-instead, where OUT1 is already at its limit, and the drop under load stays within 50 mV.
+amplifier's degeneration lets only about 15 uA reach its 36 pF for a 90 mV error. A faster
+amplifier costs phase margin at light load, so large errors are left to the undershoot boost
+below. At 1.8 V the rail sits in dropout instead, where OUT1 is already at its limit, and the drop
+under load stays within 50 mV.
+
+Undershoot boost
+~~~~~~~~~~~~~~~~
+
+When the RF starts, the driver's current steps from about 3 mA to 25 to 35 mA within a cycle,
+and the 6 nF on VDRVI carries the difference until the pass device takes it. The boost adds
+current to the series loop only while VDRVI is well below its set point, so the loop's small-signal
+gain, and with it every phase margin, is what the error amplifier alone sets.
+
+The boost reuses the shunt amplifier's two sides. XUA copies 0.35 of the FB side's current into
+XUF, and XUG sinks that copy at UX, while XUB sources 0.2 of the REFS side's current into UX. In
+regulation the REFS side carries about 1.1 times the FB side, so XUG holds UX at VSS and XUN is
+off. Once the REFS side carries more than about 1.75 times the FB side (somewhat less in effect,
+since XUB's drain sits lower than its diode's), the excess flows into XUN. XUE copies it twice
+into XUD on VDRV, and XUD's copies drive OUT1 (XUO, three times) and PIZ (XUI, six times). The
+current into OUT1 crosses RZ and raises MN's gate within nanoseconds, and the current into PIZ
+moves the integrator to its new level within tens of ns, after which the error amplifier holds it.
+In dropout the boost stays on, since VDRVI is below the set point, and only adds its own current,
+because OUT1 is already at its limit there.
+
+The rectifier XUN is on VDRVI's side, so the boost is dead while VDRVI is low and cannot wind the
+integrator up before the rail starts. The threshold is a ratio of the pair's two currents, so it
+moves with the pair's transconductance and with temperature. A smaller ratio left the boost on
+with EN low at ff_hot (see "Local rail RF start").
 
 Shunt clamp
 ~~~~~~~~~~~
@@ -79,9 +106,9 @@ exceeds what VDRVI draws, so the shunt holds VDRVI at its threshold.
 Results
 -------
 
-Every figure comes from the schematic, at commit c9decc9 unless another is named. Commit 1b4e3c4 only
-corrected XSN's junction areas, and the rail and rail_ramp benches at ff_cold gave the same figures
-there to the last printed digit.
+Every figure comes from the schematic. The rail, stab and rail_ramp figures come from commit
+4cc8a86, which holds the undershoot boost and the 6 nF of decoupling. The whole-circuit figures come
+from earlier versions of the rail, named in "Whole circuit".
 
 Block bench
 ~~~~~~~~~~~
@@ -89,26 +116,66 @@ Block bench
 ``signoff sim signoff/navec.toml rail --corner C --samples 0 -j 1`` runs tb/rail.sp: the rail with
 navec_decap, the board's VDRV bondwire, 3 mA of static load while EN is high and 10 pC a cycle at
 1.95 GHz while the RF runs, from EN low, EN high at 20 ns, RF from 400 to 700 ns and from 800 to
-1000 ns, and EN low at 1100 ns. It takes about 40 s of CPU time.
+1000 ns, and EN low at 1100 ns. The two crossings with VDRV at 1.98 V run the same bench with
+``signoff sim tb/crossings.toml rail --corner C --samples 0 -j 1``. It takes about 45 s of CPU
+time.
 
-=========  =========  ==========  =========  ==========  ==========  ==========  ==========
-Corner     VDRVI, EN  VDRVI at    VDRV less  Peak VDRVI  Lowest      VDRV        VDRV
-           low        load        VDRVI                  VDRVI, RF   current,    current,
-                                                                     EN low      EN high
-=========  =========  ==========  =========  ==========  ==========  ==========  ==========
-tt         1.797 V    1.765 V     34.8 mV    1.797 V     1.764 V     2.26 mA     2.26 mA
-ss_hot     1.617 V    1.576 V     43.6 mV    1.617 V     1.576 V     1.78 mA     1.78 mA
-ss_cold    1.618 V    1.582 V     37.7 mV    1.618 V     1.582 V     1.69 mA     1.69 mA
-ff_hot     1.758 V    1.656 V     regulates  1.802 V     1.514 V     2.75 mA     3.15 mA
-ff_cold    1.759 V    1.698 V     regulates  1.805 V     1.574 V     2.26 mA     3.15 mA
-=========  =========  ==========  =========  ==========  ==========  ==========  ==========
+==================  =========  =========  ==========  =========  ==========  ==========  ==========
+Corner              VDRVI, EN  Quiet      VDRVI at    VDRV less  Peak VDRVI  VDRV        VDRV
+                    low        VDRVI      load        VDRVI                  current,    current,
+                                                                             EN low      EN high
+==================  =========  =========  ==========  =========  ==========  ==========  ==========
+tt                  1.797 V    1.793 V    1.766 V     34.1 mV    1.797 V     2.34 mA     2.33 mA
+ss_hot              1.617 V    1.612 V    1.577 V     42.6 mV    1.617 V     1.88 mA     1.87 mA
+ss_cold             1.618 V    1.613 V    1.583 V     37.3 mV    1.618 V     1.77 mA     1.77 mA
+ff_hot              1.758 V    1.711 V    1.737 V     regulates  1.800 V     2.87 mA     3.13 mA
+ff_cold             1.759 V    1.722 V    1.736 V     regulates  1.802 V     2.35 mA     3.57 mA
+x_ss_hot_highdrv    1.764 V    1.707 V    1.732 V     regulates  1.814 V     2.00 mA     3.48 mA
+x_ss_cold_highdrv   1.757 V    1.741 V    1.728 V     regulates  1.812 V     1.85 mA     2.69 mA
+==================  =========  =========  ==========  =========  ==========  ==========  ==========
 
-VDRVI with EN low is averaged from 5 to 18 ns, at load from 650 to 700 ns. The VDRV currents are
-the rail's own (the load's current is taken off) with no RF, with EN low from 5 to 18 ns and with
-EN high from 350 to 395 ns, and include the shunt. The row rail_dropout is met at tt, ss_hot and
-ss_cold. At ff the peak comes from the load stop at 700 ns, and the loaded level and the RF's sag
-come from the slow integrator (see Series loop). The pa bench starts from an operating point with
-EN high and is not affected.
+VDRVI with EN low is averaged from 5 to 18 ns, the quiet level from 350 to 395 ns (EN high, no RF)
+and the loaded level from 650 to 700 ns. The VDRV currents are the rail's own (the load's current
+is taken off) with no RF, with EN low from 5 to 18 ns and with EN high from 350 to 395 ns, and
+include the shunt. The row rail_dropout is met at tt, ss_hot and ss_cold. At ff and at the two
+crossings the peak comes from the load stop at 700 ns. With VDRV at 1.98 V the quiet level is still
+15 to 56 mV under the level with EN low, because the 3 mA step at EN is too small for the boost and
+the error amplifier alone takes microseconds to return. For the same reason the boost still
+conducts at 350 to 395 ns at some corners, which accounts for much of the 0.3 to 1.5 mA between
+the two VDRV currents there.
+
+The RF start
+~~~~~~~~~~~~
+
+The same bench prints the RF start's sag, the quiet level less the lowest VDRVI from 400 to
+700 ns (rf_sag_mv), and its recovery, the time from the RF start until VDRVI stays within 50 mV of
+the quiet level for the rest of the burst (rf_recovery_ns, 0 where it never leaves that band). The
+band of 50 mV is the drop that row rail_dropout allows, so that the figure also reads in dropout.
+
+==================  ==========  ==========  ==========  =============  =============  =============
+Corner              Lowest      Sag         Recovery    Lowest VDRVI,  Sag, earlier   Peak VDRVI,
+                    VDRVI                               earlier rail   rail           earlier rail
+==================  ==========  ==========  ==========  =============  =============  =============
+tt                  1.765 V     28.1 mV     0 ns        1.764 V        28.8 mV        1.797 V
+ss_hot              1.577 V     35.0 mV     0 ns        1.576 V        36.2 mV        1.617 V
+ss_cold             1.582 V     30.9 mV     0 ns        1.582 V        31.4 mV        1.618 V
+ff_hot              1.630 V     80.9 mV     56.1 ns     1.514 V        199.5 mV       1.802 V
+ff_cold             1.657 V     65.1 mV     43.0 ns     1.574 V        157.6 mV       1.805 V
+x_ss_hot_highdrv    1.632 V     75.7 mV     55.2 ns     1.481 V        203.8 mV       1.815 V
+x_ss_cold_highdrv   1.657 V     83.8 mV     54.1 ns     1.552 V        165.1 mV       1.815 V
+==================  ==========  ==========  ==========  =============  =============  =============
+
+The earlier rail is that of commit 2708ec9, from the same bench and corners, where VDRVI was still
+60 to 100 mV under its quiet level 300 ns after the RF start. Its lowest VDRVI is taken over both
+bursts. At tt and ss the rail sits in dropout, and the sag is the drop under the RF's load.
+Measured from the level with EN low rather than the quiet level, the lowest VDRVI at ff is 129 mV
+(ff_hot) and 102 mV (ff_cold) down, and at the crossings 132 and 99 mV. The peak after the load
+stop no longer rises, even though the stop now comes with VDRVI near its set point rather than
+60 to 100 mV under it, because the decoupling grew from 4 to 6 nF (see "Local rail RF start").
+
+Rows rail_rf_sag (at most 100 mV) and rail_rf_recovery (at most 100 ns) hold these two figures at
+every corner, because the driver's duty and edges and the core's drive follow VDRVI, and a slow
+rail would put the first few hundred ns of every burst on a low supply.
 
 VDRV ramps
 ~~~~~~~~~~
@@ -123,13 +190,15 @@ Row rail_ramp holds the highest VDRVI of the four cases to 1.84 V at ff_hot and 
 Corner     1 us        5 us        100 us      EN 1 us     Highest REF
                                                later
 =========  ==========  ==========  ==========  ==========  ==========
-ff_hot     1.7571 V    1.7571 V    1.7572 V    1.7571 V    1.326 V
-ff_cold    1.7575 V    1.7575 V    1.7576 V    1.7575 V    1.462 V
+ff_hot     1.7575 V    1.7575 V    1.7575 V    1.7575 V    1.327 V
+ff_cold    1.7575 V    1.7575 V    1.7575 V    1.7575 V    1.459 V
 =========  ==========  ==========  ==========  ==========  ==========
 
-In every case VDRVI rises monotonically to its final level, and after the 1 us ramp it reaches 98%
-of that level 60 us (ff_hot) and 59 us (ff_cold) later, because of the soft start. These figures
-come from commit 53f0621.
+In every case VDRVI rises to its final level without overshoot, and after the 1 us ramp it reaches
+98% of that level 60.1 us (ff_hot) and 58.8 us (ff_cold) later, because of the soft start. These
+figures come from commit 4cc8a86. Without the boost (commit 53f0621) the peaks were 1.7571 to
+1.7576 V, and the first boost, rectified on VDRV's side, took VDRVI to 1.974 V (see "Local rail RF
+start").
 
 Mismatch
 ~~~~~~~~
@@ -153,7 +222,7 @@ the highest VDRV current the shunt holds VDRVI with EN low.
 Loop stability
 ~~~~~~~~~~~~~~
 
-``signoff sim signoff/navec.toml stab --corner C --samples 0 -j 1`` (tb/stab.sp) at commit 53f0621
+``signoff sim signoff/navec.toml stab --corner C --samples 0 -j 1`` (tb/stab.sp) at commit 11c1992
 breaks the rail's loop at FB (double injection) in seven copies of the rail, each with navec_decap.
 Three run at VDRV 1.98 V with the full (71 ohm, about 25 mA), light (593 ohm, about 3 mA) and
 RF-start (50 ohm, about 35 mA) load, and four at full load from 1.9 V down into dropout. A case at
@@ -165,31 +234,28 @@ tb/crossings.toml stab --corner C --samples 0 -j 1``). The bench takes 25 to 45 
 Corner              1.98 V,   1.98 V,   1.98 V,   1.90 V,    1.86 V,    1.80 V,   1.62 V,
                     full      light     RF start  full       full       full      full
 ==================  ========  ========  ========  =========  =========  ========  ========
-tt                  71.6      59.1      83.1      108.3      106.7      dropout   dropout
-ss_hot              76.2      63.1      92.7      106.9      108.1      dropout   dropout
-ss_cold             63.0      52.1      68.5      116.6      103.0      dropout   dropout
-ff_hot              75.2      71.2      84.6      109.6      106.6      dropout   dropout
-ff_cold             65.4      53.3      72.8      114.7      102.5      dropout   dropout
-x_ss_hot_highdrv    76.2      63.1      92.7      106.9      108.1      dropout   dropout
-x_ss_cold_highdrv   60.9      52.0      68.0      115.3      102.9      dropout   dropout
+tt                  69.7      55.6      79.5      107.0      106.6      dropout   dropout
+ss_hot              73.7      59.5      88.6      105.9      108.0      dropout   dropout
+ss_cold             62.7      50.0      68.1      111.7      102.7      dropout   dropout
+ff_hot              70.3      69.3      79.4      107.8      106.5      dropout   dropout
+ff_cold             64.1      49.9      69.7      110.0      102.3      dropout   dropout
+x_ss_hot_highdrv    73.7      59.5      88.6      105.9      108.0      dropout   dropout
+x_ss_cold_highdrv   62.7      50.0      68.1      111.7      102.7      dropout   dropout
 ==================  ========  ========  ========  =========  =========  ========  ========
 
 Each figure is the phase margin in deg at the only 0 dB crossing. In dropout the gain at DC is
--33 to -51 dB, and at 1.86 V it is 11.7 to 21.1 dB. The row stability's least margin over every
-loop is 59.1 deg at tt, 63.1 deg at ss_hot, 52.1 deg at ss_cold, 71.2 deg at ff_hot and 53.3 deg at
-ff_cold, and 63.1 and 52.0 deg at the two crossings, each set by the rail at light load. The rails
+-23 to -56 dB, and at 1.86 V it is 11.6 to 21.0 dB. The row stability's least margin over every
+loop is 55.6 deg at tt, 59.5 deg at ss_hot, 50.0 deg at ss_cold, 69.3 deg at ff_hot and 49.9 deg at
+ff_cold, and 59.5 and 50.0 deg at the two crossings, each set by the rail at light load. The rails
 run from their own ideal 1.98 V source in every corner, so the two ss corners differ from ss_hot and
-ss_cold only in the input and replica loops.
+ss_cold only in the input and replica loops. The boost is off at every one of these operating
+points, so the margins fell from those of commit 53f0621 (52.1 deg at ss_cold, 53.3 deg at ff_cold,
+59.1 deg at tt) only through the larger decoupling, which lowers the output pole at light load.
 
 The bench sets .nodeset values for each rail's REF, REFS, REFF, REFSF and VDRVI, because Newton
 alone does not converge and ngspice's transient fallback can stop before the rails' soft start has
-settled. At x_ss_cold_highdrv the operating point printed by the bench still comes from that
-fallback (VDRVI near 0.84 V), while the AC runs' own operating point regulates, as their margins,
-within 1 deg of those at ss_cold, show.
-
-The same rail bench at those two crossings (``signoff sim tb/crossings.toml rail --corner C
---samples 0 -j 1``) gave a peak VDRVI of 1.815 V at both, a loaded level of 1.632 V (85 C) and
-1.681 V (-40 C), and a VDRV current with EN low of 1.93 and 1.78 mA.
+settled. At x_ss_cold_highdrv the operating point now converges by gmin stepping with every rail
+regulating (VDRVI 1.752 V in the first case).
 
 Whole circuit
 ~~~~~~~~~~~~~
@@ -210,6 +276,16 @@ pa       ff_hot    Pout 17.65 dBm, PAE 30.4%, pdc 170.6 mW, VDRV current 27.3 mA
 startup  ss_cold   settle_ns 363.2 (VCAS), settle_vdrvi_ns 18.8, vdrvi_droop_pct 2.2
 =======  ========  ===========================================================================
 
+With the first boost (rectified on VDRV's side) and 6 nF, ``signoff sim signoff/navec.toml function
+--corner ff_hot --samples 0 -j 1`` on commit 11c1992 (extracted core) gave pout_dbm 17.709, drvok_ns
+30.11 and pout_settle_ns 92.82, and row function is met. It was not run again with the kept boost
+of commit 4cc8a86, whose threshold is somewhat higher. There EN rises at 20 ns with the RF already running, so the driver's
+current steps from nothing to its full value, a larger step than the rail bench's. VDRVI falls from
+1.758 V to 1.613 V at 95 ns, is more than 100 mV under its level with EN low from 75 to 111 ns, and
+stays within 50 mV of it from 120 ns on, with VDRVI read from the function bench's own record. The
+stress, pa, ctrl and startup benches were not run with the boost, so the figures in the table above
+are from the rail of commit c9decc9.
+
 Rows stress and stress_restart are met at ff_hot and ff_cold, where the rail of commit 4c7c93d gave
 +0.043 and -0.008 V. The cases in which EN rises (en_rise +0.046 V and rf_after_en +0.046 V at
 ff_cold) no longer see a start-up of the rail, and the thin-oxide devices of the rail itself are
@@ -220,17 +296,25 @@ PAE is 30.4% against 30.5% with the rail of commit 4c7c93d, whose VDRVI sat abou
 Open items
 ----------
 
-- The series loop's integrator is slow (see Series loop). After the RF starts, VDRVI sags to
-  1.514 V at ff_hot, 1.574 V at ff_cold and 1.481 V at ss, 85 C with VDRV at 1.98 V, and is still 60
-  to 100 mV below its quiet level 300 ns later. The loop's phase margin keeps a faster integrator
-  out of reach with this amplifier. An amplifier whose output current grows with the error (a
-  class-AB stage, or a copy of the shunt amplifier's REFS-side current into PIZ during an
-  undershoot) is the next step. The pa bench starts from an operating point with EN high and does
-  not see the sag.
-- The rail draws 1.7 to 2.75 mA from VDRV with EN low (up to 4.7 mA over mismatch at ff_hot),
-  mostly the pass device's least current, which the shunt burns while nothing loads VDRVI.
-- Row rail_mismatch is met by only 4.8 mV at ff_hot. Through XRX the set point carries REFF about
-  2.15 times, and it moves against VDRV by about 0.44 V per V, so VDRV's own ripple below the
-  loop's bandwidth reaches VDRVI at about 0.44 of its size.
-- ENI is not used inside the rail and can be dropped from navec_rail's instance in ip/navec.sp.
-- The benches function, idle, ctrl, trim, bias and crossings were not run with this rail.
+- Steps too small to reach the boost's threshold still recover at the error amplifier's pace. After
+  the 3 mA step at EN, VDRVI at ff is still 37 to 48 mV under its level with EN low 330 ns later
+  (56 mV at x_ss_hot_highdrv). A threshold closer to the set point needs an offset that does not
+  move with temperature, for example a tap of the FB divider compared by a pair of its own, since a
+  nominal ratio of 1.4 already left the boost on at rest at ff_hot.
+- When EN rises with the RF already running, the driver's current steps from nothing to its full
+  value. In the function bench at ff_hot, with the first boost, VDRVI then fell 145 mV under its
+  level with EN low, and was back within 50 mV 100 ns after EN (see "Whole circuit"). No block
+  bench holds that case.
+- An RF start soon after a load stop finds the integrator discharged by XHK. In the rail bench at
+  ff_hot with the first boost, the second burst, 100 ns after the stop, took VDRVI from 1.781 V to
+  1.688 V and needed 166 ns to come back within 50 mV of that higher level.
+- The rail draws 1.77 to 2.87 mA from VDRV with EN low at the corners, mostly the pass device's
+  least current, which the shunt burns while nothing loads VDRVI. The boost's copies add 80 to
+  120 uA to it, and in dropout the boost conducts as well.
+- The decoupling takes 0.78 mm2 of thin-oxide gate, and the least phase margin, 49.9 deg at ff_cold
+  with a light load, fell by 2 to 4 deg with it.
+- Through XRX the set point carries REFF about 2.15 times, and it moves against VDRV by about
+  0.44 V per V, so VDRV's own ripple below the loop's bandwidth reaches VDRVI at about 0.44 of its
+  size.
+- The benches pa, stress, ctrl, startup, idle, trim, bias and crossings were not run with the
+  boost, and the thin-oxide stress margin at ff with it is not measured.
