@@ -97,7 +97,8 @@ The boost now rectifies on VDRVI's side. XUA and XUF copy the FB side's current,
 UX, XUB sources the REFS side's copy, and the excess flows into XUN, a diode to VSS. XUE copies
 XUN's current into XUD, on VDRV. While VDRVI is low, nothing reaches XUN, and no device at UX can
 sit above its own well. The 1 us ramp at ff_cold then rose without a spike (1.177 V at 20 us,
-still following the soft start).
+still following the soft start), and row rail_ramp gave 1.7575 V at ff_hot and ff_cold on commit
+4cc8a86.
 
 With XUB at 8 um and XUA at 11.2 um (a nominal ratio of 1.4) the boost conducted at rest. The rail's
 VDRV current with EN low at ff_hot was 3.05 mA, and VDRVI with EN low 1.7598 V, against 2.75 mA and

@@ -203,26 +203,32 @@ start").
 Mismatch
 ~~~~~~~~
 
-``signoff sim signoff/navec.toml rail --corner C --samples 30 -j 2`` (row rail_mismatch) gave:
+``signoff sim signoff/navec.toml rail --corner C --samples 30 -j 1`` (row rail_mismatch) on commit
+4cc8a86 gave:
 
 =========  ==================  ===========  ==================  ==================
 Corner     Peak VDRVI          Worst        REFF, one standard  VDRV current, EN
                                             deviation           low
 =========  ==================  ===========  ==================  ==================
-ff_hot     1.773 to 1.835 V    sample 22    6.3 mV              2.13 to 4.70 mA
-ff_cold    1.773 to 1.833 V    sample 22    5.5 mV              2.15 to 3.70 mA
+ff_hot     1.763 to 1.833 V    sample 22    6.3 mV              2.22 to 4.81 mA
+ff_cold    1.767 to 1.830 V    sample 22    5.5 mV              2.23 to 3.79 mA
 =========  ==================  ===========  ==================  ==================
 
-Row rail_mismatch is met at both corners, by 4.8 mV at ff_hot. XRX raises the reference's share of
-the set point to about 2.15 times REFF, so one standard deviation of REFF moves the set point by
-about 13 mV. The peak spreads less than the quiet level (25 mV at ff_cold, 36 mV at ff_hot),
-because the shunt's threshold moves with REFF and the peak comes from the shunt. In the samples with
-the highest VDRV current the shunt holds VDRVI with EN low.
+Row rail_mismatch is met at both corners, by 7.2 mV at ff_hot and 10.2 mV at ff_cold, where the
+rail without the boost and with 4 nF left 4.8 and 6.7 mV. XRX raises the reference's share of the
+set point to about 2.15 times REFF, so one standard deviation of REFF moves the set point by about
+13 mV. The peak spreads less than the level with EN low, because the shunt's threshold moves with
+REFF and the peak comes from the shunt. In the samples with the highest VDRV current the shunt
+holds VDRVI with EN low.
+
+The same samples spread the RF start's figures more than the nominal rows show. The sag is 73 to
+132 mV at ff_hot and 64 to 117 mV at ff_cold, and the recovery 51 to 112 ns and 36 to 93 ns. Rows
+rail_rf_sag and rail_rf_recovery hold the nominal figures only.
 
 Loop stability
 ~~~~~~~~~~~~~~
 
-``signoff sim signoff/navec.toml stab --corner C --samples 0 -j 1`` (tb/stab.sp) at commit 11c1992
+``signoff sim signoff/navec.toml stab --corner C --samples 0 -j 1`` (tb/stab.sp) at commit 4cc8a86
 breaks the rail's loop at FB (double injection) in seven copies of the rail, each with navec_decap.
 Three run at VDRV 1.98 V with the full (71 ohm, about 25 mA), light (593 ohm, about 3 mA) and
 RF-start (50 ohm, about 35 mA) load, and four at full load from 1.9 V down into dropout. A case at
@@ -234,19 +240,19 @@ tb/crossings.toml stab --corner C --samples 0 -j 1``). The bench takes 25 to 45 
 Corner              1.98 V,   1.98 V,   1.98 V,   1.90 V,    1.86 V,    1.80 V,   1.62 V,
                     full      light     RF start  full       full       full      full
 ==================  ========  ========  ========  =========  =========  ========  ========
-tt                  69.7      55.6      79.5      107.0      106.6      dropout   dropout
-ss_hot              73.7      59.5      88.6      105.9      108.0      dropout   dropout
-ss_cold             62.7      50.0      68.1      111.7      102.7      dropout   dropout
-ff_hot              70.3      69.3      79.4      107.8      106.5      dropout   dropout
-ff_cold             64.1      49.9      69.7      110.0      102.3      dropout   dropout
-x_ss_hot_highdrv    73.7      59.5      88.6      105.9      108.0      dropout   dropout
-x_ss_cold_highdrv   62.7      50.0      68.1      111.7      102.7      dropout   dropout
+tt                  69.9      55.8      79.7      107.1      106.6      dropout   dropout
+ss_hot              74.0      59.8      88.8      105.9      107.9      dropout   dropout
+ss_cold             63.1      50.4      68.5      112.0      102.8      dropout   dropout
+ff_hot              70.6      69.6      80.7      107.6      106.5      dropout   dropout
+ff_cold             64.8      50.3      71.8      109.7      102.3      dropout   dropout
+x_ss_hot_highdrv    74.0      59.8      88.8      105.9      107.9      dropout   dropout
+x_ss_cold_highdrv   63.1      50.4      68.5      112.0      102.8      dropout   dropout
 ==================  ========  ========  ========  =========  =========  ========  ========
 
 Each figure is the phase margin in deg at the only 0 dB crossing. In dropout the gain at DC is
--23 to -56 dB, and at 1.86 V it is 11.6 to 21.0 dB. The row stability's least margin over every
-loop is 55.6 deg at tt, 59.5 deg at ss_hot, 50.0 deg at ss_cold, 69.3 deg at ff_hot and 49.9 deg at
-ff_cold, and 59.5 and 50.0 deg at the two crossings, each set by the rail at light load. The rails
+-24 to -57 dB, and at 1.86 V it is 11.6 to 21.0 dB. The row stability's least margin over every
+loop is 55.8 deg at tt, 59.8 deg at ss_hot, 50.4 deg at ss_cold, 69.6 deg at ff_hot and 50.3 deg at
+ff_cold, and 59.8 and 50.4 deg at the two crossings, each set by the rail at light load. The rails
 run from their own ideal 1.98 V source in every corner, so the two ss corners differ from ss_hot and
 ss_cold only in the input and replica loops. The boost is off at every one of these operating
 points, so the margins fell from those of commit 53f0621 (52.1 deg at ss_cold, 53.3 deg at ff_cold,
@@ -255,7 +261,8 @@ points, so the margins fell from those of commit 53f0621 (52.1 deg at ss_cold, 5
 The bench sets .nodeset values for each rail's REF, REFS, REFF, REFSF and VDRVI, because Newton
 alone does not converge and ngspice's transient fallback can stop before the rails' soft start has
 settled. At x_ss_cold_highdrv the operating point now converges by gmin stepping with every rail
-regulating (VDRVI 1.752 V in the first case).
+regulating (VDRVI 1.752 V in the first case), where the rail of commit 53f0621 printed the
+transient fallback's VDRVI near 0.84 V.
 
 Whole circuit
 ~~~~~~~~~~~~~
@@ -311,10 +318,14 @@ Open items
 - The rail draws 1.77 to 2.87 mA from VDRV with EN low at the corners, mostly the pass device's
   least current, which the shunt burns while nothing loads VDRVI. The boost's copies add 80 to
   120 uA to it, and in dropout the boost conducts as well.
-- The decoupling takes 0.78 mm2 of thin-oxide gate, and the least phase margin, 49.9 deg at ff_cold
+- Over mismatch the RF start's sag reaches 132 mV and its recovery 112 ns at ff_hot (see
+  "Mismatch"), because the boost's threshold moves with the shunt pair's offset.
+- The decoupling takes 0.78 mm2 of thin-oxide gate, and the least phase margin, 50.3 deg at ff_cold
   with a light load, fell by 2 to 4 deg with it.
 - Through XRX the set point carries REFF about 2.15 times, and it moves against VDRV by about
   0.44 V per V, so VDRV's own ripple below the loop's bandwidth reaches VDRVI at about 0.44 of its
   size.
 - The benches pa, stress, ctrl, startup, idle, trim, bias and crossings were not run with the
-  boost, and the thin-oxide stress margin at ff with it is not measured.
+  boost, nor function with the kept one, so the thin-oxide stress margin at ff with the boost is
+  not measured. VDRVI with EN low and its peak at ff are no higher than without the boost (1.758 V
+  and 1.800 V at ff_hot, against 1.758 V and 1.802 V), so the rail leaves thin oxide the same room.
