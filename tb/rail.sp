@@ -13,9 +13,6 @@ Rdrv2 vdrvd 0 0.04
 Lbdrv vdrvb vdrv1 1n
 Rbdrv vdrv1 vdrv 0.1
 
-* enable at the VDRV level, high from 20 ns to 1100 ns
-Veni eni 0 pwl(0 0 20n 0 20.5n {vdd} 1100n {vdd} 1100.5n 0)
-
 * driver load: 10 pC a cycle at 1.95 GHz while the RF runs, 3 mA of static load while enabled,
 * each scaled with VDRVI as a CMOS load is
 Vpulse pulse 0 pulse(0 1 0 50p 50p 100p 512.82p)
@@ -25,7 +22,7 @@ Vload vdrvi loadin 0
 Bload loadin 0 i = (3m * v(enon) + 66.7m * v(rfon) * v(pulse)) * max(v(loadin), 0) / 1.8
 
 Xdecap vdrv vdrvi 0 navec_decap
-Xrail vdrv vdrvi eni 0 navec_rail
+Xrail vdrv vdrvi 0 navec_rail
 
 .control
 set num_threads=1
@@ -52,8 +49,20 @@ meas tran vdrvi_peak_v max v(vdrvi) from=0 to=1200n
 meas tran vdrvi_stop_peak_v max v(vdrvi) from=700n to=800n
 meas tran ref_v avg v(xrail.xcore.reff) from=350n to=395n
 meas tran vdrvi_off_v max v(vdrvi) from=1150n to=1200n
+
+* measure the RF start's sag, and the time until VDRVI stays within 50 mV of its quiet level
+meas tran vdrvi_rf_min_v min v(vdrvi) from=400n to=700n
+let rf_sag_mv = 1000 * (vdrvi_quiet_v - vdrvi_rf_min_v)
+let rf_level = vdrvi_quiet_v - 0.05
+let rf_recovery_ns = 0
+if vdrvi_rf_min_v < rf_level
+  meas tran rf_back_s when v(vdrvi)=$&rf_level cross=last from=400n to=700n
+  let rf_recovery_ns = rf_back_s * 1e9 - 400
+end
 echo "iq_off_ua = $&iq_off_ua"
 echo "iq_ua = $&iq_ua"
 echo "dropout_mv = $&dropout_mv"
+echo "rf_sag_mv = $&rf_sag_mv"
+echo "rf_recovery_ns = $&rf_recovery_ns"
 .endc
 .end
