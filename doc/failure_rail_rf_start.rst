@@ -104,3 +104,18 @@ With XUB at 8 um and XUA at 11.2 um (a nominal ratio of 1.4) the boost conducted
 VDRV current with EN low at ff_hot was 3.05 mA, and VDRVI with EN low 1.7598 V, against 2.75 mA and
 1.7581 V without the boost, because XUB's drain now sits lower than its diode's. XUB is 6.4 um (a
 nominal ratio of 1.75), which gave 2.87 mA and 1.7582 V.
+
+Boost's mirror left to leakage
+------------------------------
+
+On commit 1de2604 the stress bench stopped at ff_hot in its drive run, at its first time step
+(``signoff sim signoff/navec.toml stress --corner ff_hot --samples 0 -j 1``): "Timestep too small
+at 2e-17 s", with the whole chip's nodes moved by 0.22 V against the board's ground. The other
+three runs of that bench and every corner of the rail bench were not affected. With the boost off,
+nothing but leakage set UD, the node between XUE and XUD, and the operating point that the
+simulator found for it (1.49 V with VDRV at 1.98 V) left the first step without a consistent
+solution. A copy of the deck with XUO and XUI disconnected, or with any resistor to a supply at UD,
+UX or UF, ran. XRUD, about 4 Mohm of res_xhigh_po from UD to VDRV, now holds the mirror off. At
+ff_hot the rail bench's RF-start sag moved from 80.9 to 81.9 mV and its recovery from 56.1 to
+55.3 ns, and rail_ramp gave 1.7571 V at ff_hot and 1.7575 V at ff_cold (same bench, commit with
+XRUD). Row stability at ff_cold gave 50.0 deg.

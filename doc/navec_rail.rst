@@ -85,6 +85,8 @@ since XUB's drain sits lower than its diode's), the excess flows into XUN. XUE c
 into XUD on VDRV, and XUD's copies drive OUT1 (XUO, three times) and PIZ (XUI, six times). The
 current into OUT1 crosses RZ and raises MN's gate within nanoseconds, and the current into PIZ
 moves the integrator to its new level within tens of ns, after which the error amplifier holds it.
+While the boost is off, XRUD (about 4 Mohm) holds UD at VDRV, so that XUO and XUI are firmly
+off and the boost takes about 0.2 uA of XUE's current before XUD conducts.
 In dropout the boost stays on, since VDRVI is below the set point, and only adds its own current,
 because OUT1 is already at its limit there.
 
