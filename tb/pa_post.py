@@ -21,7 +21,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddpa = float(os.environ["SIGNOFF_VDDPA"])
-    wave = measure.read_wrdata(os.path.join(folder, "pa.txt"), 16)
+    wave = measure.read_wrdata(os.path.join(folder, "pa.txt"), 18)
     t = wave[:, 0]
 
     # judge the last 20 periods
@@ -48,6 +48,7 @@ def main():
     print(f"vcas_v = {vcas.mean():.4f}")
     print(f"vcas_ripple_v = {vcas.max() - vcas.min():.4f}")
     print(f"vdrain_peak_v = {drain.max():.4f}")
+    print(f"trim_v = {(wave[window, 17] - wave[window, 11]).mean():.4f}")
     gate(t, wave[:, 13], wave[:, 15], t_stop)
 
 
