@@ -40,7 +40,7 @@ XCB VB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 .ends navec_driver_restbias
 
-.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS llim=20 wtrim=8 wct=60 wcr=3.7 lmix=160
+.subckt navec_driver IN DIN DRV_OK ENI ENB VDRVI VSS llim=20 wtrim=8 wct=60 wcr=3.7 lmix=140
 
 * edge rounding, about 25 ps, so that the rest offset moves the crossings by a useful time
 XRS IN p VSS sky130_fd_pr__res_high_po_1p41 L=1.5
@@ -56,12 +56,14 @@ XRB vb g1 VSS sky130_fd_pr__res_high_po_0p35 L=50
 * first inverter, no power-down: g1 falls to 0 with vb while disabled, so it draws nothing
 Xfirst g1 s1 VDRVI VSS navec_driver_stage
 
-* taper, about 3 a stage to the core's last stage, p/n near 3: at ss_cold the slow rising edges would
-* otherwise eat the short M1-on pulses
+* taper, about 3 a stage to the core's last stage, p/n near 3 (6 in a and c): at ss_cold the slow rising
+* edges would otherwise eat the short M1-on pulses
 XP1 a s1 VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=18 nf=2
 + ad=2.61 as=5.22 pd=18.58 ps=37.16
-XN1 a s1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 3 um, not 4: a's fall ends M1's pulse, and at 4 um the chain's own pulse at ss_cold was shorter than
+* the trim's target, so the on-time cut never fired there and vtrim sat at its floor
+XN1 a s1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 * s1's rising edge lifts a through XP1's wide overlap before the narrow XN1 takes over
 XCA a VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
@@ -90,8 +92,9 @@ XCN2 n2 VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 XP3 c b VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=126 nf=18
 + ad=18.27 as=20.3 pd=131.2 ps=145.8
-XN3 c b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=28 nf=4
-+ ad=4.06 as=6.09 pd=29.16 ps=43.74
+* 20 um, not 28, for the same reason as XN1; narrowing n rather than widening p also unloads b
+XN3 c b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
++ ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 XP4 DIN c VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=200 nf=28
 + ad=29 as=31.07 pd=208.1 ps=223
@@ -237,11 +240,11 @@ XM1R VSS g1r VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=54 nf=10
 * G1's drawn wiring, about 1.1 pF, over 40
 XCG1R g1r VSS sky130_fd_pr__cap_mim_m3_1 W={wcr} L={wcr}
 
-* The loop compares g1r's average, mixed with VDRVI (R_a 48 um into R_b lmix = 160 um), with 9/16 of
+* The loop compares g1r's average, mixed with VDRVI (R_a 48 um into R_b lmix = 140 um), with 9/16 of
 * VDRVI, so that the pair's inputs sit near 0.9 V at ss_cold, where the transconductor has its headroom.
-* It balances when g1r's average is near (9 - 7 R_a / R_b) / 16 of VDRVI, 0.431 at DC (trimpair bench);
-* lmix = 144 put every regulated corner 0.015 lower. The mix current flows through no switch, only
-* through the replica's output stage and the header XPMX. Halving both resistors moved the balance by
+* It balances when g1r's average is near (9 - 7 R_a / R_b) / 16 of VDRVI, 0.4125 at DC with lmix = 140.
+* At 160 the narrower XN1 and XN3 left the regulated duty at 0.454 at ss_cold. The mix current flows
+* through no switch, only through the replica's output stage and the header XPMX. Halving both resistors moved the balance by
 * corner (ss_hot 0.023 lower, ff_cold 0.002), so keep them long.
 XRF1 g1r mx VSS sky130_fd_pr__res_high_po_0p35 L=48
 XRMX rmx mx VSS sky130_fd_pr__res_high_po_0p35 L={lmix}
@@ -254,8 +257,11 @@ XPMX rmx okb VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2
 * no DC current, so its resistance does not move the balance.
 XTFN mx DRV_OK avg VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTFP mx okb avg VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Low-threshold p-channel, 4/0.35 um. With avg near 0.9 V the standard 2 um device and XTFN are both
+* nearly off at ss_cold (0.7 Mohm in all), which put a pole near 1 MHz into the loop and made it ring
+* there once the cut fired; this one gives about 6 kohm.
+XTFP mx okb avg VDRVI sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNAP avg okb ref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 6 ns with R_a and R_b in parallel (39 kohm) and the pair's 16/1 um gate

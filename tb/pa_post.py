@@ -48,7 +48,7 @@ def main():
     print(f"vcas_v = {vcas.mean():.4f}")
     print(f"vcas_ripple_v = {vcas.max() - vcas.min():.4f}")
     print(f"vdrain_peak_v = {drain.max():.4f}")
-    print(f"trim_v = {(wave[window, 17] - wave[window, 11]).mean():.4f}")
+    print(f"trim_v = {wave[window, 17].mean():.4f}")
     gate(t, wave[:, 13], wave[:, 15], t_stop)
 
 
