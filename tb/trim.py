@@ -23,7 +23,14 @@ WINDOW_START = 480e-9
 WINDOW = 400e-9
 STOP = WINDOW_START + WINDOW
 TONES = [1, 2, 4, 8, 16, 32]
-AMPLITUDE = 3e-3
+# 10 mV: at the fast corners the loop gain at the lowest tone is near 20 dB, so the driven side
+# carries a tenth of the tone, and at 3 mV the operating point's drift outweighed it
+AMPLITUDE = 10e-3
+# Fit the tones together with a quadratic drift of both sides, and refuse them when a linear drift
+# instead moves any tone by more than 3 deg or 0.5 dB.
+DRIFT = 2
+PHASE_AGREEMENT = 3.0
+GAIN_AGREEMENT = 0.5
 MAX_STEP = 5e-12
 SAMPLE = 0.1e-9
 
@@ -100,20 +107,44 @@ def read_data(path):
     return table[:, 0], table[:, 1], table[:, 2]
 
 
-def loop_gain(time, returned, driven):
-    """T = -returned/driven at each tone, over whole tone periods of the window."""
+def tone_fit(grid, wave, drift):
+    """Complex amplitude of every tone in one least-squares fit with a polynomial of order drift in time."""
+    span = (grid - grid[0]) / WINDOW - 0.5
+    columns = [span ** order for order in range(drift + 1)]
+    for count in TONES:
+        phase = 2 * math.pi * count / WINDOW * grid
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    fit, *_ = np.linalg.lstsq(basis, wave, rcond=None)
+    tones = fit[drift + 1:]
+    residual = wave - basis @ fit
+    return tones[0::2] - 1j * tones[1::2], residual
+
+
+def loop_gain(time, returned, driven, drift=DRIFT):
+    """T = -returned/driven at each tone, fitted together with a slow drift of both sides."""
     grid = np.arange(WINDOW_START, WINDOW_START + WINDOW, SAMPLE)
     if time[0] > grid[0] or time[-1] < grid[-1]:
         raise TrimError("the run does not cover the window")
-    y = np.interp(grid, time, returned)
-    x = np.interp(grid, time, driven)
-    y, x = y - y.mean(), x - x.mean()
-    gains = []
-    for count in TONES:
-        frequency = count / WINDOW
-        basis = np.exp(-2j * math.pi * frequency * grid)
-        gains.append((frequency, -np.sum(y * basis) / np.sum(x * basis)))
-    return gains
+    y, _ = tone_fit(grid, np.interp(grid, time, returned), drift)
+    x, _ = tone_fit(grid, np.interp(grid, time, driven), drift)
+    return [(count / WINDOW, -back / forth) for count, back, forth in zip(TONES, y, x)]
+
+
+def check_tones(time, returned, driven):
+    """Refuse tones that a drift of the operating point moves, or whose phase no integrating loop gives."""
+    plain = loop_gain(time, returned, driven, DRIFT - 1)
+    fitted = loop_gain(time, returned, driven)
+    for (frequency, one), (_, other) in zip(plain, fitted):
+        shift = math.degrees(abs(np.angle(one / other)))
+        step = abs(20 * math.log10(abs(one / other)))
+        if shift > PHASE_AGREEMENT or step > GAIN_AGREEMENT:
+            raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz moves by {shift:.1f} deg and {step:.2f} dB "
+                            f"with the drift's order, so the operating point drifts too much against the tones")
+        phase = math.degrees(np.angle(other))
+        if not -270 < phase < 0:
+            raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz reads {phase:.1f} deg, which no integrating "
+                            f"loop gives")
 
 
 def margin(gains):
@@ -151,6 +182,7 @@ def main():
     gains = loop_gain(time, returned, driven)
     for frequency, gain in gains:
         print(f"# {frequency / 1e6:6.2f} MHz: {20 * math.log10(abs(gain)):6.1f} dB, {math.degrees(np.angle(gain)):7.1f} deg")
+    check_tones(time, returned, driven)
     crossover, phase_margin = margin(gains)
     print(f"trim_v = {np.mean(returned[time >= WINDOW_START]):.4f}")
     print(f"low_gain_db = {20 * math.log10(abs(gains[0][1])):.2f}")

@@ -106,3 +106,16 @@ def test_least_margin_over_every_crossing():
     print(f"least margin {found:.1f} deg at {crossover / 1e6:.2f} MHz")
     assert found < 35
     assert crossover > trim.TONES[3] / trim.WINDOW
+
+
+def test_clean_tones_pass_the_check():
+    time, returned, driven = waveforms(integrator_with_pole(15e6, 30e6))
+    trim.check_tones(time, returned, driven)
+
+
+def test_settling_drift_is_refused():
+    # an exponential settling of the operating point on both sides, which no polynomial fits exactly
+    time, returned, driven = waveforms(integrator_with_pole(15e6, 30e6))
+    settling = 0.05 * np.exp(-(time - trim.WINDOW_START) / 150e-9)
+    with pytest.raises(trim.TrimError):
+        trim.check_tones(time, returned + settling, driven + settling)
