@@ -408,3 +408,138 @@ the loop authority there, the taper's pulse at ss_cold must be longer than the t
 fires (for example wider p-channel devices in stages a and c); this also takes the chain out of the
 regime in which it multiplies timing errors. It was not tried. The trim bench at ff_cold still reads a
 void lowest tone.
+
+
+Trim authority at ss_cold and the trim bench at the fast corners
+-----------------------------------------------------------------
+
+What failed
+~~~~~~~~~~~
+
+On commit 52bf2ef the on-time cut never fired at ss_cold and vtrim sat at its floor (0.19 V), so the
+duty there was the taper's own and depended on the simulator's tolerance (0.4204 at reltol 1e-3,
+0.4097 at 1e-4). The trim bench found no crossover at ss_cold, and at ff_hot and ff_cold its lowest
+tone read +57 to +71 deg, so the printed margins (96 and 405 deg) meant nothing.
+
+Cause
+~~~~~
+
+Two causes stood behind the missing authority. With the 760/260 um last stage and VDRVI at about
+1.58 V, the chain's own pulse at ss_cold (about 0.41) was shorter than the loop's target (0.431), so
+the loop asked for a longer pulse than the taper could give. Once the chain's pulse was made longer,
+the loop rang at ss_cold with a period of 140 to 220 ns and an amplitude of 0.03 to 0.05 of duty, and
+a smaller tail current or a larger integrator only slowed the ringing. The pass gate between the mix
+node and avg (XTFN 1 um, XTFP 2 um, standard threshold) is nearly off at ss_cold, since avg sits near
+0.9 V with 1.58 V on the gates. A DC operating point of the pass gate alone at ss_cold gave 1.4 uS
+(about 0.7 Mohm) against 98 uS at tt, which with about 0.19 pF at avg puts a pole near 1 MHz into
+the loop.
+
+The trim bench's lowest tone is at 2.5 MHz, where the loop gain at the fast corners is near 20 dB, so
+the driven side of the break carries only about a tenth of the injected tone (0.3 mV with 3 mV
+tones). At ff_hot vtrim still drifts by tens of mV over the bench's window as the loop settles
+(36 mV from 300 to 560 ns in a scratch pa run), and a plain transform over one period of the lowest
+tone takes part of that drift for the tone.
+
+Fix
+~~~
+
+The driver now has these changes (commit 974c069):
+
+=========  ==================================  ==================================================
+Device     Was                                 Now
+=========  ==================================  ==================================================
+XN1        nfet_01v8, 4 um                     nfet_01v8, 3 um
+XN3        nfet_01v8, 28 um                    nfet_01v8, 20 um
+XTFP       pfet_01v8, 2/0.15 um                pfet_01v8_lvt, 4/0.35 um
+lmix       160 um                              140 um
+=========  ==================================  ==================================================
+
+Narrower n-channel devices in stages a and c slow the falling edges that end M1's pulse, so the chain's
+pulse at ss_cold outlasts the target and the cut fires there. This was chosen over wider p-channel
+devices, which load s1 and b and cost driver power. A variant with XP1 at 27 um and XP3 at 170 um
+also gave the loop authority at ss_cold, in scratch pa runs with the old pass gate. The low-threshold
+pass gate gives about 6 kohm at ss_cold (168 uS in the same operating point). With lmix at 160 the new
+chain left the regulated duty at 0.454 at ss_cold and 0.4435 at tt (scratch runs), so lmix is now 140,
+which puts the balance at 0.4125 of VDRVI at DC.
+
+The trim bench (tb/trim.py) now injects 10 mV tones and fits all six tones in one least-squares fit
+together with a quadratic drift of each side, instead of a transform after removing the mean. It
+refits with a linear drift and stops with an error, printing no margin, when any tone then moves by
+more than 3 deg or 0.5 dB, or when a tone's phase lies outside -270 to 0 deg, which no integrating
+loop gives. It still stops when the gain does not cross 0 dB between the tones. The window and the
+run are unchanged (tones from 400 ns, read from 480 to 880 ns).
+
+The figures below come from ``signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1`` on commit
+974c069, with the drawn core's merged netlist and the other blocks from the schematic. trim_v is vtrim's
+mean over the last 20 periods, which the pa bench now prints.
+
+=========  ======  =======  =======  =========  ======  ========  =========  ======
+Corner     duty    rise ps  fall ps  pout dBm   pae %   pdc mW    h2 dBc     trim_v
+=========  ======  =======  =======  =========  ======  ========  =========  ======
+tt         0.4263  88.9     75.7     17.48      30.88   160.8     -38.8      1.162
+ss_hot     0.4299  110.6    104.7    16.34      29.43   125.0     -44.5      1.029
+ss_cold    0.4362  116.8    91.6     16.70      32.95   122.8     -43.3      1.048
+ff_hot     0.4153  91.6     81.8     17.41      27.81   175.3     -37.9      1.098
+ff_cold    0.4226  84.1     59.3     17.95      31.34   178.7     -36.7      0.963
+=========  ======  =======  =======  =========  ======  ========  =========  ======
+
+vtrim sits between 0.96 and 1.16 V at every corner, well above its floor of 0.19 V and below VDRVI.
+A scratch copy with ``options = "method=gear reltol=1e-4"`` in signoff/navec.toml gave 0.4364 at
+ss_cold, against 0.4362 at the project's 1e-3, so the duty there no longer depends on the tolerance.
+Rows duty and duty_trim_room are met. The ss_cold duty is 0.0058 below the top of duty_trim_room.
+At ff_hot the duty still rises by 0.0008 over the bench's 40 ns window, within its 0.002 check,
+because the trim device's gain is lowest there and the loop settles slowly.
+
+``signoff sim signoff/navec.toml trim --corner C --samples 0 -j 1`` on commit 974c069 with the new
+trim bench stops with an error at ss_cold, ff_hot and ff_cold, so row trim_margin is not met there.
+The table gives, for each fit of the same run, the lowest two tones (gain in dB and phase in deg)
+and the margin that the tones would give. "Mean only" is the bench's former analysis on the 10 mV
+run.
+
+=========  =============  ==================  ==================  ===========================
+Corner     Fit            2.5 MHz             5 MHz               Margin
+=========  =============  ==================  ==================  ===========================
+ss_cold    mean only      +3.60, -98.8        -3.39, -108.9       76.0 deg at 3.57 MHz
+ss_cold    linear drift   +3.91, -77.9        -2.87, -102.2       88.1 deg at 3.73 MHz
+ss_cold    quadratic      +2.05, -78.5        -3.14, -101.2       92.6 deg at 3.29 MHz
+ff_cold    mean only      +4.79, -30.3        +2.21, -88.8        83.3 deg at 6.06 MHz
+ff_cold    linear drift   +4.58, -92.5        -0.27, -98.2        82.2 deg at 4.81 MHz
+ff_cold    quadratic      +5.54, -94.2        -0.16, -99.2        81.0 deg at 4.90 MHz
+ff_hot     mean only      -3.06, +157.8       +6.76, +88.4        void
+ff_hot     linear drift   -7.42, -134.2       -13.34, -99.5       no crossing
+ff_hot     quadratic      -7.59, -128.8       -12.75, -98.2       no crossing
+=========  =============  ==================  ==================  ===========================
+
+The tones from 5 MHz up agree within a few degrees between the two drift fits at every corner,
+and the check refuses only the lowest tone, which has a single period in the 400 ns window, so
+that a slow drift and the tone cannot be told apart well. At ss_cold its gain moves by 1.9 dB
+between the fits, at ff_cold by 1.0 dB and 1.7 deg, and at ff_hot by 5.3 deg. At ff_hot the loop
+gain is below 0 dB already at 2.5 MHz, so its crossover lies below the lowest tone: with vtrim at
+1.10 V the trim device has more overdrive there and less gain, and the loop settles slowly, which is
+also the drift that disturbed the lowest tone with 3 mV tones. The tt and ss_hot corners were not
+run with the new bench, and the reference run with 20 mV tones read from 560 ns was not finished
+in time for this record.
+
+``signoff sim signoff/navec.toml trimpair --corner ss_cold --samples 30 -j 2`` on commit 974c069 gives
+a balance of 0.4126 of VDRVI, a shift that spreads by 4.94 mV (one standard deviation, -13.29 to
++6.84 mV) and a duty shift from -0.00821 to +0.00422 (0.00305 one standard deviation). Sample 25 is
+0.0002 below the bound of -0.008, so row duty_trim_mismatch misses. Two scratch copies of the same
+bench give -0.00791 to +0.00407 with lmix at 160 um and the new XTFP, and -0.00613 to +0.00451 (4.37 mV)
+with lmix at 140 um and the old XTFP. XTFP carries no DC current in that bench, so the low-threshold
+device most likely changes which mismatch draws the other devices receive rather than the balance
+itself, but this has not been shown. The shorter lmix adds about 3% to the shift, since the pair's
+offset reaches the sense node scaled by (R_a + R_b) / R_b.
+
+The idle bench at tt meets its rows (``signoff sim signoff/navec.toml idle --corner tt --samples 0``
+on commit 974c069: rest_gate 0.24 uV, rest_level 0.9957, VDDPA current 1.4 nA). The stress bench was
+not run. Thin-oxide devices resized: XN1 (nfet_01v8, 4 to 3 um), XN3 (nfet_01v8, 28 to 20 um); changed: XTFP
+(pfet_01v8 2/0.15 um to pfet_01v8_lvt 4/0.35 um). No device was added.
+
+Open
+~~~~
+
+Row duty_trim_mismatch misses by 0.0002 at one of 30 samples, so this version is not ready to
+merge. Row trim_margin has no trusted figure at any corner. The bench needs at least two periods of its
+lowest tone in the window, which means a longer window and more CPU time, and the loop needs more
+gain at ff_hot (a larger trim device or a lower vtrim working point there) so that its crossover
+comes back above the lowest tone, without raising the gain at ss_cold and ff_cold.

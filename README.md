@@ -79,14 +79,13 @@ the on-time cut"). The cascode M2 keeps at least 1.46 V of margin over every RF 
 of the cycle, every gap and every EN-low pulse.
 
 The project's own rows hold the block budgets and the cases found in review. The switch duty is held
-by a trim loop that senses a 1/40 replica of the core's last stage and M1's gate, within 0.420 to
-0.434 at every corner (`signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1` on commit
-52bf2ef). At ss_cold the loop has no authority and the pa bench reads the duty 0.011 high at the
-project's reltol of 1e-3 (see doc/failure_driver_duty.rst, "Duty at M1's gate with the last stage in
-the loop"); the trim pair's own offset moves the duty by at most 0.0058 over 30 samples there
-(trimpair bench, row duty_trim_mismatch). The trim bench read its tones during the VCAS ramp until
-commit b7a47dc; see the same record for the loop's margin. The stack
-bench takes the switch's peak at the drain pin with G1's duty trimmed to 0.43, and M2's knee current
+by a trim loop that senses a 1/40 replica of the core's last stage and M1's gate, within 0.415 to
+0.437 at every corner, with vtrim between 0.96 and 1.16 V, so the loop has authority at ss_cold too
+(`signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1` on commit 974c069). The duty at
+ss_cold is 0.4362 at the project's reltol of 1e-3 and 0.4364 at 1e-4. The trim pair's own offset
+moves the duty by -0.0082 to +0.0042 over 30 samples at ss_cold (trimpair bench), so row
+duty_trim_mismatch misses by 0.0002, and the trim bench gives no trusted margin yet (see "Switch duty
+across corners", "Trim authority at ss_cold and the trim bench at the fast corners"). The stack bench takes the switch's peak at the drain pin with G1's duty trimmed to 0.43, and M2's knee current
 is at least 1.37 times that peak (ss_hot) and M1's drop at most 0.0998 V (ss_hot), against 1.3 and
 0.1 V (`signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1` on commit 75b785d,
 extracted core). These rows miss and stand in signoff/pending: the gate edges at ss_cold (rise
@@ -117,7 +116,7 @@ thread a run, while other runs shared its cores, so they are upper figures.
 | stress | 4 transients, 20 sequences with RF stops at 8 phases | 854 s of CPU at tt, about 430 s on two threads |
 | driver | transient of the whole circuit with an RF gap, duty read after the trim settles | about 4 min |
 | rail | 1200 ns of the local rail alone, with its load profile | under a minute |
-| trim | 620 ns of the whole circuit, six tones at the duty trim device's gate | 97 s of CPU |
+| trim | 880 ns of the whole circuit, six tones at the duty trim device's gate | 97 s of CPU |
 | input, bias | short transients | 15 s, 25 s |
 | stab, stack | AC, operating points, a drain sweep and a 25 ns switching run | 1 s, 3 s |
 | core (signoff/navec_core.toml) | 25 ns of the core alone on its merged netlist | 20 s |
