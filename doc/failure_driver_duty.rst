@@ -457,7 +457,7 @@ lmix       160 um                              140 um
 Narrower n-channel devices in stages a and c slow the falling edges that end M1's pulse, so the chain's
 pulse at ss_cold outlasts the target and the cut fires there. This was chosen over wider p-channel
 devices, which load s1 and b and cost driver power. A variant with XP1 at 27 um and XP3 at 170 um
-also gave the loop authority at ss_cold, in scratch pa runs with the old pass gate. The low-threshold
+also made the cut fire at ss_cold in a scratch pa run with the old pass gate, and rang there in the same way. The low-threshold
 pass gate gives about 6 kohm at ss_cold (168 uS in the same operating point). With lmix at 160 the new
 chain left the regulated duty at 0.454 at ss_cold and 0.4435 at tt (scratch runs), so lmix is now 140,
 which puts the balance at 0.4125 of VDRVI at DC.
@@ -517,8 +517,13 @@ between the fits, at ff_cold by 1.0 dB and 1.7 deg, and at ff_hot by 5.3 deg. At
 gain is below 0 dB already at 2.5 MHz, so its crossover lies below the lowest tone: with vtrim at
 1.10 V the trim device has more overdrive there and less gain, and the loop settles slowly, which is
 also the drift that disturbed the lowest tone with 3 mV tones. The tt and ss_hot corners were not
-run with the new bench, and the reference run with 20 mV tones read from 560 ns was not finished
-in time for this record.
+run with the new bench. A scratch copy of the bench with 20 mV tones read from 560 to 960 ns at
+ff_hot agrees from 5 MHz up (-10.4 to -11.6 dB and -96 to -106 deg at 5 MHz, -17.9 to -18.9 dB at
+10 MHz, over the three fits) and finds no crossing either. Its own check stopped it, since its last
+saved point fell a step short of the window's end, so these figures come from refitting its data.
+
+On the same commit the driver bench meets drvok_fall at tt (1.80 ns) and ss_cold (1.11 ns), with
+rest_high_frac 0.9945 and 0.9999 (``signoff sim signoff/navec.toml driver --corner C --samples 0``).
 
 ``signoff sim signoff/navec.toml trimpair --corner ss_cold --samples 30 -j 2`` on commit 974c069 gives
 a balance of 0.4126 of VDRVI, a shift that spreads by 4.94 mV (one standard deviation, -13.29 to
