@@ -457,8 +457,8 @@ lmix       160 um                              140 um
 Narrower n-channel devices in stages a and c slow the falling edges that end M1's pulse, so the chain's
 pulse at ss_cold outlasts the target and the cut fires there. This was chosen over wider p-channel
 devices, which load s1 and b and cost driver power. A variant with XP1 at 27 um and XP3 at 170 um
-also made the cut fire at ss_cold in a scratch pa run with the old pass gate, and rang there in the same way. The low-threshold
-pass gate gives about 6 kohm at ss_cold (168 uS in the same operating point). With lmix at 160 the new
+also made the cut fire at ss_cold in a scratch pa run with the old pass gate, and rang there in the
+same way. The low-threshold pass gate gives about 6 kohm at ss_cold (168 uS in the same operating point). With lmix at 160 the new
 chain left the regulated duty at 0.454 at ss_cold and 0.4435 at tt (scratch runs), so lmix is now 140,
 which puts the balance at 0.4125 of VDRVI at DC.
 
