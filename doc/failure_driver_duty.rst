@@ -516,8 +516,11 @@ that a slow drift and the tone cannot be told apart well. At ss_cold its gain mo
 between the fits, at ff_cold by 1.0 dB and 1.7 deg, and at ff_hot by 5.3 deg. At ff_hot the loop
 gain is below 0 dB already at 2.5 MHz, so its crossover lies below the lowest tone: with vtrim at
 1.10 V the trim device has more overdrive there and less gain, and the loop settles slowly, which is
-also the drift that disturbed the lowest tone with 3 mV tones. The tt and ss_hot corners were not
-run with the new bench. A scratch copy of the bench with 20 mV tones read from 560 to 960 ns at
+also the drift that disturbed the lowest tone with 3 mV tones. At tt and ss_hot the bench stops on the lowest tone too (21.4 deg and 1.64 dB at tt, 7.1 deg and
+1.35 dB at ss_hot), and the fitted gain is already below 0 dB at 2.5 MHz there (-10.6 dB at tt,
+-4.1 dB at ss_hot, quadratic fit), against +3.2 dB at tt on commit 52bf2ef. The crossover fell below
+the lowest tone at three corners, since vtrim's working point rose from about 0.9 V to 1.03 to 1.16 V,
+where the trim device has less gain. A scratch copy of the bench with 20 mV tones read from 560 to 960 ns at
 ff_hot agrees from 5 MHz up (-10.4 to -11.6 dB and -96 to -106 deg at 5 MHz, -17.9 to -18.9 dB at
 10 MHz, over the three fits) and finds no crossing either. Its own check stopped it, since its last
 saved point fell a step short of the window's end, so these figures come from refitting its data.
@@ -546,5 +549,6 @@ Open
 Row duty_trim_mismatch misses by 0.0002 at one of 30 samples, so this version is not ready to
 merge. Row trim_margin has no trusted figure at any corner. The bench needs at least two periods of its
 lowest tone in the window, which means a longer window and more CPU time, and the loop needs more
-gain at ff_hot (a larger trim device or a lower vtrim working point there) so that its crossover
-comes back above the lowest tone, without raising the gain at ss_cold and ff_cold.
+gain at tt, ss_hot and ff_hot (a larger trim device or a lower vtrim working point) so that its
+crossover comes back above the lowest tone and it settles within the pa bench's run, without raising
+the gain at ss_cold and ff_cold.
