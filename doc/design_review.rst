@@ -45,8 +45,9 @@ last column names the bench, row or run that covers it.
      - serious
      - VDRV reaches 1.98 V at the fast corners, above the 1.95 V rating of thin oxide.
      - navec_rail for every thin-oxide block; thick oxide or MIM on the raw VDRV.
-     - Open: navec_rail is not built, so VDRVI is VDRV and row stress misses at ff_hot and
-       ff_cold. Listed in signoff/pending.
+     - navec_rail supplies VDRVI to the input stage, the driver and the core's last stage (see R2
+       and R7). Rows stress and stress_restart at every corner, rail_mismatch and rail_ramp at
+       ff_hot and ff_cold.
    * - F6
      - serious
      - Drive arriving after EN, or returning after a gap, starts the network from rest with the
@@ -110,9 +111,10 @@ bench in ``signoff run signoff/navec.toml`` on 2026-12-23, on the schematic.
        VDRV at 1.98 V, and no row sees it.
      - navec_rail must hold its peak VDRVI, with the reference spread over mismatch and the ripple,
        within the rating at ff_hot and ff_cold.
-     - Row rail_mismatch, 30 samples at ff_hot and ff_cold on the rail bench. It misses and is
-       listed in signoff/pending. The rail's bandgap reference spreads by 0.203 V (one standard
-       deviation) over the samples, which puts the worst peak at 1.977 V (see "Local rail").
+     - Row rail_mismatch, 30 samples at ff_hot and ff_cold on the rail bench. The reference of
+       the first rail spread by 0.203 V (one standard deviation) and put the worst peak at
+       1.977 V. The mismatch-held reference of the rail in use meets the row (see R7 and
+       "Local rail").
 
 Review of the first circuit
 ---------------------------
@@ -147,15 +149,16 @@ the drawn core's merged extracted netlist unless they say otherwise.
      - serious
      - On an ideal 1.92 V VDRVI, ENI and ENB still reach thin-oxide gates at 1.98 V, and driver
        logic overshoots VDRVI by 85 to 110 mV, so stress at ff_cold stays at -0.134 V.
-     - Open. Four cuts of navec_rail were built. The first locked up near 1.15 V when it started
-       at ff_cold (see "Local rail start-up at ff"), the second fought its own shunt and put thin
-       oxide on VDRV, and the third limit-cycled at ff while the RF runs (see "Local rail loop at
-       the fast corners"). The fourth, a linear series loop with a shunt clamp on VDRVI, regulates
-       at ff and meets rail_dropout. Wired into navec with ENIV and ENBV from VDRVI (commit
-       4c7c93d), it took stress at ff_hot to +0.043 V and at ff_cold to -0.008 V. Its reference
-       does not hold under mismatch, so ip/navec.sp does not use it yet (see "Local rail").
-     - rows stress and stress_restart at ff_hot and ff_cold; listed in signoff/pending with
-       navec_rail and rail_mismatch
+     - Four cuts of navec_rail were built before the one that is used. The first locked up near
+       1.15 V when it started at ff_cold (see "Local rail start-up at ff"), the second fought its
+       own shunt and put thin oxide on VDRV, and the third limit-cycled at ff while the RF runs
+       (see "Local rail loop at the fast corners"). The fourth, a linear series loop with a shunt
+       clamp on VDRVI, regulates at ff and meets rail_dropout, but its bandgap reference did not
+       hold under mismatch. The rail that ip/navec.sp now uses carries a mismatch-held reference
+       with a soft start (see R7), and the enables into thin oxide (ENIV and ENBV) come from
+       VDRVI. Row stress is met at every corner (see "Local rail").
+     - rows stress and stress_restart at every corner; rail_mismatch and rail_ramp at ff_hot and
+       ff_cold
    * - R3
      - serious
      - Gate and current-path resistance that a capacitance-only extraction cannot see takes PAE at
@@ -196,5 +199,84 @@ The lesser cases of the same review:
   schematic, so the probe keeps its name and needs no change.
 - The stale size comments of navec_core (M1's drop, the last stage's edge) now give the stack and
   driver benches' figures.
-- The RFOUT pads and any ESD are not in the netlist, VDRVI's decoupling against the driver's charge
-  waits for navec_rail, and navec_bias keeps an unused ENB port. These are open.
+- The RFOUT pads and any ESD are not in the netlist, and navec_bias keeps an unused ENB port. These
+  are open. VDRVI's decoupling against the driver's charge is now part of navec_rail (see "Local
+  rail").
+
+Review of the drawn core and the rail
+-------------------------------------
+
+The drawn core and the rail's mismatch-held reference were reviewed by reading the layout script,
+the merge and the benches, and by running scratch copies of the benches with the core's
+resistances in series and the rail wired in. The figures under "Fix" come from
+``signoff sim signoff/navec.toml BENCH --corner C --samples 0 -j 1`` runs on commit e89b22d, on the
+drawn core's merged netlist with its resistances and the schematic blocks, unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 34 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5
+     - serious
+     - The resistances that the layout script computes from its geometry reached only the
+       resistance bench's budgets, not the simulated netlist. In series at the core's terminals
+       they gave M1 a drop of 0.121 V at ss_hot, with Pout 16.43 dBm and PAE 31.07%.
+     - The merge writes the six resistances in series at G1, VCAS, VSS, S2 (both sides) and RFOUT,
+       and the resistance bench fails unless the simulated netlist carries them. The resistance
+       rows count the met4 buses up to the met5 landings where the level above joins them (see
+       "Pad landings"). M1 is 2160 um wide with narrow gate bars, and its drop is 0.0871 V at ff_hot at
+       worst (see "M1's drop with the drawn wire resistance").
+     - every row of signoff/navec.toml on the merged netlist; rows stack_drop, stack_isat, pout,
+       pae and core_pout at every corner; the resistance bench of signoff/navec_core.toml
+   * - R6
+     - serious
+     - The driver bench read M1's gate against the simulator's ground, while M1's source is the
+       chip's VSS, which swings by about 0.15 V on the downbond inductance. The duty at ss_cold
+       read 0.010 high and the rising edge 15 ps fast.
+     - Every bench reads a gate or a drain against VSS or the device's own source, with
+       thresholds as fractions of VDRVI less VSS. The duty and the gate edges are read by the pa
+       bench over its last eight periods, where VCAS has settled. The gate-edge attempts are
+       recorded anew against these figures (see "Gate edges on the drawn core"). The duty trim now senses a replica of the last stage, and the duty stays within 0.419 to 0.436 at every corner. The edges at ss_cold are 116.7 and 91.6 ps, so rows gate_rise and gate_fall stay in signoff/pending.
+     - rows duty, gate_rise and gate_fall (pa bench), duty_trim_mismatch (trimpair bench)
+   * - R7
+     - serious
+     - With the mismatch-held reference, a 5 us VDRV ramp with EN high at ff_cold made the
+       reference overshoot and held VDRVI at 1.974 V for nearly 4 us. No bench ramped VDRV.
+     - The reference soft-starts through a 3 Mohm and MIM filter, and the shunt's threshold
+       follows an identical filter, so neither can run ahead of the other. The rail runs whether
+       EN is high or low, which removes the EN start-up transient, and its set point falls with
+       VDRV. The peak over VDRV ramps of 1, 5 and 100 us and a late EN is 1.758 V, and over 30
+       mismatch samples 1.831 V at ff_hot and 1.828 V at ff_cold (see "Local rail").
+     - rows rail_ramp and rail_mismatch at ff_hot and ff_cold; rows stress and stress_restart
+       at every corner
+
+The lesser cases of the same review:
+
+- The duty trim pair's own offset, which the loop cannot integrate away, had no mismatch row. The
+  trimpair bench now takes the pair, its bias, the reference divider and the sense path from the
+  simulated netlist, finds the shift of its balance point over 30 samples at ss_cold, and row
+  duty_trim_mismatch holds the duty shift to 0.008. Row duty_trim_room keeps the pa bench's duty at
+  ss_cold within 0.408 to 0.442, so that the duty with the shift stays within 0.40 to 0.45 (see
+  "Switch duty across corners").
+- The idle and driver benches divided the first inverter's resting output by VDRV. With the rail
+  wired in they divide it by VDRVI (rows rest_level and rest_level_mismatch).
+- The stab bench ran the rail at VDRV 1.98 V and two loads only. It now breaks the rail's loop in
+  seven copies, at 1.98 V with the full, light and RF-start loads and from 1.9 V down into
+  dropout, and tb/crossings.toml adds ss at 85 C and at -40 C with VDRV at 1.98 V for the rail
+  and stab benches (row stability).
+- The rail's integrator was slow, so VDRVI sagged by up to 200 mV when the RF started at ff. An
+  undershoot boost and 6 nF of decoupling hold the sag to 81 mV at ff_hot in the rail bench (rows
+  rail_rf_sag and rail_rf_recovery, see "Local rail RF start").
+- No stress sequence stepped VDDPA. The stress bench now steps it down and up by 0.2 V within 2 ns
+  with the RF running, as the ctrl bench does (row stress at every corner).
+- Nothing checked the current density of the core's straps and vias. The layout script computes it
+  for 60 mA DC and a 300 mA peak against the kit's limits, and every figure is within its limit
+  (see "Current density").
+- The stack bench's search of DIN's low time did not settle at ss_cold once the last stage grew,
+  and now steps by the secant (see "Switch peak current in the stack bench").

@@ -228,3 +228,25 @@ tt is now 150.7 mW, so a stage large enough for 60 ps against VSS, well beyond t
 attempt 6, would most likely break pdc as well. Rows gate_rise and
 gate_fall stay unmet, with 112.5 and 71.8 ps at ss_cold as the figures of the committed design.
 
+
+The 2160 um core with the replica-sensed trim
+----------------------------------------------
+
+M1 grew to 2160 um and the last stage to 760/260 um, so that M1's drop stays within 0.1 V with the
+core's wire resistance in series (see "M1's drop with the drawn wire resistance"), and the duty trim
+now senses a replica of the last stage (see "Switch duty across corners"). The edges at ss_cold got
+slower with the larger gate. The figures come from ``signoff sim signoff/navec.toml pa --corner C
+--samples 0 -j 1`` on commit e89b22d (extracted core with its resistance, other blocks schematic),
+read against VSS.
+
+=========  ======  ============  ============
+Corner     Duty    Rise at G1    Fall at G1
+=========  ======  ============  ============
+tt         0.426   88.8 ps       75.6 ps
+ss_hot     0.430   110.4 ps      104.5 ps
+ss_cold    0.436   116.7 ps      91.6 ps
+ff_hot     0.419   89.5 ps       80.2 ps
+=========  ======  ============  ============
+
+Rows gate_rise and gate_fall miss at ss_cold by 56.7 and 31.6 ps and stay in signoff/pending with
+the seven attempts above. No further attempt was made on this core.

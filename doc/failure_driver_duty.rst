@@ -546,8 +546,7 @@ not run. Thin-oxide devices resized: XN1 (nfet_01v8, 4 to 3 um), XN3 (nfet_01v8,
 Open
 ~~~~
 
-Row duty_trim_mismatch misses by 0.0002 at one of 30 samples, so this version is not ready to
-merge. Row trim_margin has no trusted figure at any corner. The bench needs at least two periods of its
+Row duty_trim_mismatch misses by 0.0002 at one of 30 samples and stands in signoff/pending. Row trim_margin has no trusted figure at any corner. The bench needs at least two periods of its
 lowest tone in the window, which means a longer window and more CPU time, and the loop needs more
 gain at tt, ss_hot and ff_hot (a larger trim device or a lower vtrim working point) so that its
 crossover comes back above the lowest tone and it settles within the pa bench's run, without raising

@@ -11,14 +11,14 @@ with a finite DC-feed inductor.
 ## Block diagram
 
 ```
- VDRV 1.8 V +-10% --+--------------------+-----------------+--------------------+
-                    |  (VDRVI = VDRV)     |                 |                    |
+ VDRV 1.8 V +-10% --+--[navec_rail]--VDRVI about 1.75 V--+--------------------+
+                    |                     |                 |                    |
  RFIN --bond--[navec_input]------[navec_driver]---DIN---[navec_core]--RFOUT--bond--+--Lfeed--VDDPA
   50 ohm, 8 dBm  termination,     AC coupling, rest-off    last stage, M1,         |
                  R-feedback       bias, taper, DRV_OK      M2, Cp (MIM pair)       +--series L, 2f0 trap,
                  inverter                 |                    |                      shunt C--50 ohm
                                           +--DRV_OK--[navec_bias]--VCAS               (off-core, Q = 20)
- EN ----[navec_enable]--ENI/ENB to every block
+ EN ----[navec_enable]--ENI/ENB at VDRV, ENIV/ENBV at VDRVI into thin oxide
  VSS ---downbonds to the board          [navec_decap] thick-oxide decoupling of VDRV and VDRVI
 ```
 
@@ -31,95 +31,116 @@ with a finite DC-feed inductor.
 | VSS | ground | Common ground, returned to the board through many downbonds |
 
 VDDPA has no pin of its own. It reaches the core only through the feed inductor, so the VDDPA current
-is the drain current. The local rail navec_rail, which will keep thin oxide below its rating at the
-fast corners, does not regulate at ff yet and is not used, so VDRVI is VDRV in this release.
+is the drain current. The local rail navec_rail supplies VDRVI to every thin-oxide block (the input
+stage, the driver and the core's last stage) and keeps it below the thin-oxide rating at the fast
+corners, where VDRV reaches 1.98 V. It runs whether EN is high or low, and only the cascode bias and
+the enables run from VDRV itself.
 
 ## Results
 
 The switch core (the last driver stage, M1, M2 and the MIM pair) is drawn by layout/navec_core.py,
-extracted with capacitance only, and simulated in every row on its merged netlist, which agrees with
-Magic's own netlist to 0.001 dB (see "Drawn switch core"). Every other block is a schematic on SKY130
-transistors with junction areas and estimated wire loads, with the off-core network of
-tb/board.sp. VDDPA is 1.8 V and the input is 8 dBm available unless a row says otherwise.
+extracted with capacitance only, and simulated in every row on its merged netlist, which carries
+the wire resistances that the layout script computes at the switch's terminals (see "Drawn switch
+core"). Every other block is a schematic on SKY130 transistors with junction areas and estimated
+wire loads, with the off-core network of tb/board.sp. The thin-oxide blocks run from navec_rail's
+VDRVI. VDDPA is 1.8 V and the input is 8 dBm available unless a row says otherwise.
 
-The figures of the whole circuit come from `signoff sim signoff/navec.toml BENCH --corner C
---samples 0 -j 1` at each corner on commit 41445cd (2026-12-23), the drawn core's merged netlist
-with the schematic blocks. The stress margins and the mismatch rows come from `signoff run
-signoff/navec.toml` in the CI run of commit a064b13 (fresh clone, empty HOME), whose circuits are
-the same. The phase margin comes from the stab bench on commit 6e38909, which also measures
-navec_rail's loop on its own. Over its mismatch samples at tt, the output power is at least 17.64 dBm, the VDDPA
-current with no drive at most 1.4 nA, and the first inverter's resting output at least 0.994 of
-VDRV (also over 30 samples at ss_cold).
+Every figure of the whole circuit below comes from `signoff sim signoff/navec.toml BENCH --corner C
+--samples N -j 1` at each corner on commit e89b22d (2026-12-24), the drawn core's merged netlist with
+the schematic blocks, with N = 0 except for the mismatch rows. Over its 10 mismatch samples at tt the
+output power is at least 17.45 dBm. Over 30 samples the VDDPA current with no drive is at most
+1.44 nA at tt, and the first inverter's resting output is at least 0.9947 of VDRVI at tt
+and ss_cold.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Output power | at least 15 dBm | 17.67 dBm | 16.66 dBm at ss_hot | met |
-| PAE, driver supply and input counted | at least 25% | 34.4% | 30.5% at ff_hot | met |
-| Second harmonic | at most -30 dBc | -38.2 dBc | -35.7 dBc at ff_hot | met |
-| Total DC power at tt | at most 170 mW | 151.8 mW | | met |
-| Switch-on with RF running (function) | at least 15 dBm | | 16.61 dBm at ss_hot | met |
-| Supply-control span, VDDPA 0.6 to 1.8 V | at least 8 dB | 10.10 dB | | met |
-| Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.133 dB | | met |
-| VDDPA current, EN low | at most 20 uA | 1.4 nA | | met |
-| VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | | met |
-| Voltage stress margin, every device and sequence | at least 0 V | +0.022 V | -0.168 V at ff_cold | met at tt, ss_hot and ss_cold, missed at ff |
-| Least phase margin (input stage, replica and navec_rail on its own) | at least 45 deg | 51.1 deg | 50.2 deg at ss_cold | met |
-| Start-up, enable to settled biases | at most 1000 ns | | 383.7 ns at ss_hot | met |
-| Core alone into the board network (signoff/navec_core.toml) | at least 15 dBm | 17.52 dBm | 16.33 dBm at ss_cold | met |
-| Stretch: Pout at tt | at least 18 dBm | 17.67 dBm | | missed |
-| Stretch: PAE at tt | at least 40% | 34.4% | | missed, not expected |
+| Output power | at least 15 dBm | 17.48 dBm | 16.35 dBm at ss_hot | met |
+| PAE, driver supply and input counted | at least 25% | 30.8% | 27.9% at ff_hot | met |
+| Second harmonic | at most -30 dBc | -38.7 dBc | -36.5 dBc at ff_cold | met |
+| Total DC power at tt | at most 170 mW | 161.0 mW | | met |
+| Switch-on with RF running (function) | at least 15 dBm | 17.48 dBm | 16.30 dBm at ss_hot | met |
+| Supply-control span, VDDPA 0.6 to 1.8 V | at least 8 dB | 10.19 dB | | met |
+| Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.144 dB | | met |
+| VDDPA current, EN low | at most 20 uA | 1.4 nA | 11.4 nA at ff_hot | met |
+| VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | 11.4 nA at ff_hot | met |
+| Voltage stress margin, every device and sequence | at least 0 V | +0.035 V | +0.026 V at ff_cold | met |
+| Least phase margin (input stage, replica and navec_rail) | at least 45 deg | 55.8 deg | 50.3 deg at ff_cold | met |
+| Start-up, enable to settled biases | at most 1000 ns | 294.6 ns | 382.5 ns at ss_hot | met |
+| Core alone into the board network (`signoff run signoff/navec_core.toml`, commit 4f7907d) | at least 15 dBm | | 16.31 dBm at ss_cold | met |
+| Peak VDRVI over 30 mismatch samples | at most 1.84 V | | 1.831 V at ff_hot | met |
+| Peak VDRVI over VDRV ramps of 1 to 100 us | at most 1.84 V | | 1.758 V at ff_cold | met |
+| Stretch: Pout at tt | at least 18 dBm | 17.48 dBm | | missed |
+| Stretch: PAE at tt | at least 40% | 30.8% | | missed, not expected |
 | Model rows | | | | not built yet |
 
-The stress margin misses at ff because the thin oxide of the driver runs from VDRV at 1.98 V, as
-navec_rail is not used yet, and its logic overshoots VDRV there. With the rail wired in (commit
-4c7c93d, same benches) it was +0.043 V at ff_hot and -0.008 V at ff_cold, but the rail's reference
-does not hold under mismatch yet (see "Blocks not built yet"). At tt it is met by 22 mV, at ss_hot by
-138 mV and at ss_cold by 150 mV, now that the on-time cut's floating nodes are held (see "Thin-oxide overshoot in
-the on-time cut"). The cascode M2 keeps at least 1.46 V of margin over every RF stop at eight phases
-of the cycle, every gap and every EN-low pulse.
+The worst output power fell from 16.66 to 16.35 dBm and the worst PAE from 30.5% to 27.9% once
+the core's resistance was simulated, M1 grew to 2160 um to hold its drop, and the rail took the
+thin-oxide blocks. The stress margin is least at ff_cold (+0.026 V, the driver's XN1 with VDS at
+1.924 V when the RF returns after EN) and at ff_hot (+0.029 V), where the rail holds VDRVI near
+1.76 V with VDRV at 1.98 V. At tt it is +0.035 V (the input stage's XH). The cascode M2 keeps at
+least 1.77 V of margin over every RF stop at eight phases of the cycle, every gap and every EN-low
+pulse. The stress bench also steps VDDPA down and up by 0.2 V within 2 ns with the RF running.
+
+navec_rail runs whether EN is high or low, so it draws from VDRV while EN is low. Only the VDDPA
+current is limited in idle. The figures come from the rail bench (`signoff sim signoff/navec.toml
+rail --corner C --samples 0 -j 1`, commit e89b22d).
+
+| Corner | VDRV current, EN low | VDRVI sag at RF start | Recovery within 50 mV |
+|---|---|---|---|
+| tt | 2.34 mA | 28.2 mV, in dropout | 0 ns |
+| ss_hot | 1.88 mA | 35.0 mV, in dropout | 0 ns |
+| ss_cold | 1.77 mA | 30.9 mV, in dropout | 0 ns |
+| ff_hot | 2.84 mA | 81.9 mV | 55.3 ns |
+| ff_cold | 2.35 mA | 68.2 mV | 44.3 ns |
 
 The project's own rows hold the block budgets and the cases found in review. The switch duty is held
-by a trim loop that senses a 1/40 replica of the core's last stage and M1's gate, within 0.415 to
-0.437 at every corner, with vtrim between 0.96 and 1.16 V, so the loop has authority at ss_cold too
-(`signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1` on commit 974c069). The duty at
-ss_cold is 0.4362 at the project's reltol of 1e-3 and 0.4364 at 1e-4. The trim pair's own offset
-moves the duty by -0.0082 to +0.0042 over 30 samples at ss_cold (trimpair bench), so row
-duty_trim_mismatch misses by 0.0002, and the trim bench gives no trusted margin yet (see "Switch duty
-across corners", "Trim authority at ss_cold and the trim bench at the fast corners"). The stack bench takes the switch's peak at the drain pin with G1's duty trimmed to 0.43, and M2's knee current
-is at least 1.37 times that peak (ss_hot) and M1's drop at most 0.0998 V (ss_hot), against 1.3 and
-0.1 V (`signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1` on commit 75b785d,
-extracted core). These rows miss and stand in signoff/pending: the gate edges at ss_cold (rise
-90 ps, fall 61 ps against 60 ps, with the drawn G1's 0.88 pF of wiring) and rail_mismatch. The
-four attempts at the gate edges each broke pdc, the duty, the trim margin or PAE at ff_hot, and are
-recorded in "Gate edges on the drawn core". The core's gate and current-path resistances,
-computed from its geometry, are within their budgets.
+by a trim loop that senses a 1/40 replica of the core's last stage and M1's gate. It stays within
+0.419 to 0.436 at every corner, with the loop's trim voltage inside its range at every corner, so
+the loop has authority at ss_cold too (see "Switch duty across corners"). The stack bench takes the
+switch's peak at the drain pin with G1's duty trimmed to 0.43. M2's knee current is at least 2.08
+times that peak (ss_cold) and M1's drop at most 0.0871 V (ff_hot), against 1.3 and 0.1 V. The
+core's gate and current-path resistances, computed from its geometry, are within their budgets.
+
+These rows miss and stand in signoff/pending:
+
+- gate_rise and gate_fall at ss_cold (116.7 and 91.6 ps against 60 ps). Seven attempts are
+  recorded in "Gate edges on the drawn core", and each broke pdc, the duty or PAE at ff_hot.
+- trim_margin, whose bench gives no figure at any corner. The loop's crossover fell below the
+  lowest tone at tt, ss_hot and ff_hot, and at ss_cold and ff_cold that tone depends on the drift
+  fit (see "Trim authority at ss_cold and the trim bench at the fast corners").
+- duty_trim_mismatch, where the trim pair's offset moves the duty by -0.00821 to +0.00422 over 30 samples at
+  ss_cold against 0.008.
 
 The load-pull was rerun on the drawn core's extracted netlist ("Load-pull of the drawn core", from
 `python3 tb/loadpull.py --drawn` on commit e3ac89f). The network of tb/board.sp (16 ohm, X/R -0.15)
 gives 17.7 dBm, 33.9% and -38.2 dBc at a duty of 0.426 there, while the best point in the duty
 window (12 ohm, X/R 0) gives 18.1 dBm, 37.0% and -36.0 dBc. The network is kept, since the lower
-load raises the switch's peak current, on which M1's drop has no margin left.
+load raises the switch's peak current. That load-pull ran on the 1800 um core and was not rerun on
+the 2160 um core.
 
 ### Runs
 
 Each figure comes from one bench; each RF bench is one transient of the whole circuit at one
-corner. Times are wall-clock times of one `signoff sim` of that bench at tt on this machine, on one
-thread a run, while other runs shared its cores, so they are upper figures.
+corner. The times are wall-clock times of one `signoff sim` of that bench at tt on commit e89b22d,
+on one thread a run, while eight such runs shared the machine's eight cores, so they are upper
+figures.
 
 | Bench | Simulated | Time at tt |
 |---|---|---|
-| pa | 560 ns | about 150 s a run |
-| function | 420 ns | 95 s |
-| ctrl | 540 ns | 134 s |
-| idle | 700 ns, no RF | 2 s |
-| startup | 900 ns | 114 s |
-| stress | 4 transients, 20 sequences with RF stops at 8 phases | 854 s of CPU at tt, about 430 s on two threads |
-| driver | transient of the whole circuit with an RF gap, duty read after the trim settles | about 4 min |
-| rail | 1200 ns of the local rail alone, with its load profile | under a minute |
-| trim | 880 ns of the whole circuit, six tones at the duty trim device's gate | 97 s of CPU |
-| input, bias | short transients | 15 s, 25 s |
-| stab, stack | AC, operating points, a drain sweep and a 25 ns switching run | 1 s, 3 s |
-| core (signoff/navec_core.toml) | 25 ns of the core alone on its merged netlist | 20 s |
+| pa | 560 ns | 764 s a run |
+| function | 420 ns | 328 s |
+| ctrl | 540 ns | 475 s |
+| idle | 700 ns, no RF | 14 s |
+| startup | 900 ns | 296 s |
+| stress | 4 transients, 21 sequences with RF stops at 8 phases and a VDDPA step | 1489 s of CPU, 1336 s on two threads |
+| driver | transient of the whole circuit with an RF gap, DRV_OK and the rest level | 237 s |
+| rail | 1200 ns of the local rail alone, with its load profile and an RF start | 49 s |
+| rail_ramp | the local rail alone over VDRV ramps of 1, 5 and 100 us | 6 s at ff_hot |
+| trim | 880 ns of the whole circuit, six tones at the duty trim device's gate | 320 s |
+| trimpair | two DC sweeps of the trim pair a sample | 55 s for 30 samples at ss_cold |
+| input, bias | short transients | 230 s, 46 s |
+| stab, stack | AC, operating points, a drain sweep and six 25 ns switching runs | 33 s, 31 s |
+| core (signoff/navec_core.toml) | 25 ns of the core alone on its merged netlist | 23 s for every corner |
 
 ## Commands
 
@@ -140,16 +161,9 @@ CI runs `.ci/run`, which installs the packages that these commands use and then 
 
 ## Blocks not built yet
 
-navec_rail, the local rail of every thin-oxide block, is built (ip/navec_rail.sp) and runs on its own
-bench and in the stab bench, but ip/navec.sp does not use it in this release, so VDRVI is VDRV and
-thin oxide sees 1.98 V at the fast corners against its 1.95 V rating. A linear series loop with a
-shunt clamp on VDRVI regulates at ff without a limit cycle and is in dropout within 50 mV at tt
-(34.2 mV), ss_hot (43.7 mV) and ss_cold (37.6 mV), so row rail_dropout is met. Its bandgap
-reference spreads by 0.203 V (one standard deviation) over 30 mismatch samples at ff_cold, so the
-peak VDRVI reaches 1.977 V against 1.84 V and one sample does not start, and its nominal peak at ff
-(1.859 V at ff_hot, 1.884 V at ff_cold, from start-up) also misses. The figures come from the rail
-bench at commit 4c7c93d (schematic). See "Local rail" and "Local rail loop at the fast corners". The Python model and the planted circuit fault that moves a model figure are not built
-yet either. Each of these stands in signoff/pending.
+The Python model of the Class-E stage, its bench and the GMSK record are not built yet, so the rows
+model_pout, model_ctrl_span and model_ctrl_fit give no figure. The planted circuit fault that moves
+a model figure and the datasheet are not built either. Each of these stands in signoff/pending.
 
 ## Files
 
