@@ -220,7 +220,7 @@ def steady_state(switch, drive, capacitance, network, vddpa, samples=256, tolera
     if v.size != n:
         raise ValueError(f"start holds {v.size} samples, not {n}")
     f, i, g, c = residual(v)
-    norm = np.max(np.abs(f))
+    norm = np.linalg.norm(f)
     for count in range(1, iterations + 1):
         jacobian = np.eye(n) + h * g[None, :] + hd * c[None, :]
         step = np.linalg.solve(jacobian, -f)
@@ -228,15 +228,15 @@ def steady_state(switch, drive, capacitance, network, vddpa, samples=256, tolera
         while True:
             trial = v + scale * step
             f_trial, i_trial, g_trial, c_trial = residual(trial)
-            norm_trial = np.max(np.abs(f_trial))
+            norm_trial = np.linalg.norm(f_trial)
             if norm_trial < norm or scale < 1e-3:
                 break
             scale *= 0.5
         v, f, i, g, c, norm = trial, f_trial, i_trial, g_trial, c_trial, norm_trial
-        if norm < tolerance * max(vddpa, 1.0):
+        if np.max(np.abs(f)) < tolerance * max(vddpa, 1.0):
             break
     else:
-        raise ArithmeticError(f"the drain did not converge at VDDPA {vddpa} V: residual {norm:.3g} V")
+        raise ArithmeticError(f"the drain did not converge at VDDPA {vddpa} V: residual {np.max(np.abs(f)):.3g} V")
 
     # network current and load voltage at each harmonic
     q, _ = capacitance.charge(v)
