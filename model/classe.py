@@ -6,8 +6,8 @@ The drain node holds three currents that leave it, and their sum is zero at ever
 
     i_switch(v, vg(t)) + dq(v)/dt + i_network(t) = 0
 
-- The switch (M1 under M2) conducts i = Isat(vg) tanh(v / (Ron(vg) Isat(vg))), an on-resistance
-  that bends into a saturation current, with the gate vg(t) a trapezoid of the measured duty and
+- The switch (M1 under M2) conducts i = Isat x / (1 + |x|^n)^(1/n) with x = v / (Ron Isat), an
+  on-resistance that bends into a saturation current with a knee of sharpness n, each against vg, with the gate vg(t) a trapezoid of the measured duty and
   edges. Below ground the off switch conducts through its drain junction, i_reverse(v).
 - q(v) is the charge of the effective Cp, the integral of the drain's measured capacitance C(v)
   (M2's output capacitance, the MIM pair and the extracted wiring together).
@@ -35,16 +35,21 @@ F0 = 1.95e9
 
 @dataclass
 class Switch:
-    """On-conductance and saturation current against the gate level, and the off-state reverse current."""
+    """On-conductance, saturation current and knee sharpness against the gate level, and the off-state reverse current."""
     gate_v: np.ndarray
     conductance_s: np.ndarray
     isat_a: np.ndarray
     reverse_v: np.ndarray
     reverse_a: np.ndarray
+    knee: np.ndarray = None
 
     def __post_init__(self):
-        for name in ("gate_v", "conductance_s", "isat_a", "reverse_v", "reverse_a"):
+        if self.knee is None:
+            self.knee = np.full(np.size(self.gate_v), 2.0)
+        for name in ("gate_v", "conductance_s", "isat_a", "reverse_v", "reverse_a", "knee"):
             setattr(self, name, _finite(getattr(self, name), name))
+        if self.knee.size != self.gate_v.size or np.any(self.knee < 0.5):
+            raise ValueError("the knee column must match the gate column and be at least 0.5")
         if not (self.gate_v.size == self.conductance_s.size == self.isat_a.size) or self.gate_v.size < 2:
             raise ValueError("switch tables need matching gate, conductance and current columns of 2 points or more")
         if np.any(np.diff(self.gate_v) <= 0) or np.any(np.diff(self.reverse_v) <= 0):
@@ -58,10 +63,12 @@ class Switch:
         """Drain current and its slope dI/dV at drain voltages v with the gate at vg."""
         g = np.interp(vg, self.gate_v, self.conductance_s, left=0.0)
         isat = np.interp(vg, self.gate_v, self.isat_a, left=0.0)
+        knee = np.interp(vg, self.gate_v, self.knee)
         on = (g > 0) & (isat > 0)
         x = np.where(on, v * g / np.where(on, isat, 1.0), 0.0)
-        i = np.where(on, isat * np.tanh(x), 0.0)
-        slope = np.where(on, g / np.cosh(np.clip(x, -50, 50)) ** 2, 0.0)
+        bend = (1 + np.abs(x) ** knee) ** (1 / knee)
+        i = np.where(on, isat * x / bend, 0.0)
+        slope = np.where(on, g / (bend * (1 + np.abs(x) ** knee)), 0.0)
 
         # off-state junction below the table's top (ground)
         below = v < self.reverse_v[-1]

@@ -153,15 +153,16 @@ def switch_tables(folder, header, netlist, vcas):
     if drain.size != expected:
         raise ModelError(f"{data_iv}: {drain.size} drain points, expected {expected}")
     currents = iv[:, 1:]
-    conductance, isat, error = [], [], []
+    conductance, isat, knee, error = [], [], [], []
     for column in range(len(GATES)):
-        g, i_sat, rms = fit_switch(drain, currents[:, column])
+        g, i_sat, n, rms = fit_switch(drain, currents[:, column])
         conductance.append(g)
         isat.append(i_sat)
+        knee.append(n)
         error.append(rms)
     reverse = drain <= 0
     switch = classe.Switch(gate_v=GATES, conductance_s=np.array(conductance), isat_a=np.array(isat),
-                           reverse_v=drain[reverse], reverse_a=currents[reverse, -1])
+                           reverse_v=drain[reverse], reverse_a=currents[reverse, -1], knee=np.array(knee))
 
     cv = one_row(data_cv, len(CV_VOLTS) + 1, F0)
     # the source sinks j w C of its 1 V, so its current's imaginary part is -w C
@@ -183,7 +184,9 @@ def one_row(path, columns, frequency):
 
 
 def fit_switch(drain, current):
-    """On-conductance and saturation current of I = Isat tanh(g V / Isat) over the forward sweep."""
+    """On-conductance, saturation current and knee of I = Isat x / (1 + x^n)^(1/n), x = g V / Isat.
+
+    g is the slope below 0.1 V; Isat and n are the least squares over the whole forward sweep."""
     forward = drain >= 0
     v, i = drain[forward], current[forward]
     small = (v > 0) & (v <= 0.1 + 1e-9)
@@ -191,17 +194,23 @@ def fit_switch(drain, current):
         raise ModelError("no drain point between 0 and 0.1 V")
     g = float(np.sum(i[small] * v[small]) / np.sum(v[small] ** 2))
     if g <= 0 or np.max(i) <= 0:
-        return 0.0, 0.0, 0.0
+        return 0.0, 0.0, 2.0, 0.0
 
-    # pick Isat in dB steps, then refine, by the least squares over the whole forward sweep
-    def rms(i_sat):
-        return float(np.sqrt(np.mean((i_sat * np.tanh(g * v / i_sat) - i) ** 2)))
+    def rms(i_sat, n):
+        x = g * v / i_sat
+        return float(np.sqrt(np.mean((i_sat * x / (1 + x ** n) ** (1 / n) - i) ** 2)))
 
-    candidates = np.max(i) * np.logspace(-0.1, 1.0, 221)
-    best = candidates[int(np.argmin([rms(x) for x in candidates]))]
-    fine = best * np.linspace(0.98, 1.02, 81)
-    best = fine[int(np.argmin([rms(x) for x in fine]))]
-    return g, float(best), rms(best) / float(np.max(i))
+    # scan Isat and n on a grid, then refine Isat around the best pair
+    best = (math.inf, 0.0, 2.0)
+    for n in np.arange(0.75, 8.01, 0.25):
+        for i_sat in np.max(i) * np.logspace(-0.05, 1.0, 106):
+            error = rms(i_sat, n)
+            if error < best[0]:
+                best = (error, i_sat, n)
+    _, i_sat, n = best
+    fine = i_sat * np.linspace(0.98, 1.02, 41)
+    i_sat = float(fine[int(np.argmin([rms(x, n) for x in fine]))])
+    return g, i_sat, float(n), rms(i_sat, n) / float(np.max(i))
 
 
 # board alone
@@ -270,9 +279,10 @@ def main():
     network = board_network(folder, header)
     on = np.interp(drive.vhigh, switch.gate_v, switch.conductance_s)
     saturation = np.interp(drive.vhigh, switch.gate_v, switch.isat_a)
+    knee = np.interp(drive.vhigh, switch.gate_v, switch.knee)
     print(f"# drive: G1 {drive.vhigh:.4f} V, duty {drive.duty:.4f}, rise {drive.rise_s * 1e12:.1f} ps, "
           f"fall {drive.fall_s * 1e12:.1f} ps; VCAS {vcas:.4f} V")
-    print(f"# switch at G1's level: Ron {1 / on:.4f} ohm, Isat {saturation:.4f} A, tanh fit within "
+    print(f"# switch at G1's level: Ron {1 / on:.4f} ohm, Isat {saturation:.4f} A, knee {knee:.2f}, fit within "
           f"{100 * fit_error:.2f}% of the largest current at every gate level")
     print(f"# Cp: {1e12 * capacitance.charge(0.0)[1]:.3f} pF at 0 V, {1e12 * capacitance.charge(vddpa)[1]:.3f} pF "
           f"at {vddpa:g} V, {1e12 * capacitance.charge(3 * vddpa)[1]:.3f} pF at {3 * vddpa:g} V")
