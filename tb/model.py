@@ -34,9 +34,8 @@ F0 = classe.F0
 PERIOD = 1 / F0
 RLOAD = 50.0
 CYCLES = 10
-# VCAS and the duty trim still creep after 240 ns, but the model reads its drive and bias from
-# the same periods as the transistors' Pout, so the two stay comparable
-STOP = 240e-9
+# VCAS and the duty trim settle by about 500 ns at ss, so stop where the pa bench does
+STOP = 560e-9
 SAVE_FROM = STOP - (CYCLES + 2) * PERIOD
 SAMPLES = 256
 HARMONICS = SAMPLES // 2
