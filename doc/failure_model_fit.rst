@@ -27,3 +27,16 @@ The fix fits a knee of sharpness n, I = Isat x / (1 + x^n)^(1/n) with x = g V / 
 to 8 at each gate level. Refitted on the same runs' data, the fit stays within 5.9% at tt and
 3.9% at ss_hot, and the model's error falls to 0.17 dB at tt, 0.39 dB at ss_hot and 0.40 dB at
 ss_cold.
+
+Whole-circuit run too short at ss
+---------------------------------
+
+The first bench stopped the whole circuit at 240 ns to save CPU. VCAS and the duty trim still
+creep there at ss, so the transistors' Pout read 15.85 dBm at ss_hot, against 16.35 dBm from the
+pa bench at 560 ns. The model read its drive and VCAS from the same periods, so the two agreed,
+but the row compared an unsettled circuit.
+
+The fix stops the whole circuit at 560 ns, as the pa bench does, for about 370 s of CPU a corner
+in place of 150 s. The transistors' Pout then matches the pa bench, 17.48 dBm at tt and 16.35 dBm
+at ss_hot (`signoff sim signoff/navec.toml model --corner C --samples 0 -j 1`, branch commit
+5fb667f).
