@@ -8,7 +8,7 @@ RUN_BENCHES := pa function ctrl idle startup stress
 
 .DELETE_ON_ERROR:
 
-.PHONY: gds extracted layout-png run test unit signoff pending loadpull crossings clean
+.PHONY: gds extracted layout-png run test unit signoff pending loadpull crossings gmsk clean
 
 # drawn core and its merged netlist, the default target
 extracted: build/extracted/navec_core_merged.spice
@@ -76,6 +76,13 @@ loadpull: extracted
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) tb/crossings.py
+
+# GMSK record on the model fitted at tt, outside CI
+gmsk: extracted
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 \
+		signoff sim signoff/navec.toml model --corner tt --samples 0 -j 1 --out build/gmsk_model
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 \
+		$(PYTHON) model/gmsk.py --sweep build/gmsk_model/spec/model/tt/model_sweep.csv --out build/gmsk
 
 clean:
 	rm -rf build
