@@ -17,7 +17,7 @@ PULSE_SPAN_SYMBOLS = 6
 SEED = 1950
 RLOAD = 50.0
 
-# analyser filter, five synchronously tuned poles as the modulation spectrum is measured
+# analyser filter
 RBW = 30e3
 FILTER_POLES = 5
 OFFSETS = (200e3, 400e3, 600e3)
@@ -29,10 +29,11 @@ RAMP_SYMBOLS = 8
 HOLD_SYMBOLS = 56
 CYCLES = 128
 STEADY_SYMBOLS = 16384
-# the FFT filter wraps the record's ends onto each other, so no gate comes nearer than this
+# Keep every gate this far from the record's ends, because the FFT filter wraps them onto each other.
 EDGE_SYMBOLS = 64
 
-# relative mask for the lowest power row of the mobile station's table, dB against the carrier reading
+# GMSK mask of "Radio transmission and reception", section 4.2.1, mobile station's lowest power
+# row, in dB against the carrier reading
 MASK_OFFSETS = (0.0, 100e3, 200e3, 250e3, 400e3, 600e3, 1200e3)
 MASK_DB = (0.5, 0.5, -30.0, -33.0, -60.0, -60.0, -60.0)
 

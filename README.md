@@ -156,6 +156,7 @@ every failing item is on the pending list, signoff/pending, which `make test` pr
 | `make test` | Runs the tests of the measurement code and the merge, draws and extracts the core, then runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges in tb/crossings.toml and writes doc/crossings.rst (outside CI) |
 | `make loadpull` | Sweeps the load, Cp and the duty of the switch core's schematic at tt and writes doc/loadpull.rst and doc/loadpull.png (about 25 minutes on 3 threads), then sweeps the load and the duty of the drawn core's extracted netlist and writes doc/loadpull_drawn.rst (about 10 minutes on 2 threads) |
+| `make gmsk` | Fits the model at tt with its bench, then runs a GMSK carrier through a VDDPA ramp on it and prints the spectral regrowth at 200, 400 and 600 kHz, recorded in doc/gmsk.rst (about 3.5 minutes, outside CI) |
 
 CI runs `.ci/run`, which installs the packages that these commands use and then calls `make test`.
 
@@ -171,7 +172,7 @@ a model figure and the datasheet are not built either. Each of these stands in s
 |---|---|
 | ip/ | One subcircuit a file, and the top navec.sp |
 | tb/ | Benches, the board network board.sp, the locked ratings, and the scripts that benches run |
-| model/ | Measurement code (harmonics, power, PAE, the square-law fit, the worst pick) |
+| model/ | Measurement code (harmonics, power, PAE, the square-law fit, the worst pick), the Class-E model and the GMSK record |
 | signoff/ | The locked limits, the configuration navec.toml with the project's own rows, and pending |
 | layout/ | The core's layout script navec_core.py, the merge of its extracted netlist, and the script of its picture |
 | tests/ | Tests of the measurement code and the netlist merge, with inputs in tests/cases/, and the planted faults in tests/faults/ |
