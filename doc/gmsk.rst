@@ -59,7 +59,9 @@ two sides is reported.
 The mask is that of "Radio transmission and reception" (3GPP TS 45.005), section 4.2.1, for GMSK
 from a mobile station, in the table's lowest power row, which covers 17.6 dBm. It stands at
 +0.5 dB out to 100 kHz, -30 dB at 200 kHz, -33 dB at 250 kHz and -60 dB from 400 to 1200 kHz,
-with straight lines between. It is drawn for reference only. 1.95 GHz is not a GSM band, and
+with straight lines between. These levels were written from that table as it is usually quoted,
+and were not checked against the standard's own text, which was not at hand. It is drawn for
+reference only. 1.95 GHz is not a GSM band, and
 the mask is no limit of the specification. The standard's absolute floors, which relax the
 relative mask at low power, are not drawn.
 

@@ -1,0 +1,132 @@
+Class-E model
+=============
+
+The model in model/classe.py gives the drain's periodic steady state over one RF period, so that
+you can sweep VDDPA, read AM and PM against the supply and run records that are too long for the
+transistors, such as the GMSK record. Its bench, tb/model.py, fits it at one corner from block
+runs and compares it with the whole circuit on transistors.
+
+Equations
+---------
+
+The drain node carries three currents whose sum is zero at every instant.
+
+   i_switch(v, vg(t)) + dq(v)/dt + i_network(t) = 0
+
+============== ================================================================================
+Part           Form
+============== ================================================================================
+Switch         M1 under M2, I = Isat x / (1 + x^n)^(1/n) with x = v / (Ron Isat). Ron, Isat
+               and the knee n each follow the gate level vg. Below ground the off switch
+               conducts through its drain junction.
+Gate           A trapezoid of the measured high level, duty and mean 10 to 90% edges.
+Cp             The charge q(v) of the drain's measured C(v), which holds M2's output
+               capacitance, the MIM pair and the extracted wiring together, so Cp's detuning
+               with the drain swing is in the model.
+Network        The impedance Z(k f0) seen from RFOUT back to the chip's VSS at each harmonic k,
+               which holds the finite feed inductor with its loss, the bondwires, the series
+               resonator, the trap and the match, and the transimpedance T(k f0) to the
+               50 ohm load.
+============== ================================================================================
+
+The drain obeys v = VDDPA - Z * (i_switch + dq/dt), where Z * x multiplies harmonic k of x by
+Z(k f0). The period is cut into 256 samples, the derivative is taken in frequency, and damped
+Newton steps solve for the samples. Each supply of a sweep starts from the last solution.
+
+Supply ripple enters as AM and PM. The bench steps VDDPA by 20 mV about 1.79 V and gives the
+change of the output's amplitude in dB/V and of its phase in deg/V. A ripple of amplitude a then
+puts each sideband at |m/2 + j b/2| of the carrier, with m the AM index and b the PM index in
+radians, which the bench prints for a 10 mV ripple.
+
+Where each parameter comes from
+-------------------------------
+
+No parameter is typed in. The bench runs three decks at the corner, each through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core is its extracted netlist in each.
+
+============================= ==============================================================
+Parameter                     Run
+============================= ==============================================================
+Ron, Isat, n against vg       The core alone, a DC sweep of the drain from -1 to 3 V at 35
+                              gate levels from 0.3 to 2.0 V, with VCAS from the whole run
+Reverse current               The same sweep with G1 held low
+C(v)                          The core alone with G1 low, an AC run at f0 at 31 drain
+                              voltages from 0 to 7.5 V
+Z(k f0), T(k f0)              The board network of tb/board.sp alone, an AC run at 128
+                              harmonics and at 1 kHz
+Gate level, duty, edges, VCAS The whole circuit at full power over 560 ns, read over its last
+                              ten periods
+============================= ==============================================================
+
+The drive and VCAS come from the whole-circuit run, not from a separate driver run. The duty
+trim sets G1's duty only in the closed circuit, with the replica, the rail and the core's load
+in place, and a driver run alone would have to copy that loop. The same run gives the
+transistors' Pout at full power, against which the model is judged.
+
+Results
+-------
+
+These figures come from `signoff sim signoff/navec.toml model --corner C --samples 0 -j 1` at
+each corner on commit 5fb667f (the model's code as merged). The model is fitted to the extracted
+core with the schematic blocks. The transistors' column is the whole circuit at VDDPA 1.8 V in the
+same run, and it matches the pa bench's Pout (17.48 dBm at tt, 16.35 dBm at ss_hot).
+
+======== ============ ========= ========== ========== ========= ======== ======== =========
+Corner   Transistors  Model     Pout error Span       Law error Vk       AM       PM
+======== ============ ========= ========== ========== ========= ======== ======== =========
+tt       17.480 dBm   17.622    0.142 dB   10.64 dB   0.161 dB  0.100 V  4.73     18.1
+ss_hot   16.347 dBm   16.709    0.362 dB   10.43 dB   0.246 dB  0.081 V  4.48     22.7
+ss_cold  16.701 dBm   17.035    0.333 dB   9.69 dB    0.172 dB  0.011 V  4.50     17.8
+ff_hot   17.487 dBm   17.585    0.098 dB   11.44 dB   0.134 dB  0.169 V  4.91     19.5
+ff_cold  17.970 dBm   18.015    0.045 dB   11.00 dB   0.132 dB  0.131 V  4.86     16.8
+======== ============ ========= ========== ========== ========= ======== ======== =========
+
+AM is in dB/V and PM in deg/V near full power. The specification's rows hold the Pout error
+within 1 dB (model_pout), the span from 0.6 to 1.8 V at 8 dB or more (model_ctrl_span) and the
+law error within 1 dB (model_ctrl_fit). All three are met at every corner, and the Pout error
+is within 0.37 dB. A 10 mV ripple on VDDPA near full power puts spurs at -49.6 to -50.4 dBc.
+
+The parameters that the bench fitted at G1's level in the same runs follow.
+
+======== ======== ======= ========= ========= ======== ======== ======== ============
+Corner   G1 level Duty    Rise      Fall      VCAS     Ron      Isat     Cp at 1.8 V
+======== ======== ======= ========= ========= ======== ======== ======== ============
+tt       1.758 V  0.426   88.8 ps   75.6 ps   1.742 V  1.23 ohm 0.405 A  4.65 pF
+ss_hot   1.571 V  0.430   110.4 ps  104.5 ps  1.564 V  1.78 ohm 0.249 A  4.71 pF
+ss_cold  1.579 V  0.436   116.7 ps  91.5 ps   1.566 V  1.30 ohm 0.279 A  4.70 pF
+ff_hot   1.746 V  0.419   89.5 ps   80.1 ps   1.918 V  1.30 ohm 0.487 A  4.63 pF
+ff_cold  1.748 V  0.423   82.5 ps   58.6 ps   1.920 V  0.87 ohm 0.621 A  4.59 pF
+======== ======== ======= ========= ========= ======== ======== ======== ============
+
+Ron is the slope of the switch's I-V below 0.1 V on the drain, M1 and M2 together, so it holds
+the start of the knee and reads above the on-resistance of M1 alone. The knee fit stays within
+6.2% of the largest current at every gate level.
+
+Each run took 370 to 410 s of CPU for the whole circuit, 4 to 5 s for the core and under 1 s for
+the board, as the bench prints them. At tt the fit and the sweep took about 2 s more, from the
+times of the run's files.
+
+The planted fault that moves the model
+--------------------------------------
+
+tests/faults/rail_divider_resistor.patch draws the bottom leg of navec_rail's set-point divider
+at 74 um in place of 64 um. signoff's fault check aims it at row rail_dropout, the shortest bench
+that shows it. On a patched copy at tt the rail bench read a dropout of 111.65 mV against 50 mV.
+The model bench on the same copy read G1's level at 1.6925 V in place of 1.7582 V, and the
+model's Pout fell from 17.622 to 17.567 dBm while the transistors fell from 17.480 to
+17.398 dBm, so the model still agreed within 0.17 dB (`signoff sim signoff/navec.toml BENCH
+--corner tt --samples 0 -j 1` on a copy of commit 50d4f87 with the patch applied).
+
+Limits of the model
+-------------------
+
+- The model is static. It holds one periodic steady state a supply, so it does not show the
+  feed inductor's or VCAS's settling after a supply step.
+- The drive is the same at every supply, as measured at full power. The driver's supply is
+  VDRVI, which VDDPA does not move, so the gate does not change with VDDPA to first order.
+- Its PAE leaves out the driver and the input. It gives the drain efficiency only.
+
+Tests in tests/test_model.py check the solver against the ideal finite-feed Class-E of the
+specification, catch Cp or the feed inductor slipped by a factor of 2 or a swapped sign, check
+the square law, check the bench's fits with their inputs in either order, and check that a
+missing or garbled run fails.
