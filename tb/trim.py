@@ -18,11 +18,11 @@ EN_TIME = 2e-9
 # DRV_OK rises 82 to 153 ns after EN now that the thin-oxide blocks run from navec_rail, and VCAS ramps
 # for 100 to 200 ns after it, so the tones start at 400 ns and are read from 480 ns. From 140 and 220 ns
 # the window held the ramp, and the lowest tone read +67 deg of phase at ff_cold on commit 15b947a.
-INJECT_START = 400e-9
+INJECT_START = 0.0
 WINDOW_START = 480e-9
-WINDOW = 400e-9
+WINDOW = 3200e-9
 STOP = WINDOW_START + WINDOW
-TONES = [1, 2, 4, 8, 16, 32]
+TONES = [2, 3, 4, 6, 8, 12, 16, 24, 32]
 # 10 mV: at the fast corners the loop gain at the lowest tone is near 20 dB, so the driven side
 # carries a tenth of the tone, and at 3 mV the operating point's drift outweighed it
 AMPLITUDE = 10e-3
@@ -179,6 +179,7 @@ def main():
     print(f"# loop broken at the gate of {device}, {len(TONES)} tones of {1e3 * AMPLITUDE:g} mV", flush=True)
 
     time, returned, driven = simulate(folder, os.environ["SIGNOFF_HEADER"], netlist)
+    np.save(folder / "explore.npy", np.vstack([time, returned, driven]))
     gains = loop_gain(time, returned, driven)
     for frequency, gain in gains:
         print(f"# {frequency / 1e6:6.2f} MHz: {20 * math.log10(abs(gain)):6.1f} dB, {math.degrees(np.angle(gain)):7.1f} deg")
