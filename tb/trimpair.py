@@ -19,11 +19,6 @@ DEVICES = ["XPRB", "XRRB", "XNRB", "XNAT", "XNAE", "XNAR", "XNAV", "XPAM", "XPAO
            "XTFN", "XTFP", "XRF1", "XRMX", "XPMX", "XNAP"] + [f"XRR{k}" for k in range(1, 17)]
 PORTS = ["sense", "vtrim", "VDRVI", "VSS", "ENI", "ENB", "DRV_OK", "okb"]
 STEP = 5e-4
-# the driver's mean load on VDRVI at 1.8 V, as tb/rail.sp draws it: 3 mA while enabled and a pulse of
-# 66.7 mA for 150 of every 512.82 ps (its 100 ps top and half of each 50 ps edge), and the board's DC
-# resistance from the VDRV source to the pin (tb/board.sp: 0.05 and 0.1 ohm)
-LOAD_AMPERE = 3e-3 + 66.7e-3 * 150 / 512.82
-SUPPLY_OHM = 0.15
 
 
 class TrimPairError(Exception):
@@ -84,22 +79,14 @@ def pair_cell(lines):
     return "\n".join([header] + body + [".ends trimpair", ""]), sense
 
 
-def deck(header, cell, netlist):
+def deck(header, cell):
     return "\n".join([
         "navec duty trim pair",
         f".include {header}",
-        "* the cells, for navec_rail",
-        f".include {netlist}",
         f".include {cell}",
         "",
-        "* VDRVI from navec_rail at DC under the driver's mean load of tb/rail.sp (3 mA while enabled and",
-        "* 10 pC a cycle at 1.95 GHz, scaled with VDRVI as a CMOS load is), fed from VDRV through the",
-        "* board's 0.15 ohm; at ss the rail is in dropout and VDRVI sits some 35 mV below VDRV",
-        "Vdrv vdrvsrc 0 {vdd}",
-        f"Rdrv vdrvsrc VDRV {SUPPLY_OHM:g}",
-        "Xrail VDRV VDRVI 0 navec_rail",
-        f"Bload VDRVI 0 i = {LOAD_AMPERE:.6g} * max(v(VDRVI), 0) / 1.8",
-        "* DRV_OK high, okb low",
+        "* VDRVI at VDRV, since the rail is in dropout at ss and within 50 mV of it; DRV_OK high, okb low",
+        "Vrail VDRVI 0 {vdd}",
         "Veni ENI 0 {vdd}",
         "Venb ENB 0 0",
         "Vok DRV_OK 0 {vdd}",
@@ -121,8 +108,6 @@ def deck(header, cell, netlist):
         "let itrim = i(Vtrim)",
         "meas dc balance when itrim=0 cross=1",
         "echo \"@balance $&balance\"",
-        "let vrail = v(VDRVI)[0]",
-        "echo \"@vdrvi $&vrail\"",
         "echo \"@end 1\"",
         ".endc",
         ".end",
@@ -130,18 +115,18 @@ def deck(header, cell, netlist):
     ])
 
 
-def balance(folder, header, cell, netlist, label):
-    """The sense node's DC level at which the pair's output current is zero, nb and VDRVI, in volts."""
+def balance(folder, header, cell, label):
+    """The sense node's DC level at which the pair's output current is zero, and nb, in volts."""
     path = folder / f"trimpair_{label}.sp"
-    path.write_text(deck(header, cell, netlist))
+    path.write_text(deck(header, cell))
     log, cpu = run_ngspice(path, folder, 1, label)
     values = {}
-    for name in ("nb", "balance", "vdrvi"):
+    for name in ("nb", "balance"):
         found = re.findall(rf"^@{name} (\S+)", log, re.M)
         if len(found) != 1:
             raise TrimPairError(f"run {label} printed {len(found)} values of {name}")
         values[name] = float(found[0])
-    return values["balance"], values["nb"], values["vdrvi"], cpu
+    return values["balance"], values["nb"], cpu
 
 
 def main():
@@ -149,12 +134,11 @@ def main():
         if not os.environ.get(name):
             raise TrimPairError(f"{name} is not set; run this bench through signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdrvi = float(os.environ["SIGNOFF_VDD"])
     print(f"# trim pair at corner {os.environ['SIGNOFF_CORNER']}", flush=True)
 
     # take the pair and its sense path from the driver that the rows simulate
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    lines = driver_text(netlist.read_text())
+    lines = driver_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     text, sense = pair_cell(lines)
     print(f"# sense node {sense}", flush=True)
     cell = folder / "trimpair_cell.spice"
@@ -168,31 +152,19 @@ def main():
     nominal = folder / "trimpair_nominal_header.spice"
     nominal.write_text(switch.sub(r"\g<1>0", header))
 
-    drawn, nb, vdrvi, cpu_drawn = balance(folder, os.environ["SIGNOFF_HEADER"], cell, netlist, "sample")
-    centre, nb_nominal, vdrvi_nominal, cpu_nominal = balance(folder, nominal, cell, netlist, "nominal")
+    drawn, nb, cpu_drawn = balance(folder, os.environ["SIGNOFF_HEADER"], cell, "sample")
+    centre, nb_nominal, cpu_nominal = balance(folder, nominal, cell, "nominal")
     offset = drawn - centre
 
     # The loop holds the sense node's average at the balance point, and the sense node is a copy of M1's
-    # gate swinging from VSS to VDRVI, so the duty is the balance over VDRVI to first order (less where the
-    # loop has less authority over the pulse). The rail's own draw moves VDRVI by sample, and with it the
-    # balance in volts but not as a fraction, so the shift is taken between the two fractions.
-    shift = duty_shift(drawn, vdrvi, centre, vdrvi_nominal)
+    # gate swinging from VSS to VDRVI, so a shift dV of the balance moves the duty by dV / VDRVI to first
+    # order (less where the loop has less authority over the pulse).
     print(f"# vtrim held at nb {nb:.5f} V (nominal {nb_nominal:.5f} V)")
-    print(f"# balance {drawn:.5f} V at VDRVI {vdrvi:.5f} V (nominal {centre:.5f} V at {vdrvi_nominal:.5f} V), "
-          f"VDRV {vdd:.4f} V")
+    print(f"# balance {drawn:.5f} V (nominal {centre:.5f} V), VDRVI {vdrvi:.4f} V")
     print(f"# CPU time {cpu_drawn + cpu_nominal:.1f} s")
-    print(f"vdrvi_v = {vdrvi_nominal:.5f}")
-    print(f"balance_frac = {centre / vdrvi_nominal:.5f}")
+    print(f"balance_frac = {centre / vdrvi:.5f}")
     print(f"offset_mv = {1e3 * offset:.3f}")
-    print(f"duty_shift = {shift:.5f}")
-
-
-def duty_shift(drawn, vdrvi, centre, vdrvi_nominal):
-    """Shift of the duty: the sample's balance over its VDRVI, less the nominal balance over its VDRVI."""
-    if min(vdrvi, vdrvi_nominal) < 0.5:
-        raise TrimPairError(f"VDRVI is {vdrvi:.4f} V with the sample and {vdrvi_nominal:.4f} V without; the rail "
-                            f"did not come up")
-    return drawn / vdrvi - centre / vdrvi_nominal
+    print(f"duty_shift = {offset / vdrvi:.5f}")
 
 
 if __name__ == "__main__":
