@@ -224,12 +224,9 @@ XND4 lim d1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * duty trim: a copy of M1's gate, averaged over 5 ns, against 9/16 of VDRVI, integrated on vtrim
-* The loop held DIN until commit 15b947a, and the core's last stage then moved the duty at M1's gate by
-* corner outside it (0.421 at ss_cold to 0.461 at ss_hot). It now senses g1r, the output of a 1/40
-* replica of the last stage (XPL 760 um, XNL 260 um) driven by DIN and loaded by 1/40 of M1's gate and of
-* G1's drawn wiring, so that the last stage is inside the loop while the core keeps its five pins.
-* A charge pump on DIN was tried first. The charge that its switch nodes dump into vtrim each cycle
-* moved its balance by 0.03 to 0.05 of duty between corners, so the loop compares averages instead.
+* Sense g1r, the output of a 1/40 replica of the core's last stage (XPL 760 um, XNL 260 um) driven by DIN
+* and loaded by 1/40 of M1's gate and of G1's drawn wiring. The last stage moves the duty by corner, so it
+* must sit inside the loop, and the core keeps its five pins.
 XPLR g1r DIN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=19 nf=2
 + ad=2.755 as=5.51 pd=19.58 ps=39.16
 XNLR g1r DIN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.5 nf=1
@@ -268,7 +265,6 @@ XNAP avg okb ref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 XCF1 avg VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * reference 9/16, sixteen matched 10 kohm units, cut by a footer while disabled
-* 9/16 rather than 4/7 from the loop that held DIN; the pair's inputs keep the 9/16 level with the mix
 XRR1 VDRVI r1 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XRR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
 XRR3 r2 r3 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
@@ -301,9 +297,8 @@ XNRB nb nb VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1
 * transconductor, vtrim rises while the mixed average of g1r is above the reference, which shortens the on-time
 * Low-threshold devices: the inputs sit near 0.9 V at ss_cold, and a standard p-channel load would
 * need 1.2 V of the 1.62 V there.
-* 16/1 um, four times the area of the first 4/0.5 um: the pair and its loads set nearly all of the
-* loop's own offset, which the loop cannot integrate away, and at 4/0.5 um it moved the duty by 0.0059
-* (one standard deviation over 30 samples at ss_cold, trimpair bench), against 0.0027 at 16/1 um.
+* 16/1 um: the pair and its loads set nearly all of the loop's own offset, which the loop cannot
+* integrate away, and at 4/0.5 um they moved the duty by twice as much over mismatch.
 XNAT tail nb tn VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNAE tn DRV_OK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
@@ -320,10 +315,8 @@ XPAO vtrim om VDRVI VDRVI sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2
 * integrator, preset to nb while DRV_OK is low and the transconductor is off
 * The preset puts the trim near its working point at each start, so that it settles within a few tens
 * of ns of DRV_OK instead of slewing up from VSS. With EN low the bias is off and vtrim rests at VSS.
-* 4 pF: the loop gain is 14 dB higher at ff_cold than at ss_hot, and 2 pF left 37 deg there
-* 7.2 pF (wct = 60) with the 16/1 um pair and the replica's sense: at 4 pF the loop crossed near 15 MHz
-* at ff_cold with about 38 deg by its 10 and 20 MHz tones (trim bench on commit b7a47dc); 47 deg at
-* 10.5 MHz now (10 mV tones)
+* 7.2 pF (wct = 60): the loop gain is highest at ff_cold, and at 4 pF it crossed there near the 5 ns
+* filter's pole with less than 45 deg
 XCT vtrim VSS sky130_fd_pr__cap_mim_m3_1 W={wct} L={wct}
 XNTR vtrim okb nb VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
