@@ -15,20 +15,21 @@ sys.path.insert(0, str(ROOT))
 from tb.circuit import RF_PEAK, RunError, circuit_lines, run_ngspice  # noqa: E402
 
 EN_TIME = 2e-9
-# DRV_OK rises 82 to 153 ns after EN now that the thin-oxide blocks run from navec_rail, and VCAS ramps
-# for 100 to 200 ns after it, so the tones start at 400 ns and are read from 480 ns. From 140 and 220 ns
-# the window held the ramp, and the lowest tone read +67 deg of phase at ff_cold on commit 15b947a.
+# The loop has settled to within a few millivolts by 640 ns at tt and ff_hot, so the window starts there.
+# The tones run from the start, so that their own onset has died away by then too.
 INJECT_START = 0.0
-WINDOW_START = 480e-9
-WINDOW = 3200e-9
+WINDOW_START = 640e-9
+WINDOW = 2000e-9
 STOP = WINDOW_START + WINDOW
-TONES = [2, 3, 4, 6, 8, 12, 16, 24, 32]
-# 10 mV: at the fast corners the loop gain at the lowest tone is near 20 dB, so the driven side
-# carries a tenth of the tone, and at 3 mV the operating point's drift outweighed it
+# Use odd multiples of 0.625 MHz only. The loop's second-order products of two tones then fall on even
+# multiples, between the tones, and the lowest tone stays below the crossover at tt (about 0.85 MHz).
+BASE = 0.625e6
+TONES = [1, 3, 5, 7, 11, 15]
+# 10 mV: the tones then stand about 20 dB above the loop's own wander in vtrim
 AMPLITUDE = 10e-3
-# Fit the tones together with a quadratic drift of both sides, and refuse them when a linear drift
-# instead moves any tone by more than 3 deg or 0.5 dB.
-DRIFT = 2
+# Fit the tones together with a linear drift of both sides, and refuse the two tones around each
+# crossover when a constant drift instead moves either by more than 3 deg or 0.5 dB.
+DRIFT = 1
 PHASE_AGREEMENT = 3.0
 GAIN_AGREEMENT = 0.5
 MAX_STEP = 5e-12
@@ -37,6 +38,10 @@ SAMPLE = 0.1e-9
 
 class TrimError(Exception):
     pass
+
+
+def frequencies():
+    return [count * BASE for count in TONES]
 
 
 def broken_netlist(text):
@@ -62,7 +67,8 @@ def broken_netlist(text):
     lines[gated[0]] = " ".join(words)
 
     # inject every tone at once, each starting from zero
-    tones = " + ".join(f"sin({2 * math.pi * count / WINDOW:.9g} * (time - {INJECT_START:.6g}))" for count in TONES)
+    tones = " + ".join(f"sin({2 * math.pi * frequency:.9g} * (time - {INJECT_START:.6g}))"
+                       for frequency in frequencies())
     lines.insert(end, f"Binject vtrim_loop vtrim V = (time > {INJECT_START:.6g}) * {AMPLITUDE:.6g} * ({tones})")
     return "\n".join(lines) + "\n", words[0]
 
@@ -111,8 +117,8 @@ def tone_fit(grid, wave, drift):
     """Complex amplitude of every tone in one least-squares fit with a polynomial of order drift in time."""
     span = (grid - grid[0]) / WINDOW - 0.5
     columns = [span ** order for order in range(drift + 1)]
-    for count in TONES:
-        phase = 2 * math.pi * count / WINDOW * grid
+    for frequency in frequencies():
+        phase = 2 * math.pi * frequency * grid
         columns += [np.cos(phase), np.sin(phase)]
     basis = np.column_stack(columns)
     fit, *_ = np.linalg.lstsq(basis, wave, rcond=None)
@@ -123,45 +129,56 @@ def tone_fit(grid, wave, drift):
 
 def loop_gain(time, returned, driven, drift=DRIFT):
     """T = -returned/driven at each tone, fitted together with a slow drift of both sides."""
-    grid = np.arange(WINDOW_START, WINDOW_START + WINDOW, SAMPLE)
+    grid = WINDOW_START + SAMPLE * np.arange(round(WINDOW / SAMPLE))
     if time[0] > grid[0] or time[-1] < grid[-1]:
         raise TrimError("the run does not cover the window")
     y, _ = tone_fit(grid, np.interp(grid, time, returned), drift)
     x, _ = tone_fit(grid, np.interp(grid, time, driven), drift)
-    return [(count / WINDOW, -back / forth) for count, back, forth in zip(TONES, y, x)]
+    return [(frequency, -back / forth) for frequency, back, forth in zip(frequencies(), y, x)]
 
 
 def check_tones(time, returned, driven):
-    """Refuse tones that a drift of the operating point moves, or whose phase no integrating loop gives."""
+    """Refuse the tones around each crossover when a drift of the operating point moves them, or when
+    their phase is one that no integrating loop gives."""
     plain = loop_gain(time, returned, driven, DRIFT - 1)
     fitted = loop_gain(time, returned, driven)
-    for (frequency, one), (_, other) in zip(plain, fitted):
-        shift = math.degrees(abs(np.angle(one / other)))
-        step = abs(20 * math.log10(abs(one / other)))
-        if shift > PHASE_AGREEMENT or step > GAIN_AGREEMENT:
-            raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz moves by {shift:.1f} deg and {step:.2f} dB "
-                            f"with the drift's order, so the operating point drifts too much against the tones")
-        phase = math.degrees(np.angle(other))
-        if not -270 < phase < 0:
-            raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz reads {phase:.1f} deg, which no integrating "
-                            f"loop gives")
+    found = crossings(fitted)
+    if not found:
+        raise TrimError("the loop gain does not cross 0 dB between the tones, so its margin is not decided")
+    for index in sorted({index for _, _, index in found}):
+        for (frequency, one), (_, other) in zip(plain[index:index + 2], fitted[index:index + 2]):
+            shift = math.degrees(abs(np.angle(one / other)))
+            step = abs(20 * math.log10(abs(one / other)))
+            if shift > PHASE_AGREEMENT or step > GAIN_AGREEMENT:
+                raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz moves by {shift:.1f} deg and {step:.2f} dB "
+                                f"with the drift's order, so the operating point drifts too much against the tones")
+            phase = math.degrees(np.angle(other))
+            if not -270 < phase < 0:
+                raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz reads {phase:.1f} deg, which no integrating "
+                                f"loop gives")
 
 
-def margin(gains):
-    """Crossover and phase margin at every 0 dB crossing between tones, interpolated in log frequency;
-    the least margin is returned."""
+def crossings(gains):
+    """Margin, crossover and index of the tone below it at every 0 dB crossing between tones, interpolated
+    in log frequency."""
     phases = np.unwrap([np.angle(gain) for _, gain in gains])
-    crossings = []
-    for (f1, g1), (f2, g2), p1, p2 in zip(gains, gains[1:], phases, phases[1:]):
+    found = []
+    for index, ((f1, g1), (f2, g2), p1, p2) in enumerate(zip(gains, gains[1:], phases, phases[1:])):
         m1, m2 = math.log(abs(g1)), math.log(abs(g2))
         if (m1 >= 0 > m2) or (m1 < 0 <= m2):
             share = m1 / (m1 - m2)
             crossover = math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
             phase = p1 + share * (p2 - p1)
-            crossings.append((180 + math.degrees(phase), crossover))
-    if not crossings:
+            found.append((180 + math.degrees(phase), crossover, index))
+    return found
+
+
+def margin(gains):
+    """Crossover and phase margin at the crossing with the least margin."""
+    found = crossings(gains)
+    if not found:
         raise TrimError("the loop gain does not cross 0 dB between the tones, so its margin is not decided")
-    least, crossover = min(crossings)
+    least, crossover, _ = min(found)
     return crossover, least
 
 
@@ -179,7 +196,6 @@ def main():
     print(f"# loop broken at the gate of {device}, {len(TONES)} tones of {1e3 * AMPLITUDE:g} mV", flush=True)
 
     time, returned, driven = simulate(folder, os.environ["SIGNOFF_HEADER"], netlist)
-    np.save(folder / "explore.npy", np.vstack([time, returned, driven]))
     gains = loop_gain(time, returned, driven)
     for frequency, gain in gains:
         print(f"# {frequency / 1e6:6.2f} MHz: {20 * math.log10(abs(gain)):6.1f} dB, {math.degrees(np.angle(gain)):7.1f} deg")

@@ -31,8 +31,7 @@ def waveforms(loop):
     time = np.arange(0, trim.WINDOW_START + trim.WINDOW, 0.05e-9)
     driven = np.full_like(time, 0.8)
     returned = np.full_like(time, 0.8)
-    for count in trim.TONES:
-        frequency = count / trim.WINDOW
+    for frequency in trim.frequencies():
         gain = loop(frequency)
         # injected = driven - returned, returned = -T driven
         drive = trim.AMPLITUDE / (1 + gain)
@@ -42,7 +41,7 @@ def waveforms(loop):
     return time, returned, driven
 
 
-@pytest.mark.parametrize("gain_hz, pole_hz", [(15e6, 30e6), (8e6, 60e6), (30e6, 25e6)])
+@pytest.mark.parametrize("gain_hz, pole_hz", [(1.5e6, 20e6), (0.9e6, 60e6), (4e6, 8e6)])
 def test_margin_of_a_known_loop(gain_hz, pole_hz):
     print(f"integrator {gain_hz / 1e6:g} MHz, pole {pole_hz / 1e6:g} MHz")
     loop = integrator_with_pole(gain_hz, pole_hz)
@@ -54,7 +53,7 @@ def test_margin_of_a_known_loop(gain_hz, pole_hz):
 
 def test_sign_of_the_loop_is_kept():
     # a loop of the wrong sign has 180 degrees less margin, and must not read as the same
-    loop = integrator_with_pole(15e6, 30e6)
+    loop = integrator_with_pole(1.5e6, 20e6)
     _, right = trim.margin(trim.loop_gain(*waveforms(loop)))
     _, wrong = trim.margin(trim.loop_gain(*waveforms(lambda f: -loop(f))))
     assert abs(right - wrong) > 150
@@ -100,22 +99,22 @@ def test_least_margin_over_every_crossing():
     # gain falls through 0 dB, comes back above it and falls again, with less phase margin the second time
     magnitudes = [4.0, 0.5, 0.5, 2.0, 0.5, 0.25]
     phases = [-100, -110, -120, -140, -160, -170]
-    gains = [(count / trim.WINDOW, magnitude * cmath.exp(1j * math.radians(phase)))
-             for count, magnitude, phase in zip(trim.TONES, magnitudes, phases)]
+    gains = [(frequency, magnitude * cmath.exp(1j * math.radians(phase)))
+             for frequency, magnitude, phase in zip(trim.frequencies(), magnitudes, phases)]
     crossover, found = trim.margin(gains)
     print(f"least margin {found:.1f} deg at {crossover / 1e6:.2f} MHz")
     assert found < 35
-    assert crossover > trim.TONES[3] / trim.WINDOW
+    assert crossover > trim.frequencies()[3]
 
 
 def test_clean_tones_pass_the_check():
-    time, returned, driven = waveforms(integrator_with_pole(15e6, 30e6))
+    time, returned, driven = waveforms(integrator_with_pole(1.5e6, 20e6))
     trim.check_tones(time, returned, driven)
 
 
 def test_settling_drift_is_refused():
     # an exponential settling of the operating point on both sides, which no polynomial fits exactly
-    time, returned, driven = waveforms(integrator_with_pole(15e6, 30e6))
+    time, returned, driven = waveforms(integrator_with_pole(1.5e6, 20e6))
     settling = 0.05 * np.exp(-(time - trim.WINDOW_START) / 150e-9)
     with pytest.raises(trim.TrimError):
         trim.check_tones(time, returned + settling, driven + settling)
