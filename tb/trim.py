@@ -21,10 +21,11 @@ INJECT_START = 0.0
 WINDOW_START = 640e-9
 WINDOW = 2000e-9
 STOP = WINDOW_START + WINDOW
-# Use odd multiples of 0.625 MHz only. The loop's second-order products of two tones then fall on even
-# multiples, between the tones, and the lowest tone stays below the crossover at tt (about 0.85 MHz).
-BASE = 0.625e6
-TONES = [1, 3, 5, 7, 11, 15]
+# Use odd multiples of a 208 kHz base only. The loop's second-order products of two tones then fall on
+# even multiples, between the tones. The lowest tone (0.625 MHz) stays below the crossover at tt (about
+# 0.9 MHz), and the next one (1.46 MHz) keeps it out of the check at ff_hot, where it crosses near 1.9 MHz.
+BASE = 0.625e6 / 3
+TONES = [3, 7, 11, 15, 21, 33, 45]
 # 10 mV: the tones then stand about 20 dB above the loop's own wander in vtrim
 AMPLITUDE = 10e-3
 # Fit the tones together with a linear drift of both sides, and refuse the two tones around each
