@@ -551,3 +551,48 @@ lowest tone in the window, which means a longer window and more CPU time, and th
 gain at tt, ss_hot and ff_hot (a larger trim device or a lower vtrim working point) so that its
 crossover comes back above the lowest tone and it settles within the pa bench's run, without raising
 the gain at ss_cold and ff_cold.
+
+Meeting duty_trim_mismatch at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This section is an analysis from the kit's mismatch model. No circuit was changed and nothing was
+run for it. Row duty_trim_mismatch misses by 0.0002 at one sample of 30 (-0.00821, sample 25, with
+the trimpair bench on commit 974c069). The balance spreads by 4.94 mV at the sense node, which is
+3.68 mV at the pair's inputs, because the mix passes the sense node to avg scaled by R_b / (R_a +
+R_b) = 140/188. The kit's continuous ngspice models give each device's mismatch as a coefficient over
+the square root of its area (their global mismatch parameters). With them the spread splits as
+follows. The load term is what remains of the measured spread, since its share also depends on the
+loads' transconductance against the pair's.
+
+==================  ===================================  ==============================  ============
+Group               Devices                              Kit coefficient                 One sigma
+==================  ===================================  ==============================  ============
+Input pair          XNAR, XNAV, nfet_01v8_lvt 16/1 um    5.456 mV um on VT               1.93 mV
+9/16 reference      XRR1 to XRR16, res_high_po_0p35,     2.06 % um (body), 6.3 %         2.49 mV
+                    9.5 um, 1.24 % a unit                um^0.5 (heads)
+Mix                 XRF1, XRMX                           the same                        1.12 mV
+Loads               XPAM, XPAO, pfet_01v8_lvt 16/1 um    10.89 mV um on VT               about 1.5 mV
+All, measured                                                                            3.68 mV
+==================  ===================================  ==============================  ============
+
+The reference is the largest term. Its sixteen units sit seven above and nine below the tap, so the
+tap moves by sqrt(7 x 9^2 + 9 x 7^2) / 16^2 = 0.124 of one unit's spread, 0.154 % of VDRVI, which is
+2.49 mV at 1.62 V.
+
+The lever that meets the row is the reference divider's area. Drawn on res_high_po_0p69 at about
+21 um, each unit keeps its 10.4 kohm and has 4.6 times the body area, so its spread falls from 1.24
+to 0.58 % and the reference term from 2.49 to 1.17 mV. The spread at the pair's inputs then falls
+from 3.68 to about 2.95 mV, and the duty shift's one sigma from 0.00305 to about 0.00245. The worst
+sample of 30 sits 2.7 sigma out, so it would be near -0.0066, against the bound of 0.008. Each
+sample draws its own units, so sample 25 does not scale exactly with the spread. The cost is poly
+area, about 230 um^2 of resistor body against 50 um^2 now, plus heads and spacing. The divider
+draws the same current from VDRVI, and the reference node is not in the loop's signal path and keeps
+its 0.2 pF (XCRF), so the loop's margin and settling do not change. The divider's own capacitance
+grows by a few tens of fF, which adds little to the reference's settling at enable.
+
+The other groups are weaker levers and each costs loop margin. A 32/2 um pair halves its own term,
+but the spread at the inputs falls only to about 3.30 mV, and the pair's gate then puts about four
+times its capacitance on avg, where the 5 ns filter sets the loop's second pole. 32/2 um loads would
+lower the spread to about 3.44 mV and move the mirror's pole at om down by about four times.
+Before the divider is changed, you should confirm the split with the trimpair bench at ss_cold on a
+scratch copy of the driver with the wider units.

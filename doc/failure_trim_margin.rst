@@ -53,3 +53,62 @@ The duty in the driver bench with the larger capacitor is 0.431 at ss_hot and 0.
 read from 180 ns as before. The project row trim_margin holds the margin to at least 45 deg at every
 corner. The later driver, which compares with 9/16 of VDRVI and holds the cut's floating nodes, keeps
 59.6 deg at its worst corner (ss_cold) in the same bench at commit 41445cd.
+
+
+The trim bench's window and drift fit
+-------------------------------------
+
+Since the driver senses a replica of the last stage, the loop crosses 0 dB between about 0.9 and
+5 MHz, so the bench needs tones well below the 2.5 MHz of its first 400 ns window. The bench fits
+every tone in one least-squares fit together with a slow drift of the operating point, and it
+refuses a figure when a drift model of one order lower moves a tone by more than 3 deg or 0.5 dB.
+Those thresholds were kept through the attempts below. Every figure comes from ``signoff sim
+signoff/navec.toml trim --corner C --samples 0 -j 1`` on the schematic blocks and the drawn core's
+merged netlist. CPU times are those of one run on one thread while up to eight runs shared the
+machine's eight cores.
+
+One period of the lowest tone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On commit d3763cb the bench reads six tones of 10 mV from 2.5 to 80 MHz in a 400 ns window from
+480 ns. Its lowest tone has one period in the window, so a slow drift and the tone cannot be told
+apart, and that tone moved by 0.7 to 20.6 deg between a linear and a quadratic drift. The bench
+stopped at every corner (see "Trim authority at ss_cold and the trim bench at the fast corners" in
+the duty failure notes).
+
+A 3.2 us window with nine tones
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 46883f2 reads nine tones of 10 mV (2, 3, 4, 6, 8, 12, 16, 24 and 32 periods of a 3.2 us
+window, 0.625 to 10 MHz) from 480 to 3680 ns, with the tones injected from the start. It gave
+87.5 deg at tt, 85.6 deg at ss_hot and 73.2 deg at ss_cold. At ff_hot and ff_cold it stopped.
+Rerun at ff_hot on the same commit, the 0.625 MHz tone moved by 5.6 deg and 0.69 dB between the
+linear and the quadratic drift, though the loop crosses at 1.72 MHz there and the tones from
+0.94 MHz up agreed within 2.6 deg and 0.14 dB. At tt it gave 87.46 deg at 0.85 MHz. A run took
+1227 s of CPU at tt and 1244 s at ff_hot.
+
+Two causes stood behind the refusal. The check covered every tone, including the lowest, which sets
+nothing at the fast corners, where the crossover lies two to eight times higher. And what is left
+in vtrim once the tones are fitted is not a slow drift. It holds the loop's own products of two
+tones, 0.2 to 0.7 mV at the sums and differences of the four lowest tones (a tone in vtrim is 5 to
+9 mV near the crossover), and many of those products fell on other tones, since the tones were
+2, 3, 4, 6 and 8 periods of the window. The loop has settled within a few millivolts by 640 ns at tt
+and ff_hot.
+
+The same two runs, refitted offline on shorter stretches of their data, showed how short the window
+can be. With 1.6 us (one period of the lowest tone) the two tones around the crossover moved by up
+to 6.7 deg between a constant and a linear drift. With 2.0 us, started anywhere from 640 to 1120 ns,
+they moved by at most 2.6 deg and 0.29 dB at both corners.
+
+A 2 us window with odd multiples of 0.625 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit ccf1baf reads six tones of 10 mV at 1, 3, 5, 7, 11 and 15 times 0.625 MHz from 640 to
+2640 ns, fits them with a linear drift and checks them against a constant drift, now only at the
+two tones around each crossover. Since every tone is an odd multiple of one base, the products of
+two tones fall on even multiples, between the tones. At tt it gave 91.27 deg at 0.92 MHz in 892 s
+of CPU, with the two tones around the crossover moving by 1.6 deg and 0.43 dB at most. At ff_hot it
+stopped after 864 s. The loop gain there was -0.02 dB at 1.875 MHz, so the crossing fell between
+0.625 and 1.875 MHz, and the 0.625 MHz tone, at +10 dB and -62 deg, moved by 10.0 deg and 1.32 dB.
+At that gain the driven side carries about a quarter of the tone, and the slow drift of vtrim at ff_hot
+(about 2 mV over a microsecond) outweighs it.

@@ -15,22 +15,20 @@ sys.path.insert(0, str(ROOT))
 from tb.circuit import RF_PEAK, RunError, circuit_lines, run_ngspice  # noqa: E402
 
 EN_TIME = 2e-9
-# The loop has settled to within a few millivolts by 640 ns at tt and ff_hot, so the window starts there.
-# The tones run from the start, so that their own onset has died away by then too.
+# The tones run from the start and are read from 480 ns, once DRV_OK is up and VCAS has ramped.
 INJECT_START = 0.0
-WINDOW_START = 640e-9
-WINDOW = 2000e-9
+WINDOW_START = 480e-9
+WINDOW = 3200e-9
 STOP = WINDOW_START + WINDOW
-# Use odd multiples of a 208 kHz base only. The loop's second-order products of two tones then fall on
-# even multiples, between the tones. The lowest tone (0.625 MHz) stays below the crossover at tt (about
-# 0.9 MHz), and the next one (1.46 MHz) keeps it out of the check at ff_hot, where it crosses near 1.9 MHz.
-BASE = 0.625e6 / 3
-TONES = [3, 7, 11, 15, 21, 33, 45]
+# whole periods of the window, 0.625 to 10 MHz
+BASE = 1 / WINDOW
+TONES = [2, 3, 4, 6, 8, 12, 16, 24, 32]
 # 10 mV: the tones then stand about 20 dB above the loop's own wander in vtrim
 AMPLITUDE = 10e-3
-# Fit the tones together with a linear drift of both sides, and refuse the two tones around each
-# crossover when a constant drift instead moves either by more than 3 deg or 0.5 dB.
-DRIFT = 1
+# Fit the tones together with a quadratic drift of both sides, and refuse the tones around each
+# crossover when a linear drift instead moves one by more than 3 deg or 0.5 dB. The lowest tones
+# sit far below the crossover at the fast corners and are not checked there.
+DRIFT = 2
 PHASE_AGREEMENT = 3.0
 GAIN_AGREEMENT = 0.5
 MAX_STEP = 5e-12
@@ -146,17 +144,20 @@ def check_tones(time, returned, driven):
     found = crossings(fitted)
     if not found:
         raise TrimError("the loop gain does not cross 0 dB between the tones, so its margin is not decided")
-    for index in sorted({index for _, _, index in found}):
-        for (frequency, one), (_, other) in zip(plain[index:index + 2], fitted[index:index + 2]):
-            shift = math.degrees(abs(np.angle(one / other)))
-            step = abs(20 * math.log10(abs(one / other)))
-            if shift > PHASE_AGREEMENT or step > GAIN_AGREEMENT:
-                raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz moves by {shift:.1f} deg and {step:.2f} dB "
-                                f"with the drift's order, so the operating point drifts too much against the tones")
-            phase = math.degrees(np.angle(other))
-            if not -270 < phase < 0:
-                raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz reads {phase:.1f} deg, which no integrating "
-                                f"loop gives")
+
+    # check the two tones around each crossing and one more on either side
+    nearby = {near for _, _, index in found for near in range(index - 1, index + 3) if 0 <= near < len(fitted)}
+    for near in sorted(nearby):
+        (frequency, one), (_, other) = plain[near], fitted[near]
+        shift = math.degrees(abs(np.angle(one / other)))
+        step = abs(20 * math.log10(abs(one / other)))
+        if shift > PHASE_AGREEMENT or step > GAIN_AGREEMENT:
+            raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz moves by {shift:.1f} deg and {step:.2f} dB "
+                            f"with the drift's order, so the operating point drifts too much against the tones")
+        phase = math.degrees(np.angle(other))
+        if not -270 < phase < 0:
+            raise TrimError(f"the tone at {frequency / 1e6:.2f} MHz reads {phase:.1f} deg, which no integrating "
+                            f"loop gives")
 
 
 def crossings(gains):
