@@ -314,14 +314,14 @@ A scratch copy of commit 8fcaf1a with a 0 V source in series with XNAR's gate ga
 against 0.4203 without it, so the new loop shows the two states too. Reading every stage of the
 driver in both runs (fraction of the period in the M1-on state) shows where they part:
 
-==========================  ======  ======  ======  ======  ======  ======
+==========================  ======  ======  ======  ======  =======  ======
 Run at ss_cold              s1 low  a high  b low   c high  DIN low  G1
-==========================  ======  ======  ======  ======  ======  ======
-reltol 1e-3, no source      0.3720  0.3238  0.3756  0.3514  0.4174  0.4203
-reltol 1e-3, 0 V source     0.3704  0.3207  0.3710  0.3444  0.4084  0.4085
-reltol 1e-4, no source      0.3706  0.3210  0.3715  0.3450  0.4092  0.4095
-reltol 1e-4, 0 V source     0.3706  0.3210  0.3715  0.3450  0.4093  0.4097
-==========================  ======  ======  ======  ======  ======  ======
+==========================  ======  ======  ======  ======  =======  ======
+reltol 1e-3, no source      0.3720  0.3238  0.3756  0.3514  0.4174   0.4203
+reltol 1e-3, 0 V source     0.3704  0.3207  0.3710  0.3444  0.4084   0.4085
+reltol 1e-4, no source      0.3706  0.3210  0.3715  0.3450  0.4092   0.4095
+reltol 1e-4, 0 V source     0.3706  0.3210  0.3715  0.3450  0.4093   0.4097
+==========================  ======  ======  ======  ======  =======  ======
 
 The first inverter's input agrees within 0.0007 in all four (high for 0.378 of the period, average 0.512 V),
 and vb, VDRVI and VCAS agree within 1 mV. A difference of 0.0016 at s1 (0.8 ps) becomes 0.012 at G1:

@@ -65,6 +65,7 @@ and ss_cold.
 | VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | 11.4 nA at ff_hot | met |
 | Voltage stress margin, every device and sequence | at least 0 V | +0.035 V | +0.026 V at ff_cold | met |
 | Least phase margin (input stage, replica and navec_rail) | at least 45 deg | 55.8 deg | 50.3 deg at ff_cold | met |
+| Duty trim loop phase margin (trim bench on commit 3a9bb15, tt on 46883f2 with the same deck) | at least 45 deg | 87.46 deg | 73.22 deg at ss_cold | met |
 | Start-up, enable to settled biases | at most 1000 ns | 294.6 ns | 382.5 ns at ss_hot | met |
 | Core alone into the board network (`signoff run signoff/navec_core.toml`, commit 4f7907d) | at least 15 dBm | | 16.31 dBm at ss_cold | met |
 | Peak VDRVI over 30 mismatch samples | at most 1.84 V | | 1.831 V at ff_hot | met |
@@ -105,11 +106,9 @@ These rows miss and stand in signoff/pending:
 
 - gate_rise and gate_fall at ss_cold (116.7 and 91.6 ps against 60 ps). Seven attempts are
   recorded in "Gate edges on the drawn core", and each broke pdc, the duty or PAE at ff_hot.
-- trim_margin, whose bench gives no figure at any corner. The loop's crossover fell below the
-  lowest tone at tt, ss_hot and ff_hot, and at ss_cold and ff_cold that tone depends on the drift
-  fit (see "Trim authority at ss_cold and the trim bench at the fast corners").
 - duty_trim_mismatch, where the trim pair's offset moves the duty by -0.00821 to +0.00422 over 30 samples at
-  ss_cold against 0.008.
+  ss_cold against 0.008. The kit's mismatch model puts the largest share in the 9/16 reference
+  divider, whose area is the lever (see "Meeting duty_trim_mismatch at ss_cold").
 
 The load-pull was rerun on the drawn core's extracted netlist ("Load-pull of the drawn core", from
 `python3 tb/loadpull.py --drawn` on commit e3ac89f). The network of tb/board.sp (16 ohm, X/R -0.15)
@@ -136,7 +135,7 @@ figures.
 | driver | transient of the whole circuit with an RF gap, DRV_OK and the rest level | 237 s |
 | rail | 1200 ns of the local rail alone, with its load profile and an RF start | 49 s |
 | rail_ramp | the local rail alone over VDRV ramps of 1, 5 and 100 us | 6 s at ff_hot |
-| trim | 880 ns of the whole circuit, six tones at the duty trim device's gate | 320 s |
+| trim | 3680 ns of the whole circuit, nine tones at the duty trim device's gate | 1227 s |
 | trimpair | two DC sweeps of the trim pair a sample | 55 s for 30 samples at ss_cold |
 | input, bias | short transients | 230 s, 46 s |
 | stab, stack | AC, operating points, a drain sweep and six 25 ns switching runs | 33 s, 31 s |
