@@ -265,22 +265,24 @@ XNAP avg okb ref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 XCF1 avg VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * reference 9/16, sixteen matched 10 kohm units, cut by a footer while disabled
-XRR1 VDRVI r1 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR3 r2 r3 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR4 r3 r4 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR5 r4 r5 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR6 r5 r6 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR7 r6 ref VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR8 ref r8 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR9 r8 r9 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR10 r9 r10 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR11 r10 r11 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR12 r11 r12 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR13 r12 r13 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR14 r13 r14 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR15 r14 r15 VSS sky130_fd_pr__res_high_po_0p35 L=9.5
-XRR16 r15 rf VSS sky130_fd_pr__res_high_po_0p35 L=9.5
+* 0.69/21 um units: the divider sets most of the loop's own offset, and this area holds the duty's
+* shift over mismatch within 0.008 at ss_cold (trimpair bench)
+XRR1 VDRVI r1 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR3 r2 r3 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR4 r3 r4 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR5 r4 r5 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR6 r5 r6 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR7 r6 ref VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR8 ref r8 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR9 r8 r9 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR10 r9 r10 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR11 r10 r11 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR12 r11 r12 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR13 r12 r13 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR14 r13 r14 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR15 r14 r15 VSS sky130_fd_pr__res_high_po_0p69 L=21
+XRR16 r15 rf VSS sky130_fd_pr__res_high_po_0p69 L=21
 XNRF rf ENI VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCRF ref VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
