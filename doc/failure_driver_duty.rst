@@ -596,3 +596,8 @@ times its capacitance on avg, where the 5 ns filter sets the loop's second pole.
 lower the spread to about 3.44 mV and move the mirror's pole at om down by about four times.
 Before the divider is changed, you should confirm the split with the trimpair bench at ss_cold on a
 scratch copy of the driver with the wider units.
+
+The split was then confirmed and the divider changed. The trimpair bench on a scratch copy with
+the wider units read -0.00583 to +0.00370 (one standard deviation 0.00242), and the pairs of 20/1.25
+to 32/2 um read -0.00764 to -0.00679 ("Trim pair area and the duty's spread"). navec_driver now
+draws the divider's units on res_high_po_0p69 at 21 um.

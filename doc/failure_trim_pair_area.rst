@@ -35,14 +35,27 @@ give. The rest comes from the sense path and the reference, the 0.35 um poly res
 (9 - 7 Ra/Rb)/16 of VDRVI, so the ratio of XRF1 to XRMX reaches the duty at 7/16 of its mismatch.
 Sample 25 stays the worst in every copy.
 
-Why none was kept
------------------
+Why no larger pair was kept
+---------------------------
 
 Each larger pair meets the row on this bench, but none was kept. The pair's gate loads the
-average node avg, whose filter of about 6 ns is set by XRF1 and XRMX in parallel (about 39 kohm) with the
-pair's gate and XCF1. A gate 1.56 to 4 times larger slows that pole, which adds phase lag near the
-trim loop's crossover at the fast corners. The trim bench that would measure that margin gives no
-figure yet (row trim_margin), and a change to the driver moves every whole-circuit row. So the
-change waits for a trim bench that reads the margin at every corner. The next step is 20/1.25 um
-with XCF1 made smaller by the added gate capacitance, so that the average keeps its time constant,
-or wider poly for XRF1 and XRMX, which leaves the pair's gate alone.
+average node avg, whose filter of about 6 ns is set by XRF1 and XRMX in parallel (about
+39 kohm) with the pair's gate and XCF1. A gate 1.56 to 4 times larger slows that pole, which adds phase lag near the
+trim loop's crossover at the fast corners. The trim bench that measures that margin gave no
+figure when these were tried (row trim_margin), and a change to the driver moves every
+whole-circuit row, so a lever outside the loop was sought first.
+
+Fix
+---
+
+The kit's mismatch model puts the largest share of the spread in the 9/16 reference divider
+(see "Switch duty across corners", section "Meeting duty_trim_mismatch at ss_cold"). Its sixteen
+units are now drawn on res_high_po_0p69 at 21 um, which keeps about 10.4 kohm a unit and gives
+4.6 times the body area.
+The reference node is not in the loop's signal path and keeps its 0.2 pF, so the loop's gain and
+poles stay as they were, and at zero mismatch the ratio is still 9/16.
+
+On a scratch copy of commit a113c34 with those units the trimpair bench read a duty shift from
+-0.00583 to +0.00370 over 30 samples (one standard deviation 0.00242, balance spread 3.91 mV),
+against the 0.00245 that the analysis predicted, with the same command as above. The pair and its
+loads stay at 16/1 um. Row duty_trim_mismatch is met with 0.0022 of margin.
