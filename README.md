@@ -72,7 +72,9 @@ and ss_cold.
 | Peak VDRVI over VDRV ramps of 1 to 100 us | at most 1.84 V | | 1.758 V at ff_cold | met |
 | Stretch: Pout at tt | at least 18 dBm | 17.48 dBm | | missed |
 | Stretch: PAE at tt | at least 40% | 30.8% | | missed, not expected |
-| Model rows | | | | not built yet |
+| Model Pout against the transistors at VDDPA 1.8 V (model bench, commit 5fb667f) | at most 1 dB | 0.142 dB | 0.362 dB at ss_hot | met |
+| Model span, VDDPA 0.6 to 1.8 V (model) | at least 8 dB | 10.64 dB | 9.69 dB at ss_cold | met |
+| Model fit to the (VDDPA - Vk)^2 law (model) | at most 1 dB | 0.161 dB | 0.246 dB at ss_hot | met |
 
 The worst output power fell from 16.66 to 16.35 dBm and the worst PAE from 30.5% to 27.9% once
 the core's resistance was simulated, M1 grew to 2160 um to hold its drop, and the rail took the
@@ -159,11 +161,31 @@ every failing item is on the pending list, signoff/pending, which `make test` pr
 
 CI runs `.ci/run`, which installs the packages that these commands use and then calls `make test`.
 
-## Blocks not built yet
+## The model
 
-The Python model of the Class-E stage, its bench and the GMSK record are not built yet, so the rows
-model_pout, model_ctrl_span and model_ctrl_fit give no figure. The planted circuit fault that moves
-a model figure and the datasheet are not built either. Each of these stands in signoff/pending.
+model/classe.py is the Class-E stage's periodic steady state over one RF period, with the switch's
+on-resistance, saturation current and knee against its gate level, the drain's measured C(v), the
+duty and edges of the gate, and the board network's impedance at each harmonic. The model bench
+(tb/model.py) fits it at each corner from the core's extracted netlist, the board network and a
+whole-circuit run at full power, sweeps VDDPA from 0.6 to 1.8 V, and compares it with the
+transistors in that run. Every figure that it prints comes from the model, except
+transistor_pout_dbm. The drive and VCAS are read from the whole-circuit run rather than from a
+separate driver run, since the duty trim sets G1's duty only in the closed circuit. signoff labels
+the model rows "on the schematic", as it does every row of signoff/navec.toml, though the core in
+these runs is the extracted one. The model's equations, parameters and figures at every corner
+are in "Class-E model", and its GMSK record in "GMSK record".
+
+## Release check
+
+`signoff run signoff/navec_core.toml --release` ends SIGNOFF PASS (commit 1b8f673): the core's
+DRC, LVS, extraction, its row at every corner and its layout fault. `signoff run
+signoff/navec.toml --release` was not run on its own, since it is the whole run of about 50
+minutes, so its verdict is not known. The plain run in CI ends SIGNOFF OPEN because gate_rise and
+gate_fall miss. Those two rows carry the out_of_reach key with their three records, which signoff
+allows to stand at a release as measured and unmet, and they stay printed as unmet.
+
+navec has no clocked logic, so the logic checks, the logic bench and the logic fault of the
+specification do not apply to it.
 
 ## Files
 
