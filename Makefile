@@ -4,7 +4,8 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-RUN_BENCHES := pa function ctrl idle startup stress
+RUN_BENCHES := pa function ctrl
+RUN_FOLDER := build/run
 
 .DELETE_ON_ERROR:
 
@@ -34,19 +35,21 @@ build/extracted/navec_core_merged.spice: build/gds/navec_core.gds build/extracte
 layout-png: build/gds/navec_core.gds
 	$(PYTHON) layout/plot_core.py build/gds/navec_core.gds doc/navec_core.png
 
-# whole circuit at tt, one bench at a time
+# whole circuit at tt, one bench at a time, no mismatch samples
 run: extracted
-	@mkdir -p build
-	@for bench in $(RUN_BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim signoff/navec.toml $$bench --corner tt || exit 1; \
-	done
-	@for bench in $(RUN_BENCHES); do \
-		cat build/signoff/navec.sim.$$bench/spec/table.md | sed -n '3,$$p'; \
-	done > build/run_table.body
+	@rm -rf $(RUN_FOLDER); mkdir -p $(RUN_FOLDER)
+	@start=$$(date +%s); \
+	for bench in $(RUN_BENCHES); do \
+		echo "== $$bench at tt, started after $$(( $$(date +%s) - start )) s"; \
+		signoff sim signoff/navec.toml $$bench --corner tt --samples 0 -j 1 \
+			--out $(RUN_FOLDER)/$${bench}_tt || exit 1; \
+	done; \
+	echo "== run took $$(( $$(date +%s) - start )) s"
 	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
 	@echo "|---|---|---|---|---|---|---|---|"
-	@sort -u build/run_table.body
+	@for bench in $(RUN_BENCHES); do \
+		sed -n '3,$$p' $(RUN_FOLDER)/$${bench}_tt/spec/table.md; \
+	done
 
 test: unit extracted signoff pending
 

@@ -15,8 +15,8 @@ Xboard rfin rfout en vdrv vss rfsrc ensrc vdrvsrc vddpa out board
 
 .control
 set num_threads=1
-save v(out) v(vddpa)
+save v(out) v(vddpa) i(vpa) i(vdrv)
 tran 2p 540n 250n 2p
-wrdata ctrl.txt v(out) v(vddpa)
+wrdata ctrl.txt v(out) v(vddpa) i(vpa) i(vdrv)
 .endc
 .end
