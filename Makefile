@@ -36,20 +36,24 @@ layout-png: build/gds/navec_core.gds
 	$(PYTHON) layout/plot_core.py build/gds/navec_core.gds doc/navec_core.png
 
 # whole circuit at tt, one bench at a time, no mismatch samples
+# A missed row makes signoff sim exit 1 (gate_rise misses at tt), so run every bench before
+# failing, and stop at once only if a bench leaves no results table.
 run: extracted
 	@rm -rf $(RUN_FOLDER); mkdir -p $(RUN_FOLDER)
-	@start=$$(date +%s); \
+	@start=$$(date +%s); status=0; \
 	for bench in $(RUN_BENCHES); do \
 		echo "== $$bench at tt, started after $$(( $$(date +%s) - start )) s"; \
 		signoff sim signoff/navec.toml $$bench --corner tt --samples 0 -j 1 \
-			--out $(RUN_FOLDER)/$${bench}_tt || exit 1; \
+			--out $(RUN_FOLDER)/$${bench}_tt || status=1; \
+		test -f $(RUN_FOLDER)/$${bench}_tt/spec/table.md || exit 1; \
 	done; \
-	echo "== run took $$(( $$(date +%s) - start )) s"
-	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-	@echo "|---|---|---|---|---|---|---|---|"
-	@for bench in $(RUN_BENCHES); do \
+	echo "== run took $$(( $$(date +%s) - start )) s"; \
+	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	echo "|---|---|---|---|---|---|---|---|"; \
+	for bench in $(RUN_BENCHES); do \
 		sed -n '3,$$p' $(RUN_FOLDER)/$${bench}_tt/spec/table.md; \
-	done
+	done; \
+	exit $$status
 
 test: unit extracted signoff pending
 
