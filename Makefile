@@ -9,7 +9,7 @@ RUN_FOLDER := build/run
 
 .DELETE_ON_ERROR:
 
-.PHONY: gds extracted layout-png run test unit signoff pending loadpull crossings clean
+.PHONY: gds extracted layout-png run test unit signoff pending loadpull crossings record datasheet clean
 
 # drawn core and its merged netlist, the default target
 extracted: build/extracted/navec_core_merged.spice
@@ -83,6 +83,11 @@ loadpull: extracted
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) tb/crossings.py
+
+# every bench of both configurations at its rows' corners, three runs at once, for the datasheet
+RECORD_SKIP ?=
+record: extracted
+	$(PYTHON) doc/datasheet.py record-all -j 3 --skip "$(RECORD_SKIP)"
 
 clean:
 	rm -rf build
