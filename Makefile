@@ -89,5 +89,9 @@ RECORD_SKIP ?=
 record: extracted
 	$(PYTHON) doc/datasheet.py record-all -j 3 --skip "$(RECORD_SKIP)"
 
+# the datasheet's generated tables and plots, from the record alone
+datasheet:
+	$(PYTHON) doc/datasheet.py write
+
 clean:
 	rm -rf build
