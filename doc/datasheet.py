@@ -531,8 +531,10 @@ def plot_pout_pae(record, runs, out):
     handles = power.get_legend_handles_labels()[0] + efficiency.get_legend_handles_labels()[0]
     power.legend(handles, [handle.get_label() for handle in handles], fontsize=7, loc="lower right")
     note = "model sweeps: " + (", ".join(sweeps) if sweeps else "none in the record")
-    power.set_title(f"ctrl at tt, {runs['ctrl', 'tt']['commit']}; {note}", fontsize=8)
-    figure.tight_layout()
+    power.set_title(f"Transistors: schematic blocks with the extracted core; {note}", fontsize=8)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, f"doc/datasheet.py from the record's ctrl run at tt, commit {runs['ctrl', 'tt']['commit']}",
+                fontsize=6, color="gray")
     figure.savefig(os.path.join(out, "datasheet_pout_pae.png"), dpi=100)
     plt.close(figure)
     return list(sweeps)
@@ -563,8 +565,10 @@ def plot_waveforms(record, runs, out, periods=4):
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("V against VSS")
     axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(f"pa at tt, VDDPA 1.8 V, {runs['pa', 'tt']['commit']}", fontsize=8)
-    figure.tight_layout()
+    axes.set_title("Full power at tt, VDDPA 1.8 V: schematic blocks with the extracted core", fontsize=8)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.01, 0.01, f"doc/datasheet.py from the record's pa run at tt, commit {runs['pa', 'tt']['commit']}",
+                fontsize=6, color="gray")
     figure.savefig(os.path.join(out, "datasheet_waveforms.png"), dpi=100)
     plt.close(figure)
 

@@ -92,9 +92,9 @@ def test_known_record(tmp_path):
         '"pa at tt, abc1234"',
     ]
     assert table_lines(out / "datasheet_runs.rst") == [
-        '"pa", "tt", "3", "4", "560 ns", "400", "410", "exit 0", "abc1234"',
-        '"pa", "ss_cold", "0", "0", "not run", "120", "125", "failed", "abc1234"',
-        '"all runs", "", "", "4", "", "520", "535", "", ""',
+        '"pa", "tt", "3", "4", "560 ns", "400", "410", "finished", "0", "abc1234"',
+        '"pa", "ss_cold", "0", "0", "not run", "120", "125", "failed", "0", "abc1234"',
+        '"all runs", "", "", "4", "", "520", "535", "", "0", ""',
     ]
     assert "abc1234" in (out / "datasheet_rows.rst").read_text().splitlines()[0]
 
@@ -137,3 +137,23 @@ def test_refuses_worst_not_in_values(tmp_path, capsys):
     args, _ = make_record(tmp_path, values=VALUES.replace("17.45", "17.40"))
     assert datasheet.main(args) != 0
     assert "17.45" in capsys.readouterr().err
+
+
+def test_model_sweeps_in_corner_order(tmp_path):
+    for corner, offset in (("ss_cold", -1.0), ("tt", 0.0)):
+        folder = tmp_path / f"model_{corner}" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model_sweep.csv").write_text("vddpa_v,pout_dbm,drain_efficiency_pct,h2_dbc,phase_deg,peak_v\n"
+                                                f"0.600,{7.3 + offset},50,-40,0,1.4\n1.800,{17.5 + offset},60,-38,0,4.1\n")
+    sweeps = datasheet.model_sweeps(str(tmp_path))
+    assert list(sweeps) == ["tt", "ss_cold"]
+    assert sweeps["ss_cold"] == ([0.6, 1.8], [6.3, 16.5])
+
+
+@pytest.mark.parametrize("text", ["", "vddpa_v,pout_dbm\n0.6,seven\n", "vddpa,pout\n0.6,7.3\n"])
+def test_refuses_bad_model_sweep(tmp_path, text):
+    folder = tmp_path / "model_tt" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "model_sweep.csv").write_text(text)
+    with pytest.raises(datasheet.RecordError, match="model_sweep.csv"):
+        datasheet.model_sweeps(str(tmp_path))
