@@ -326,7 +326,8 @@ def transient_lengths(path):
 def printed_lengths(path):
     """Stop times that a command bench prints for its own transients."""
     with open(path) as stream:
-        return [float(ns) * 1e-9 for ns in re.findall(r"^# run [^:]+: ([\d.]+) ns", stream.read(), re.M)]
+        # Match anywhere in a line, since a bench's parallel runs can print onto one line.
+        return [float(ns) * 1e-9 for ns in re.findall(r"# run [^:#\n]+: ([\d.]+) ns", stream.read())]
 
 
 def simulations(folder, bench):

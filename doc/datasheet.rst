@@ -120,7 +120,8 @@ the sum of its transients where a deck runs several (rail_ramp runs four, stack 
 length that a command bench prints for its own transients (stress and trim). CPU s is the CPU
 time of the run and of every simulator it started, user and system together, from the operating
 system. Wall s is its elapsed time while up to three runs and other work shared the machine's
-eight cores, one simulator thread each. Rows missed counts the rows that missed at their own
+eight cores, one simulator thread each. The stress bench runs two of its transients at once, so
+its CPU time exceeds its wall time. Rows missed counts the rows that missed at their own
 corners. A run moves every row of its bench to its corner, so signoff sim may exit 1 for a row that
 is not judged there (pdc at ff_hot, for example), and such a figure is left out of the rows above.
 

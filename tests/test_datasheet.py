@@ -157,3 +157,10 @@ def test_refuses_bad_model_sweep(tmp_path, text):
     (folder / "model_sweep.csv").write_text(text)
     with pytest.raises(datasheet.RecordError, match="model_sweep.csv"):
         datasheet.model_sweeps(str(tmp_path))
+
+
+def test_printed_lengths_of_parallel_runs(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("# run drive: 1033 ns, 5 sequences, started# run enable: 1086 ns, 11 sequences, started\n"
+                   "# run drive: finished with code 0 in 381 s of CPU\n# run trim: 880 ns of the whole circuit, started\n")
+    assert datasheet.printed_lengths(str(log)) == pytest.approx([1033e-9, 1086e-9, 880e-9])
