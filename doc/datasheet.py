@@ -389,11 +389,13 @@ def limit_text(row):
     return " and ".join(word for word in words if word) + " (stretch)" * bool(row.get("stretch"))
 
 
-def source_of(config_label_name, bench, netlists, extracted):
-    if bench == "model":
+def source_of(config_label_name, entry, extracted):
+    if entry["name"] == "model":
         return "model"
+    if "no_corners" in entry:
+        return "drawn core's geometry"
     if config_label_name == "navec_core":
-        return "extracted core alone" if "layout" in netlists else "drawn core's geometry"
+        return "extracted core alone"
     return "schematic blocks with the extracted core" if extracted else "schematic blocks"
 
 
@@ -426,7 +428,7 @@ def row_lines(record, runs, configs):
                     raise RecordError(f"{folder}/sim.log prints no verdict for row {row['name']}")
                 status, text = verdict
                 line["status"] = status.replace(" on the schematic", "")
-                line["source"] = source_of(label, bench, {netlist for _, _, netlist in values}, extracted_core(folder))
+                line["source"] = source_of(label, benches[bench], extracted_core(folder))
                 if not values:
                     line["figure"] = "no value"
                     continue

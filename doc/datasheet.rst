@@ -71,9 +71,8 @@ at 1.8 V.
 The table below comes from the ctrl bench on transistors at tt, which steps VDDPA from 0.6 to
 1.8 V in 0.2 V steps of 40 ns with the RF running and reads each step's last ten periods. Over that
 range the output power spans 10.2 dB and stays within 0.14 dB of the fitted law, with Vk = 0.065 V
-(rows ctrl_span and ctrl_fit). PAE counts the VDRV power and the available input power, and both
-stay nearly constant while the output power falls, so PAE falls faster than the drain efficiency.
-At 0.6 V the output power (7.3 dBm) is below the 8 dBm available input, so PAE is negative
+(rows ctrl_span and ctrl_fit). PAE counts the VDRV power and the available input power, which stay
+nearly the same at every step, so PAE falls with the output power. At 0.6 V the output power (7.3 dBm) is below the 8 dBm available input, so PAE is negative
 there.
 
 .. include:: datasheet_supply.rst
@@ -81,24 +80,28 @@ there.
 Results
 -------
 
-The table below gives every row of the specification and every row of the project's own at each
-corner that its configuration judges it at. Each figure is the worst that its run gave, over the
+The table below gives every row of the specification and of the project at each corner that its
+configuration judges it at. Each figure is the worst that its run gave, over the
 mismatch samples where the row has any. Status is signoff's word for that figure against the
 limit. Source says what the figure was simulated on:
 
 - "schematic blocks with the extracted core" is the whole circuit, with the drawn switch core's
   extracted netlist (capacitance, with the wire resistances that the layout script computes in
-  series) and every other block as a schematic on SKY130 transistors;
-- "schematic blocks" is a bench of blocks without the core (the rail, the bias, the trim pair);
+  series) and every other block as a schematic on SKY130 transistors.
+- "schematic blocks" is a bench of blocks without the core (the rail, the bias, the trim pair).
 - "extracted core alone" is the core's own configuration, whose row drives the core's input
-  through the driver's output resistance;
-- "drawn core's geometry" is a resistance that the layout script computes from its drawing;
+  through the driver's output resistance.
+- "drawn core's geometry" is a resistance that the layout script computes from its drawing with
+  the kit's typical sheet and contact resistances, which no corner changes, so its corner reads
+  "any".
 - "model" is the Python model of the Class-E stage.
 
-Run names the bench, the corner and the commit of the run in the record. A row reads "not run"
-where the record holds no run of its bench at that corner. The rows that miss on purpose, with
-their attempts, stand in signoff/pending (gate_rise, gate_fall, trim_margin, duty_trim_mismatch and
-the model's rows while the model is not built).
+Run names the bench, the corner and the commit of the run in the record. The record's commits
+differ only in the datasheet's own files, so every run simulates the circuit, benches and
+configuration of commit c053776. A row reads "not run" where the record holds no run of its bench
+at that corner. The rows that miss stand in signoff/pending with their recorded attempts
+(gate_rise, gate_fall, trim_margin and duty_trim_mismatch), as do the model's rows while the model
+is not built. The two stretch rows miss at tt and gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -155,6 +158,7 @@ Curves
 
    The drawn switch core (the last driver stage, M1, M2 and the MIM pair), drawn by ``make
    layout-png`` from the GDS that layout/navec_core.py writes. "Drawn switch core" describes it.
+   It is not from the record.
 
 .. figure:: gmsk.png
 
