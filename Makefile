@@ -4,11 +4,12 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-RUN_BENCHES := pa function ctrl idle startup stress
+RUN_BENCHES := pa function ctrl
+RUN_FOLDER := build/run
 
 .DELETE_ON_ERROR:
 
-.PHONY: gds extracted layout-png run test unit signoff pending loadpull crossings gmsk clean
+.PHONY: gds extracted layout-png run test unit signoff pending loadpull crossings gmsk record datasheet clean
 
 # drawn core and its merged netlist, the default target
 extracted: build/extracted/navec_core_merged.spice
@@ -34,19 +35,32 @@ build/extracted/navec_core_merged.spice: build/gds/navec_core.gds build/extracte
 layout-png: build/gds/navec_core.gds
 	$(PYTHON) layout/plot_core.py build/gds/navec_core.gds doc/navec_core.png
 
-# whole circuit at tt, one bench at a time
+# whole circuit at tt, the three benches at once on one thread each, no mismatch samples
+# A missed row makes signoff sim exit 1 (gate_rise misses at tt), so wait for every bench before
+# failing, and fail at once only if a bench leaves no results table.
 run: extracted
-	@mkdir -p build
-	@for bench in $(RUN_BENCHES); do \
-		echo "== $$bench at tt"; \
-		signoff sim signoff/navec.toml $$bench --corner tt || exit 1; \
-	done
-	@for bench in $(RUN_BENCHES); do \
-		cat build/signoff/navec.sim.$$bench/spec/table.md | sed -n '3,$$p'; \
-	done > build/run_table.body
-	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-	@echo "|---|---|---|---|---|---|---|---|"
-	@sort -u build/run_table.body
+	@rm -rf $(RUN_FOLDER); mkdir -p $(RUN_FOLDER)
+	@start=$$(date +%s); \
+	for bench in $(RUN_BENCHES); do \
+		echo "== $$bench at tt started, log in $(RUN_FOLDER)/$${bench}_tt.log"; \
+		( signoff sim signoff/navec.toml $$bench --corner tt --samples 0 -j 1 \
+			--out $(RUN_FOLDER)/$${bench}_tt > $(RUN_FOLDER)/$${bench}_tt.log 2>&1; \
+		  echo $$? > $(RUN_FOLDER)/$${bench}_tt.status; \
+		  echo "== $$bench at tt finished after $$(( $$(date +%s) - start )) s" ) & \
+	done; \
+	wait; \
+	status=0; \
+	for bench in $(RUN_BENCHES); do \
+		test -f $(RUN_FOLDER)/$${bench}_tt/spec/table.md || { echo "== $$bench left no results table"; exit 2; }; \
+		test "$$(cat $(RUN_FOLDER)/$${bench}_tt.status)" = 0 || status=1; \
+	done; \
+	echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"; \
+	echo "|---|---|---|---|---|---|---|---|"; \
+	for bench in $(RUN_BENCHES); do \
+		sed -n '3,$$p' $(RUN_FOLDER)/$${bench}_tt/spec/table.md; \
+	done; \
+	test $$status = 0 || echo "== a row missed; rows that miss by design stand in signoff/pending"; \
+	exit $$status
 
 test: unit extracted signoff pending
 
@@ -83,6 +97,15 @@ gmsk: extracted
 		signoff sim signoff/navec.toml model --corner tt --samples 0 -j 1 --out build/gmsk_model
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 \
 		$(PYTHON) model/gmsk.py --sweep build/gmsk_model/spec/model/tt/model_sweep.csv --out build/gmsk
+
+# every bench of both configurations at its rows' corners, three runs at once, for the datasheet
+RECORD_SKIP ?=
+record: extracted
+	$(PYTHON) doc/datasheet.py record-all -j 3 --skip "$(RECORD_SKIP)"
+
+# the datasheet's generated tables and plots, from the record alone
+datasheet:
+	$(PYTHON) doc/datasheet.py write
 
 clean:
 	rm -rf build
