@@ -59,7 +59,7 @@ run: extracted
 	for bench in $(RUN_BENCHES); do \
 		sed -n '3,$$p' $(RUN_FOLDER)/$${bench}_tt/spec/table.md; \
 	done; \
-	test $$status = 0 || echo "== a row missed; rows that miss by design stand in signoff/pending"; \
+	test $$status = 0 || echo "== a row missed; the rows known to miss stand in signoff/pending"; \
 	exit $$status
 
 test: unit extracted signoff pending

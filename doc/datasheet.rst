@@ -96,12 +96,26 @@ limit. Source says what the figure was simulated on:
   "any".
 - "model" is the Python model of the Class-E stage.
 
-Run names the bench, the corner and the commit of the run in the record. The record's commits
-differ only in the datasheet's own files, so every run simulates the circuit, benches and
-configuration of commit c053776. A row reads "not run" where the record holds no run of its bench
-at that corner. The rows that miss stand in signoff/pending with their recorded attempts
-(gate_rise, gate_fall, trim_margin and duty_trim_mismatch), as do the model's rows while the model
-is not built. The two stretch rows miss at tt and gate nothing.
+Run names the bench, the corner and the commit of the run in the record. The record was made in
+two parts.
+
+- Most runs were made on commits c053776 to f3c9c0a, which differ only in the datasheet's own
+  files, so they simulate the circuits, benches and configuration of commit c053776.
+- The trim loop's 9/16 reference was then drawn on wider poly units (commit f4ebdaa), and the trim
+  bench was given a longer window. The trim, trimpair and model runs at every corner, and the pa
+  run at ss_cold and the function run at tt, were made on commits f4ebdaa to 6747317, which
+  simulate the circuits and benches of f4ebdaa. "6747317+modified" marks runs that started while
+  the README and Makefile had uncommitted edits, which no bench reads.
+
+The wider reference keeps its ratio of 9/16, so it moves no figure without mismatch. The pa run at
+ss_cold and the function run at tt gave the same figures on both commits within the last printed
+digit (16.701 dBm, 32.909% and a duty of 0.4361 at ss_cold, 17.484 dBm at tt). The model bench
+on f4ebdaa gave the transistors' Pout of the earlier model runs on commit 5fb667f at every corner
+within 0.001 dB.
+
+A row reads "not run" where the record holds no run of its bench at that corner. gate_rise and
+gate_fall miss and stand in signoff/pending with their three recorded attempts ("Gate edges on the
+drawn core"). The two stretch rows miss at tt and gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -169,12 +183,13 @@ Curves
 What signoff says
 -----------------
 
-``signoff run signoff/navec_core.toml --release`` on commit 9836d91 gives SIGNOFF PASS for the drawn
-core. DRC, LVS, extraction, the lock, the planted layout fault and the core's rows pass (its
+``signoff run signoff/navec_core.toml --release`` on commits 9836d91 and 1b8f673 gives SIGNOFF
+PASS for the drawn core. DRC, LVS, extraction, the lock, the planted layout fault and the core's rows pass (its
 output power, at least 16.31 dBm at ss_cold, and the five resistances of its geometry), and LEF,
 the rebuilt views and the goals do not apply. Its notes say that antenna rules are not run, that
 density rules run only on cells that ask for them, and that mismatch is not simulated on the core.
 
-``signoff run signoff/navec.toml --release`` was not run on the record's commit. A release run
-fails while signoff/pending lists a row, so it cannot pass until the gate edges, the trim loop's
-margin, the trim pair's spread and the model are mended or built.
+``signoff run signoff/navec.toml --release`` was not run, since it is the whole run of about 50
+minutes, so its verdict is not known. The plain ``signoff run`` that CI makes ends SIGNOFF OPEN
+while gate_rise and gate_fall miss. Those two rows carry the out_of_reach key with their three
+records, which signoff allows to stand at a release as measured and unmet.

@@ -69,7 +69,9 @@ Results
 These figures come from `signoff sim signoff/navec.toml model --corner C --samples 0 -j 1` at
 each corner on commit 5fb667f (the model's code as merged). The model is fitted to the extracted
 core with the schematic blocks. The transistors' column is the whole circuit at VDDPA 1.8 V in the
-same run, and it matches the pa bench's Pout (17.48 dBm at tt, 16.35 dBm at ss_hot).
+same run, and it matches the pa bench's Pout (17.48 dBm at tt, 16.35 dBm at ss_hot). The
+datasheet's record reran the bench at every corner on commit f4ebdaa, whose trim reference is
+drawn on wider units, and every figure of this table came out the same within 0.001.
 
 ======== ============ ========= ========== ========== ========= ======== ======== =========
 Corner   Transistors  Model     Pout error Span       Law error Vk       AM       PM

@@ -47,7 +47,10 @@ VDRVI. VDDPA is 1.8 V and the input is 8 dBm available unless a row says otherwi
 
 Every figure of the whole circuit below comes from `signoff sim signoff/navec.toml BENCH --corner C
 --samples N -j 1` at each corner on commit e89b22d (2026-12-24), the drawn core's merged netlist with
-the schematic blocks, with N = 0 except for the mismatch rows. Over its 10 mismatch samples at tt the
+the schematic blocks, with N = 0 except for the mismatch rows. The trim loop's 9/16 reference was
+then drawn on wider poly units (commit f4ebdaa), which keeps its ratio. On that commit the pa bench
+at ss_cold, the function bench at tt and the model bench at every corner gave the same figures
+within their last printed digit, and the datasheet's rows and runs name each run. Over its 10 mismatch samples at tt the
 output power is at least 17.45 dBm. Over 30 samples the VDDPA current with no drive is at most
 1.44 nA at tt, and the first inverter's resting output is at least 0.9947 of VDRVI at tt
 and ss_cold.
@@ -65,7 +68,7 @@ and ss_cold.
 | VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | 11.4 nA at ff_hot | met |
 | Voltage stress margin, every device and sequence | at least 0 V | +0.035 V | +0.026 V at ff_cold | met |
 | Least phase margin (input stage, replica and navec_rail) | at least 45 deg | 55.8 deg | 50.3 deg at ff_cold | met |
-| Duty trim loop phase margin (trim bench on commit 3a9bb15, tt on 46883f2 with the same deck) | at least 45 deg | 87.46 deg | 73.22 deg at ss_cold | met |
+| Duty trim loop phase margin (trim bench on commit f4ebdaa) | at least 45 deg | 87.46 deg | 73.21 deg at ss_cold | met |
 | Start-up, enable to settled biases | at most 1000 ns | 294.6 ns | 382.5 ns at ss_hot | met |
 | Core alone into the board network (`signoff run signoff/navec_core.toml`, commit 4f7907d) | at least 15 dBm | | 16.31 dBm at ss_cold | met |
 | Peak VDRVI over 30 mismatch samples | at most 1.84 V | | 1.831 V at ff_hot | met |
@@ -107,10 +110,14 @@ core's gate and current-path resistances, computed from its geometry, are within
 These rows miss and stand in signoff/pending:
 
 - gate_rise and gate_fall at ss_cold (116.7 and 91.6 ps against 60 ps). Seven attempts are
-  recorded in "Gate edges on the drawn core", and each broke pdc, the duty or PAE at ff_hot.
-- duty_trim_mismatch, where the trim pair's offset moves the duty by -0.00821 to +0.00422 over 30 samples at
-  ss_cold against 0.008. The kit's mismatch model puts the largest share in the 9/16 reference
-  divider, whose area is the lever (see "Meeting duty_trim_mismatch at ss_cold").
+  recorded in "Gate edges on the drawn core", and each broke pdc, the duty or PAE at ff_hot. Both
+  rows carry the out_of_reach key with those records.
+
+The trim loop's own offset moves the duty by -0.00583 to +0.00370 over 30 samples at ss_cold
+against 0.008 (row duty_trim_mismatch, trimpair bench on commit f4ebdaa), since the loop's 9/16
+reference is drawn on wider poly units (see "Trim pair area and the duty's spread"). The trim
+loop's phase margin is 73.2 deg at worst, at ss_cold (row trim_margin, trim bench on commit
+f4ebdaa).
 
 The load-pull was rerun on the drawn core's extracted netlist ("Load-pull of the drawn core", from
 `python3 tb/loadpull.py --drawn` on commit e3ac89f). The network of tb/board.sp (16 ohm, X/R -0.15)
@@ -121,27 +128,13 @@ the 2160 um core.
 
 ### Runs
 
-Each figure comes from one bench; each RF bench is one transient of the whole circuit at one
-corner. The times are wall-clock times of one `signoff sim` of that bench at tt on commit e89b22d,
-on one thread a run, while eight such runs shared the machine's eight cores, so they are upper
-figures.
-
-| Bench | Simulated | Time at tt |
-|---|---|---|
-| pa | 560 ns | 764 s a run |
-| function | 420 ns | 328 s |
-| ctrl | 540 ns | 475 s |
-| idle | 700 ns, no RF | 14 s |
-| startup | 900 ns | 296 s |
-| stress | 4 transients, 21 sequences with RF stops at 8 phases and a VDDPA step | 1489 s of CPU, 1336 s on two threads |
-| driver | transient of the whole circuit with an RF gap, DRV_OK and the rest level | 237 s |
-| rail | 1200 ns of the local rail alone, with its load profile and an RF start | 49 s |
-| rail_ramp | the local rail alone over VDRV ramps of 1, 5 and 100 us | 6 s at ff_hot |
-| trim | 3680 ns of the whole circuit, nine tones at the duty trim device's gate | 1227 s |
-| trimpair | two DC sweeps of the trim pair a sample | 55 s for 30 samples at ss_cold |
-| input, bias | short transients | 230 s, 46 s |
-| stab, stack | AC, operating points, a drain sweep and six 25 ns switching runs | 33 s, 31 s |
-| core (signoff/navec_core.toml) | 25 ns of the core alone on its merged netlist | 23 s for every corner |
+Each figure comes from one bench, and each RF bench is one transient of the whole circuit at one
+corner. The datasheet ("navec datasheet", section "Runs") lists every run of its record with its
+simulated length and its CPU time from the operating system. The longest are the pa bench at tt
+with its 10 mismatch samples (76 CPU-minutes), the stress bench (23 to 29 CPU-minutes a corner),
+the trim bench (20 to 25 CPU-minutes a corner, 3680 ns of the whole circuit with nine tones) and
+the rail bench with 30 samples at the fast corners (about 24 CPU-minutes each). The model bench
+takes about 7 CPU-minutes a corner, most of it in its 560 ns run of the whole circuit.
 
 ## Commands
 
@@ -153,7 +146,7 @@ every failing item is on the pending list, signoff/pending, which `make test` pr
 |---|---|
 | `make` | Draws the switch core into build/gds/navec_core.gds with layout/navec_core.py, extracts it with `signoff extract`, and merges its parallel fingers into build/extracted/navec_core_merged.spice, the netlist that every row simulates (about 20 s) |
 | `make layout-png` | Redraws doc/navec_core.png from that GDS |
-| `make run` | Simulates the whole circuit at tt through `signoff sim`, one bench at a time, and prints its results table |
+| `make run` | Simulates the whole circuit at tt with no mismatch samples, the pa, function and ctrl benches at once on one thread each, prints when each starts and finishes, and then prints their results table (441 s on commit 6747317). It exits 1 when a row misses, which at tt includes gate_rise and gate_fall. The corners, the mismatch samples, the stress sequences and the block benches are left to `make test` |
 | `make test` | Runs the tests of the measurement code and the merge, draws and extracts the core, then runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make crossings` | Runs each block's shortest bench at the crossings of the ranges in tb/crossings.toml and writes doc/crossings.rst (outside CI) |
 | `make record` | Runs every bench of both configurations at each corner that its rows are judged at, with the configuration's mismatch samples, three runs at once on one thread each, and appends each run's CPU time to build/record/runs.csv (431 CPU-minutes for 70 runs, outside CI; the runs table of doc/datasheet.rst gives each) |
