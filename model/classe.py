@@ -28,6 +28,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.measure import _number
+
 F0 = 1.95e9
 
 
@@ -337,13 +339,3 @@ def _finite(values, name):
     if not np.all(np.isfinite(values)):
         raise ValueError(f"{name} hold NaN or infinite values")
     return values
-
-
-def _number(value, name):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is not finite: {value}")
-    return value
