@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 RF_PEAK = 1.589
+# 8 dBm available at the input, counted against PAE
+PIN_W = 10 ** (8 / 10) / 1000
 FAILURE = re.compile(r"\berror\b|fatal|aborted|interrupted|timestep too small|singular|not available|no such|"
                      r"not a valid|undefined parameter|unable to open|cannot open|too (few|many) parameters", re.I)
 

@@ -6,10 +6,10 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import measure  # noqa: E402
+from tb.circuit import PIN_W  # noqa: E402
 
 F0 = 1.95e9
 RLOAD = 50.0
-PIN_W = 10 ** (8 / 10) / 1000
 STEP_ENDS = [300e-9, 340e-9, 380e-9, 420e-9, 460e-9, 500e-9, 540e-9]
 
 

@@ -14,13 +14,13 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import measure  # noqa: E402
+from tb.circuit import PIN_W  # noqa: E402
 
 F0 = 1.95e9
 W0 = 2 * math.pi * F0
 VDD = 1.8
 VDDPA = 1.8
 P_DRAIN = 0.140
-PIN_W = 10 ** (8 / 10) / 1000
 PDRIVER_W = 0.012
 TRAP_L = 2e-9
 TRAP_C = 1 / ((2 * W0) ** 2 * TRAP_L)

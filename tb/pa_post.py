@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import measure  # noqa: E402
+from tb.circuit import PIN_W  # noqa: E402
 
 F0 = 1.95e9
-PIN_W = 10 ** (8 / 10) / 1000
 RLOAD = 50.0
 CYCLES = 8
 SETTLED = 0.002
