@@ -17,6 +17,8 @@ import time
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model.gmsk import SweepError, read_sweep  # noqa: E402
 RECORD = os.path.join("build", "record")
 RUNS = os.path.join(RECORD, "runs.csv")
 RUN_COLUMNS = ["config", "bench", "corner", "samples", "cpu_s", "wall_s", "commit", "status"]
@@ -490,14 +492,11 @@ def model_sweeps(record):
     sweeps = {}
     for path in sorted(glob.glob(os.path.join(record, "model_*", "spec", "model", "*", "model_sweep.csv"))):
         corner = os.path.basename(os.path.dirname(path))
-        with open(path, newline="") as stream:
-            lines = list(csv.DictReader(stream))
         try:
-            sweeps[corner] = ([float(line["vddpa_v"]) for line in lines], [float(line["pout_dbm"]) for line in lines])
-        except (KeyError, TypeError, ValueError):
-            raise RecordError(f"{path} is garbled") from None
-        if not sweeps[corner][0]:
-            raise RecordError(f"{path} holds no supply step")
+            vddpa, pout, _ = read_sweep(path)
+        except SweepError as error:
+            raise RecordError(str(error)) from None
+        sweeps[corner] = (vddpa.tolist(), pout.tolist())
     order = corner_names(load_config(CONFIGS[0]))
     return dict(sorted(sweeps.items(), key=lambda item: order.index(item[0]) if item[0] in order else len(order)))
 

@@ -144,10 +144,11 @@ def test_model_sweeps_in_corner_order(tmp_path):
         folder = tmp_path / f"model_{corner}" / "spec" / "model" / corner
         folder.mkdir(parents=True)
         (folder / "model_sweep.csv").write_text("vddpa_v,pout_dbm,drain_efficiency_pct,h2_dbc,phase_deg,peak_v\n"
-                                                f"0.600,{7.3 + offset},50,-40,0,1.4\n1.800,{17.5 + offset},60,-38,0,4.1\n")
+                                                f"0.600,{7.3 + offset},50,-40,0,1.4\n1.200,{14.0 + offset},55,-39,0,2.8\n"
+                                                f"1.800,{17.5 + offset},60,-38,0,4.1\n")
     sweeps = datasheet.model_sweeps(str(tmp_path))
     assert list(sweeps) == ["tt", "ss_cold"]
-    assert sweeps["ss_cold"] == ([0.6, 1.8], [6.3, 16.5])
+    assert sweeps["ss_cold"] == ([0.6, 1.2, 1.8], [6.3, 13.0, 16.5])
 
 
 @pytest.mark.parametrize("text", ["", "vddpa_v,pout_dbm\n0.6,seven\n", "vddpa,pout\n0.6,7.3\n"])
