@@ -191,5 +191,5 @@ density rules run only on cells that ask for them, and that mismatch is not simu
 
 ``signoff run signoff/navec.toml --release`` was not run, since it is the whole run of about 50
 minutes, so its verdict is not known. The plain ``signoff run`` that CI makes ends SIGNOFF OPEN
-while gate_rise and gate_fall miss. Those two rows carry the out_of_reach key with their three
-records, which signoff allows to stand at a release as measured and unmet.
+while gate_rise and gate_fall miss. Both stand in signoff/pending with their recorded attempts, so
+a release check would find them open.

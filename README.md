@@ -110,8 +110,7 @@ core's gate and current-path resistances, computed from its geometry, are within
 These rows miss and stand in signoff/pending:
 
 - gate_rise and gate_fall at ss_cold (116.7 and 91.6 ps against 60 ps). Seven attempts are
-  recorded in "Gate edges on the drawn core", and each broke pdc, the duty or PAE at ff_hot. Both
-  rows carry the out_of_reach key with those records.
+  recorded in "Gate edges on the drawn core", and each broke pdc, the duty or PAE at ff_hot.
 
 The trim loop's own offset moves the duty by -0.00583 to +0.00370 over 30 samples at ss_cold
 against 0.008 (row duty_trim_mismatch, trimpair bench on commit f4ebdaa), since the loop's 9/16
@@ -176,8 +175,8 @@ are in "Class-E model", and its GMSK record in "GMSK record".
 DRC, LVS, extraction, its row at every corner and its layout fault. `signoff run
 signoff/navec.toml --release` was not run on its own, since it is the whole run of about 50
 minutes, so its verdict is not known. The plain run in CI ends SIGNOFF OPEN because gate_rise and
-gate_fall miss. Those two rows carry the out_of_reach key with their three records, which signoff
-allows to stand at a release as measured and unmet, and they stay printed as unmet.
+gate_fall miss. Both stand in signoff/pending with their recorded attempts and no out_of_reach key,
+since signoff takes that key as the paths of record files, so a release check would find them open.
 
 navec has no clocked logic, so the logic checks, the logic bench and the logic fault of the
 specification do not apply to it.
