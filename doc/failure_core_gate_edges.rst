@@ -249,4 +249,34 @@ ff_hot     0.419   89.5 ps       80.2 ps
 =========  ======  ============  ============
 
 Rows gate_rise and gate_fall miss at ss_cold by 56.7 and 31.6 ps and stay in signoff/pending with
-the seven attempts above. No further attempt was made on this core.
+the seven attempts above. The three attempts made on this core follow.
+
+
+Attempts on the 2160 um core
+----------------------------
+
+Each of the three attempts on this core has a record of its own:
+
+- "Gate edges, attempt 8, with the last stage doubled"
+- "Gate edges, attempt 9, with the last stage tripled and its taper"
+- "Gate edges, attempt 10, with node a's pull-down scaled"
+
+Each was a scratch copy of commit 7c471a5 run with ``signoff sim signoff/navec.toml pa --corner
+ss_cold --samples 0 -j 1`` on the extracted core, and none met both edges with the switch running
+every cycle, so tt, ff_hot and the stack bench were not run and the design is unchanged.
+
+The rise at ss_cold is set by XPL's on-resistance against G1's load once G1 is past half of VDRVI.
+VDRVI over VSS moves by less than 1 mV through the edge, so the rail plays no part. A doubled XPL took
+the rise from 116.7 to 75.8 ps, and a tripled one (2280/520 um) gave 58.8 ps rise and 59.9 ps fall on
+the pulses that passed, so 60 ps needs about three times the present stage. Both sizings lost
+cycles in the driver's front. Probed in attempts 9 and 10, node a no longer reached VDRVI under the
+wider gate at b, so b did not fall far enough in every cycle, and the on-time cut never fired. A stage that size
+needs XP1 and the first inverter grown with the gate at b, and the cut timed from a checked again.
+The cost in pdc was not measured, because no attempt switched every cycle. The fourth attempt on the
+1800 um core (see "Fourth attempt, the trim on a copy of G1") measured 15 mW at tt for 640 um more of
+XPL with its taper. A stage 1520 um wider, with its taper, would on that figure add well over 30 mW to
+the present 161 mW, against the limit of 170 mW. The 9 mW left would buy about 400 um more of XPL,
+which on the trend of the two runs leaves the rise near 90 ps. With M1 held at 2160 um by stack_drop,
+60 ps at ss_cold is therefore not reachable within pdc at tt by sizing the last stage, and rows
+gate_rise and gate_fall stay in signoff/pending with 116.7 and 91.6 ps as the figures of the committed
+design.
