@@ -88,7 +88,7 @@ loadpull: extracted
 	$(PYTHON) tb/loadpull.py --drawn
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings:
+crossings: extracted
 	$(PYTHON) tb/crossings.py
 
 # GMSK record on the model fitted at tt, outside CI

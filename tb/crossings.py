@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tb/crossings.toml"
 RECORD = ROOT / "doc" / "crossings.rst"
-WORKERS = 2
+WORKERS = 3
 
 # each block's shortest bench
 BENCHES = [
@@ -23,7 +23,23 @@ BENCHES = [
     ("navec_rail", "rail"),
     ("every feedback loop", "stab"),
     ("whole circuit without RF", "idle"),
+    ("whole circuit, the driver's duty and gate edges", "pa"),
 ]
+
+# rows that the specification holds at one operating point only, and where a crossing leaves it
+AT_FULL_POWER = (lambda corner: corner.get("params", {}).get("vddpa", 1.8) == 1.8,
+                 "the specification holds it at VDDPA 1.8 V")
+AT_TYPICAL = (lambda corner: False, "the specification holds it at the typical corner")
+APPLIES = {
+    "pout": AT_FULL_POWER,
+    "pae": AT_FULL_POWER,
+    "h2": AT_FULL_POWER,
+    "pdc": AT_TYPICAL,
+    "pout_stretch": AT_TYPICAL,
+    "pae_stretch": AT_TYPICAL,
+    "rail_dropout": (lambda corner: corner["vdd"] <= 1.8,
+                     "the rail regulates above VDRV 1.8 V, and the row bounds its drop at or below it"),
+}
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
 READING = "Reading the misses"
 
@@ -54,6 +70,11 @@ def simulate(bench, corner):
         rows.append(("(bench)", "failed", reason.strip()))
     print(f"# crossings: {bench} at {corner} finished with code {result.returncode}", flush=True)
     return bench, corner, " ".join(command), rows
+
+
+def applies(row, corner):
+    rule = APPLIES.get(row)
+    return (True, "") if rule is None or rule[0](corner) else (False, rule[1])
 
 
 def commit():
@@ -101,12 +122,15 @@ def main():
         "written by reading each run's log, so check it against the new misses after each run.",
         "",
         "The corners cross the specification's ranges beyond the five sign-off corners.",
+        "A row that the specification holds at one operating point only (VDDPA 1.8 V, the typical corner, or",
+        "VDRV at or below 1.8 V for the rail's drop) is printed as n/a where a crossing leaves that point.",
         "",
     ]
     table(lines, ["Corner", "Process", "VDRV (V)", "Temp (C)", "Res and cap", "VDDPA (V)"], [
         [c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical"),
          f"{c.get('params', {}).get('vddpa', 1.8):g}"] for c in corners])
     missed = []
+    by_name = {corner["name"]: corner for corner in corners}
     for block, bench in BENCHES:
         lines += [f"{bench} ({block})", "-" * len(f"{bench} ({block})"), ""]
         body = []
@@ -114,8 +138,12 @@ def main():
             if name != bench:
                 continue
             for row, status, text in rows:
+                # print a row outside its operating point, but judge it not applicable there
+                held, reason = applies(row, by_name[corner])
+                if not held:
+                    status, text = "n/a", f"{text}; {reason}"
                 body.append([corner, row, status, text])
-                if status != "met":
+                if status not in ("met", "n/a"):
                     missed.append(f"{bench} at {corner}: {row} {status}, {text}")
         table(lines, ["Corner", "Row", "Status", "Figure and limit"], body)
     lines += ["Misses", "------", ""]
