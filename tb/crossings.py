@@ -106,6 +106,9 @@ def main():
     corners = crossing_corners()
     revision = commit()
     jobs = [(bench, corner["name"]) for _, bench in BENCHES for corner in corners]
+
+    # start the whole-circuit runs first, since they are the longest
+    jobs.sort(key=lambda job: job[0] != "pa")
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: simulate(*job), jobs))
 
