@@ -147,7 +147,7 @@ every failing item is on the pending list, signoff/pending, which `make test` pr
 | `make layout-png` | Redraws doc/navec_core.png from that GDS |
 | `make run` | Simulates the whole circuit at tt with no mismatch samples, the pa, function and ctrl benches at once on one thread each, prints when each starts and finishes, and then prints their results table (441 s on commit 6747317). It exits 1 when a row misses, which at tt includes gate_rise and gate_fall. The corners, the mismatch samples, the stress sequences and the block benches are left to `make test` |
 | `make test` | Runs the tests of the measurement code and the merge, draws and extracts the core, then runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
-| `make crossings` | Runs each block's shortest bench at the crossings of the ranges in tb/crossings.toml and writes doc/crossings.rst (outside CI) |
+| `make crossings` | Runs each block's shortest bench, and the pa bench for the duty and gate edges, at the crossings of the ranges in tb/crossings.toml and writes doc/crossings.rst (outside CI) |
 | `make record` | Runs every bench of both configurations at each corner that its rows are judged at, with the configuration's mismatch samples, three runs at once on one thread each, and appends each run's CPU time to build/record/runs.csv (431 CPU-minutes for 70 runs, outside CI; the runs table of doc/datasheet.rst gives each) |
 | `make datasheet` | Writes the generated tables and plots of doc/datasheet.rst from that record, with no simulation |
 | `make loadpull` | Sweeps the load, Cp and the duty of the switch core's schematic at tt and writes doc/loadpull.rst and doc/loadpull.png (about 25 minutes on 3 threads), then sweeps the load and the duty of the drawn core's extracted netlist and writes doc/loadpull_drawn.rst (about 10 minutes on 2 threads) |
