@@ -114,8 +114,8 @@ on f4ebdaa gave the transistors' Pout of the earlier model runs on commit 5fb667
 within 0.001 dB.
 
 A row reads "not run" where the record holds no run of its bench at that corner. gate_rise and
-gate_fall miss and stand in signoff/pending with their three recorded attempts ("Gate edges on the
-drawn core"). The two stretch rows miss at tt and gate nothing.
+gate_fall miss and stand in signoff/pending as out of reach, with three recorded attempts on the
+present core and the analysis in "Gate edges on the drawn core". The two stretch rows miss at tt and gate nothing.
 
 .. include:: datasheet_rows.rst
 
@@ -189,7 +189,7 @@ output power, at least 16.31 dBm at ss_cold, and the five resistances of its geo
 the rebuilt views and the goals do not apply. Its notes say that antenna rules are not run, that
 density rules run only on cells that ask for them, and that mismatch is not simulated on the core.
 
-``signoff run signoff/navec.toml --release`` was not run, since it is the whole run of about 50
+``signoff run signoff/navec.toml --release`` was not run, since it is the whole run of about 75
 minutes, so its verdict is not known. The plain ``signoff run`` that CI makes ends SIGNOFF OPEN
-while gate_rise and gate_fall miss. Both stand in signoff/pending with their recorded attempts, so
-a release check would find them open.
+while gate_rise and gate_fall miss. Both carry an out_of_reach key with their three records, which
+``signoff help spec`` says may stand at a release.

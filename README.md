@@ -109,8 +109,16 @@ core's gate and current-path resistances, computed from its geometry, are within
 
 These rows miss and stand in signoff/pending:
 
-- gate_rise and gate_fall at ss_cold (116.7 and 91.6 ps against 60 ps). Seven attempts are
-  recorded in "Gate edges on the drawn core", and each broke pdc, the duty or PAE at ff_hot.
+- gate_rise and gate_fall at ss_cold (116.7 and 91.6 ps against 60 ps). Within pdc at tt they are
+  out of reach. Three attempts on the present core ("Gate edges, attempt 8", "9" and "10") and seven
+  on earlier cores are recorded, with the analysis in "Gate edges on the drawn core", section
+  "Attempts on the 2160 um core". Both rows name the three records in their out_of_reach key.
+
+One crossing case is listed there too. At VDDPA 0.6 V, M2 and the drain wiring are 0.964 of Cp at
+x_ff_hot_low against 0.9 (row stack_coss), because M2 conducts with its drain below VCAS less its
+threshold. A narrower M2 with larger MIM units meets it, but costs about 2 points of PAE at tt on
+the present load, so the core keeps its sizes (see "M2's share of Cp at VDDPA 0.6 V" and "Crossing
+runs").
 
 The trim loop's own offset moves the duty by -0.00583 to +0.00370 over 30 samples at ss_cold
 against 0.008 (row duty_trim_mismatch, trimpair bench on commit f4ebdaa), since the loop's 9/16
@@ -173,10 +181,11 @@ are in "Class-E model", and its GMSK record in "GMSK record".
 
 `signoff run signoff/navec_core.toml --release` ends SIGNOFF PASS (commit 1b8f673): the core's
 DRC, LVS, extraction, its row at every corner and its layout fault. `signoff run
-signoff/navec.toml --release` was not run on its own, since it is the whole run of about 50
+signoff/navec.toml --release` was not run on its own, since it is the whole run of about 75
 minutes, so its verdict is not known. The plain run in CI ends SIGNOFF OPEN because gate_rise and
-gate_fall miss. Both stand in signoff/pending with their recorded attempts and no out_of_reach key,
-since signoff takes that key as the paths of record files, so a release check would find them open.
+gate_fall miss. Both carry an out_of_reach key with their three records, and `signoff help spec`
+says that such a row may stand at a release. The crossing case in signoff/pending is the project's
+own key, not a row of the configuration.
 
 navec has no clocked logic, so the logic checks, the logic bench and the logic fault of the
 specification do not apply to it.
