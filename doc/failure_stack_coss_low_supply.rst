@@ -19,8 +19,8 @@ drain sees M2's whole gate capacitance to VCAS and the S2 node behind it. Cp gro
 tt and 1.8 V to 15.09 pF at x_ff_hot_low and 0.6 V, of which the MIM pair is 0.54 pF. The
 fraction is set by M2's gate area, not by its drain junction.
 
-Fitted to two widths, the drain capacitance at x_ff_hot_low is about 1.5 pF plus 12.9 pF times
-M2's width relative to 6400 um, and at tt and 1.8 V about 1.3 pF plus 2.7 pF times the same ratio.
+Fitted to two widths, M2 and the wiring read about 1.7 pF plus 12.9 pF times M2's width over
+6400 um at x_ff_hot_low, and about 1.3 pF plus 2.7 pF times the same ratio at tt and 1.8 V.
 A narrower M2 with a larger MIM pair therefore meets the row, but only by making Cp at full power
 larger, because the MIM pair must reach about a ninth of the drain's capacitance at 0.6 V.
 
