@@ -1,6 +1,6 @@
 * navec switch core
 
-.subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=20
+.subckt navec_core DIN RFOUT VCAS VDRVI VSS lmim=40
 
 * last driver stage, taper 3.5 from the driver; p 760 um and n 260 um keep G1's duty within 0.40 to 0.45
 * with M1 at 2160 um, at the cost of slower edges at M1 (87 ps falling at ff_hot against 60 ps of budget)
@@ -16,12 +16,12 @@ XM1 S2 G1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2160 nf=432
 + ad=702 as=728 pd=2440.8 ps=2531.2
 
 * M2, thick-oxide cascode: output capacitance 2.6 pF of Cp; its knee sits at the switch peak at ss_hot
-XM2 RFOUT VCAS S2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6400 nf=640
-+ ad=928 as=930.9 pd=6586 ps=6606
+XM2 RFOUT VCAS S2 VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5280 nf=528
++ ad=765.6 as=768.5 pd=5433.1 ps=5453.7
 
 * Cp make-up: two MIMs in series, so that each sees about half the drain swing; lmim is set by the load-pull
-XCP1 RFOUT CPM sky130_fd_pr__cap_mim_m3_1 W=30 L={lmim}
-XCP2 CPM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L={lmim}
+XCP1 RFOUT CPM sky130_fd_pr__cap_mim_m3_1 W=40 L={lmim}
+XCP2 CPM VSS sky130_fd_pr__cap_mim_m3_1 W=40 L={lmim}
 
 * midpoint DC path, 10 kohm: 130 ns against the enable edges, 0.1% of Cp's reactance at f0
 XRCP CPM VSS VSS sky130_fd_pr__res_high_po_0p35 L=11.5

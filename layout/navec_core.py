@@ -13,9 +13,9 @@ DEVICES = {
     "XNL": dict(kind="nfet", width=260.0, length=0.15, fingers=26, columns=2, rows=1),
     "XPL": dict(kind="pfet", width=760.0, length=0.15, fingers=76, columns=2, rows=1),
     "XM1": dict(kind="nfet", width=2160.0, length=0.15, fingers=432, columns=8, rows=2),
-    "XM2": dict(kind="nfet_hv", width=6400.0, length=0.5, fingers=640, columns=8, rows=1),
+    "XM2": dict(kind="nfet_hv", width=5280.0, length=0.5, fingers=528, columns=8, rows=1),
 }
-MIM_W, MIM_L = 30.0, 20.0
+MIM_W, MIM_L = 40.0, 40.0
 RES_W, RES_L = 0.35, 11.5
 
 # floorplan

@@ -23,8 +23,8 @@ Xdecap VDRV VDRV 0 navec_decap
 Xbias VCAS DRV_OK ENI ENB VDRV 0 navec_bias
 
 * M2's gate, the VCAS load
-XM2 0 VCAS 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6400 nf=640
-+ ad=928 as=930.9 pd=6586 ps=6606
+XM2 0 VCAS 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5280 nf=528
++ ad=765.6 as=768.5 pd=5433.1 ps=5453.7
 
 * other enable gates, about 1 pF on each of ENI and ENB
 XLNI 0 ENI 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=340 nf=4

@@ -30,11 +30,11 @@ Vdin3 din3 vdrv 0
 Vd3 drain3 0 {vddpa} ac 1
 Xoff din3 drain3 vcas vdrv 0 navec_core
 
-* the core's MIM pair alone (W 30 um, L 20 um each), to split out M2's share of Cp; what is left
+* the core's MIM pair alone (W 40 um, L 40 um each), to split out M2's share of Cp; what is left
 * counts M2 and the drain's wiring together
 Vm mim 0 {vddpa} ac 1
-Xc1 mim mid sky130_fd_pr__cap_mim_m3_1 W=30 L=20
-Xc2 mid 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=20
+Xc1 mim mid sky130_fd_pr__cap_mim_m3_1 W=40 L=40
+Xc2 mid 0 sky130_fd_pr__cap_mim_m3_1 W=40 L=40
 Rm mid 0 10k
 
 * Start the solver near the answer. With M1 off, S2 is held only by junction leakage, which is too
