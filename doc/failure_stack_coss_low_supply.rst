@@ -67,6 +67,100 @@ datasheet's record. Attempt 1 gave 17.11 dBm and 29.54% at tt and 17.21 dBm and 
 Every row of the pa bench other than the gate edges stays met in attempts 3 and 4, and pdc at tt
 falls slightly. The loss is the detuning of a larger Cp on the load that was chosen for 4.65 pF.
 
+Attempt 5
+---------
+
+Attempt 5 is attempt 4's core (M2 at 5280 um as 528 x 10 um fingers, 40 x 40 um MIM units, commit
+6630f3d) with the load moved to R = 10 ohm and X/R = -0.15, the best point of "Load-pull of the drawn
+core" on this core. The defaults of tb/board.sp become lfeed 0.5974 nH, lser 1.926 nH and cshunt
+2.154 pF (commit 8672d17). The figures below come from these commands on commit 8672d17, with
+OPENBLAS_NUM_THREADS=1 and OMP_NUM_THREADS=1, on the schematic blocks with the extracted core from
+``make``.
+
+.. code-block:: text
+
+   signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1
+   signoff sim tb/crossings.toml stack --corner C --samples 0 -j 1
+   signoff sim signoff/navec.toml pa --corner C --samples 0 -j 1
+   signoff sim tb/crossings.toml pa --corner C --samples 0 -j 1
+
+The stack bench gives these figures.
+
+================  =========  =========  ==========  ========  ========  =========
+Corner            Peak       isat       isat_ratio  M1 drop   Cp        coss_frac
+================  =========  =========  ==========  ========  ========  =========
+tt                192.1 mA   309.3 mA   1.611       0.0925 V  5.02 pF   0.6788
+ss_cold           177.6 mA   206.5 mA   1.163       0.0865 V  5.19 pF   0.6520
+ss_hot            153.8 mA   185.5 mA   1.206       0.0987 V  5.20 pF   0.6529
+ff_hot            205.3 mA   388.6 mA   1.892       0.1146 V  4.88 pF   0.7075
+x_ff_hot_low      47.8 mA    236.6 mA   4.953       0.0287 V  13.69 pF  0.8957
+x_ss_cold_lowpa   40.0 mA    206.5 mA   5.156       0.0186 V  8.30 pF   0.7825
+================  =========  =========  ==========  ========  ========  =========
+
+==========  ======  =======  ======  ======  ============  ===============
+Row         tt      ss_cold  ss_hot  ff_hot  x_ff_hot_low  x_ss_cold_lowpa
+==========  ======  =======  ======  ======  ============  ===============
+stack_isat  met     missed   missed  met     met           met
+stack_coss  met     met      met     met     met           met
+stack_drop  met     met      met     missed  met           met
+==========  ======  =======  ======  ======  ============  ===============
+
+The pa bench gives these figures.
+
+================  =========  ======  ========  =========  ==========  ======
+Corner            Pout       PAE     pdc       H2         Drain peak  Duty
+================  =========  ======  ========  =========  ==========  ======
+tt                17.83 dBm  32.31%  168.4 mW  -35.5 dBc  4.54 V      0.4272
+ff_hot            17.84 dBm  30.10%  180.9 mW  -35.1 dBc  4.59 V      0.4202
+ss_cold           16.97 dBm  31.72%  137.1 mW  -36.7 dBc  4.23 V      0.4389
+ss_hot            16.29 dBm  26.67%  136.0 mW  -37.7 dBc  4.01 V      0.4339
+ff_cold           18.42 dBm  34.56%  182.8 mW  -34.4 dBc  4.83 V      0.4238
+x_ss_hot_highdrv  17.42 dBm  28.56%  171.2 mW  -37.0 dBc  4.32 V      0.4381
+================  =========  ======  ========  =========  ==========  ======
+
+==============  ======  ======  =======  ======  =======  ================
+Row             tt      ff_hot  ss_cold  ss_hot  ff_cold  x_ss_hot_highdrv
+==============  ======  ======  =======  ======  =======  ================
+pout            met     met     met      met     met      met
+pae             met     met     met      met     met      met
+h2              met     met     met      met     met      met
+pdc             met     missed  met      met     missed   missed
+pout_stretch    missed  missed  missed   missed  met      missed
+pae_stretch     missed  missed  missed   missed  missed   missed
+duty            met     met     met      met     met      met
+gate_rise       missed  missed  missed   missed  missed   missed
+gate_fall       missed  missed  missed   missed  met      missed
+vcas_ripple     met     met     met      met     met      met
+duty_trim_room  met     met     met      met     met      met
+==============  ======  ======  =======  ======  =======  ================
+
+The row tables read as signoff prints them. Rows pdc, pout_stretch and pae_stretch are held at tt
+only, so their verdicts at the other corners come from ``--corner`` and judge nothing. Each pa run
+took 352 to 378 s of CPU and each stack run 18 to 21 s, as the operating system counts them.
+
+Row stack_coss is now met everywhere, at 0.8957 at x_ff_hot_low and 0.7825 at x_ss_cold_lowpa. PAE
+rises by 1.5 points at tt and 2.2 points at ff_hot against the committed core, falls by 1.2 points
+at ss_cold, and reads 28.56% at x_ss_hot_highdrv against 27.11%. Rows pout, pae, h2, duty,
+vcas_ripple and duty_trim_room are met at every corner run, and pdc at tt is 168.4 mW against
+170 mW. Rows gate_rise and gate_fall miss as on the committed core, except gate_fall at ff_cold
+(59.48 ps against 60 ps).
+
+Not every row of the stack bench stays met. Row stack_isat misses at ss_cold (1.163) and ss_hot
+(1.206) against 1.3, and stack_drop misses at ff_hot (0.1146 V) against 0.1 V. The lower load raises
+the switch's peak current. The same stack commands on commit 6630f3d, whose merged core netlist is
+the same but whose load is the 16 ohm one, give these figures.
+
+=======  ========  ==========  ========
+Corner   Peak      isat_ratio  M1 drop
+=======  ========  ==========  ========
+ss_cold  99.9 mA   2.068       0.0473 V
+ss_hot   73.8 mA   2.513       0.0457 V
+ff_hot   154.7 mA  2.511       0.0854 V
+=======  ========  ==========  ========
+
+M2's saturation current and Cp read the same on both loads, so the misses come from the load and
+not from the narrower M2.
+
 Decision
 --------
 
@@ -78,4 +172,5 @@ sign-off corners, and 3.8 points at ss_cold in attempt 3. The crossing x_ss_hot_
 5292adb), and the model rows are met at every corner. The case stays listed in
 signoff/pending under the crossings. To mend it without the PAE loss, redraw the core as in attempt 4
 and then move the load to the larger Cp with ``make loadpull``, since the Class-E load for a Cp 8%
-larger is about 8% lower in resistance. That redraw reruns every row.
+larger is about 8% lower in resistance. That redraw reruns every row. Attempt 5 meets stack_coss at 0.6 V this way but misses
+stack_isat at ss_cold and ss_hot and stack_drop at ff_hot (see "Attempt 5").
