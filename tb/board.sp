@@ -8,7 +8,7 @@
 
 * output network defaults are the load-pull's choice; the load-pull passes its own
 .subckt board RFIN RFOUT EN VDRV VSS RFSRC ENSRC VDRVSRC VDDPA OUT
-+ lfeed=0.5974n cser=10p lser=1.926n ltrap=2n ctrap=0.8327p cshunt=2.154p
++ lfeed=0.8364n cser=10p lser=2.077n ltrap=2n ctrap=0.8327p cshunt=1.507p
 
 * RF source, 50 ohm
 Rsrc RFSRC rfb 50

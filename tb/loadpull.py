@@ -30,7 +30,7 @@ WORKERS = int(os.environ.get("LOADPULL_WORKERS", "3"))
 OUT = os.path.join(ROOT, "build", "loadpull")
 DRAWN = os.path.join(ROOT, "build", "extracted", "navec_core_merged.spice")
 # R and X/R of the point whose network is the default of tb/board.sp
-BOARD_POINT = (10, -0.15)
+BOARD_POINT = (14, -0.15)
 DRAWN_OUT = os.path.join(ROOT, "build", "loadpull_drawn")
 DOC = os.path.join(ROOT, "doc")
 LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
