@@ -67,6 +67,14 @@ datasheet's record. Attempt 1 gave 17.11 dBm and 29.54% at tt and 17.21 dBm and 
 Every row of the pa bench other than the gate edges stays met in attempts 3 and 4, and pdc at tt
 falls slightly. The loss is the detuning of a larger Cp on the load that was chosen for 4.65 pF.
 
+The switch has room for a lower load. On the committed core the stack bench reads a peak switch
+current of 89.4 mA at ss_hot against M2's saturation current of 210 mA (row stack_isat, ratio 2.35
+against 1.3) and a drop across M1 of 55.7 mV (row stack_drop, against 0.1 V), and at ss_cold a
+ratio of 2.08 and a drop of 53.7 mV. Attempt 4 reads ratios of 2.51 at ss_hot and 2.07 at ss_cold,
+and drops of 45.7 mV and 47.3 mV, with Cp 5.20 pF and a fraction of 0.653 at 1.8 V. These figures
+come from ``signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1`` on commit 7c471a5
+and on attempt 4's scratch copy of it, on the extracted core.
+
 Decision
 --------
 
