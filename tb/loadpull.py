@@ -354,7 +354,8 @@ def report(start, rows, chosen, caps, path):
         f"PAE {chosen['pae_pct']:.1f}%, H2 {chosen['h2_dbc']:.1f} dBc and a drain peak of {chosen['vpk_v']:.2f} V.",
         f"There M2 supplies {chosen_cap['coss_pf']:.2f} pF of the {chosen_cap['cp_pf']:.2f} pF of Cp "
         f"({100 * chosen_cap['coss_frac']:.0f}%), and the MIM pair makes up the rest, so M2's output capacitance fits",
-        "inside Cp. The network values of this point are the defaults of tb/board.sp:",
+        "inside Cp. The network values of this point were the first defaults of tb/board.sp, which now holds",
+        "the drawn core's load (see \"Load-pull of the drawn core\"):",
         "",
         f"lfeed = {chosen['lfeed'] * 1e9:.3g} nH, cser = {chosen['cser'] * 1e12:.3g} pF, "
         f"lser = {chosen['lser'] * 1e9:.3g} nH, ltrap = {chosen['ltrap'] * 1e9:.3g} nH, "
