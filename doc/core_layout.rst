@@ -31,8 +31,8 @@ Device     Kit device          W (um)    L (um)  nf    Columns  Finger  Contact 
 XNL        nfet_01v8           260       0.15    26    2        10 um   1
 XPL        pfet_01v8           760       0.15    76    2        10 um   1
 M1         nfet_01v8           2160      0.15    432   8        5 um    2
-M2         nfet_g5v0d10v5      6400      0.5     640   8        10 um   1
-XCP1/2     cap_mim_m3_1        30        20                             equal units
+M2         nfet_g5v0d10v5      5280      0.5     528   8        10 um   1
+XCP1/2     cap_mim_m3_1        40        40                             equal units
 XRCP       res_high_po_0p35    0.35      11.5
 =========  ==================  ========  ======  ====  =======  ======  ============
 
@@ -41,7 +41,19 @@ contacts in each of M1's strips halve its contact resistance, at the cost of twi
 area on S2 and VSS. M1 is 2160 um wide (1800 um before), so that its drop at the peak current
 stays within 0.1 V with the wire resistance of its source and drain in series. The last stage is
 760/260 um (640/280 um before), which keeps G1's duty within 0.40 to 0.45 with the larger gate
-charge. doc/failure_core_resistance.rst records the versions that missed.
+charge. The versions that missed are recorded in "M1's drop with the drawn wire resistance".
+
+M2 is 5280 um with 40 x 40 um MIM units because of the bottom of the VDDPA range. At VDDPA 0.6 V
+the drain sits below VCAS less M2's threshold, so M2 conducts and the drain sees M2's gate
+capacitance as well as its junction. The 6400 um core with 30 x 20 um units put M2 and its wiring
+at 0.964 of Cp at the crossing x_ff_hot_low, against 0.9 for row stack_coss, on the extracted core
+of commit 7c471a5 with
+``signoff sim tb/crossings.toml stack --corner x_ff_hot_low --samples 0 -j 1``.
+A narrower M2 with larger MIM units meets the row, and the board load moved to 14 ohm (X/R -0.15)
+to suit the larger Cp. M2 cannot be much narrower, because the contacts to its diffusion set the
+RFOUT path's resistance, which is 44.9 mohm against a budget of 45 mohm at 5280 um. The attempts
+are recorded in "M2's share of Cp at VDDPA 0.6 V", and the crossing runs of this core in
+"Crossing runs".
 
 Ports
 -----
@@ -65,8 +77,9 @@ Pad landings
 
 The core has no bond pad of its own. The level above brings VSS from the downbonds and RFOUT
 from its bond pads (four bondwires in the board model) on met5, and lands on the core's met4 buses only at the met5 landings
-that the script draws. Each landing is 11.4 um wide, spans the full height of its bus, and holds
-a via4 field (28 cuts on the ground bus, 35 on the RFOUT bus). The level above must join every
+that the script draws. Each landing spans the full height of its bus and holds a via4 field.
+Those at the transistor columns are 11.4 um wide (28 cuts on the ground bus, 35 on the RFOUT bus),
+and those at the MIM pair are 38.4 um wide (96 and 120 cuts). The level above must join every
 landing, because the resistance rows count the buses only up to them.
 
 =========  =========  ===========================================================
@@ -77,7 +90,7 @@ RFOUT      9          one over each of M2's 8 columns, one over XCP1
 =========  =========  ===========================================================
 
 Each switch column's current thus leaves the bus within its own 13 um pitch. The ground bus is
-175.8 um long and 6.7 um tall (about 26 squares of met4, 1.2 ohm end to end), so a single pad at
+184.0 um long and 6.7 um tall (about 27 squares of met4, 1.3 ohm end to end), so a single pad at
 one end would have added a large share of that to M1's source. Only M1's source and M2's drain
 are counted to the landings. The last stage's ground current and Cp's current reach the same bus
 but are not counted. The met5 of the level above, from the landings to the pads, is not drawn and
@@ -103,16 +116,17 @@ parts:
 The S2 plate between M1 and M2 is counted half on each side. The bench ``resistance`` prints the
 figures, and the configuration's own rows hold them to the budgets below. The reference column
 is the case that the first circuit's review simulated, which took PAE at ss_hot from 25.35% to
-23.87%. The drawn figures come from ``python3 layout/navec_core.py --report`` on commit 9e7afd4.
+23.87%. The drawn figures come from ``python3 layout/navec_core.py --report`` on commit bcf13b6,
+computed from the drawn geometry.
 
 =========================  ==========  ==========  ===========  =========================================
 Figure                     Drawn       Budget      Reference    Largest parts
 =========================  ==========  ==========  ===========  =========================================
 M1 gate                    584 mohm    700 mohm    2000 mohm    fingers 358, G1 buses 194
-M2 gate                    393 mohm    450 mohm    500 mohm     VCAS buses 194, fingers 135
+M2 gate                    433 mohm    450 mohm    500 mohm     VCAS buses 194, fingers 164
 VSS to M1's source         55.1 mohm   70 mohm     50 mohm      contacts 31.8, stripes 10.8, lead 3.4, landing 3.3
-S2, M1 drain to M2 source  94.7 mohm   110 mohm    50 mohm      contacts 53.8, stripes 23.6, leads 7.4
-M2's drain to RFOUT        41.6 mohm   45 mohm     50 mohm      contacts 21.4, stripes 12.2, landing 3.4
+S2, M1 drain to M2 source  97.7 mohm   110 mohm    50 mohm      contacts 58.1, stripes 21.4, leads 7.4
+M2's drain to RFOUT        44.9 mohm   45 mohm     50 mohm      contacts 26.0, stripes 10.0, landing 3.4
 =========================  ==========  ==========  ===========  =========================================
 
 The G1 strap on met4 from the last stage's drains to M1's gate grid is not counted, because it is
@@ -128,6 +142,7 @@ an inner node. The extracted capacitance stays on the bus or plate net, and the 
 VSS. ``make`` writes the script's report to build/extracted/navec_core_resistance.txt and merges
 with it, so that the merged netlist is remade whenever layout/navec_core.py changes. The merge
 fails on a report that is missing, lacks a figure or has a line that is not ``name = number``.
+The values below are those that ``make extracted`` wrote on commit bcf13b6.
 
 ==========  ============  ============  ========================  =========
 Resistor    Outer net     Inner net     Figure of the report      Value
@@ -135,9 +150,9 @@ Resistor    Outer net     Inner net     Figure of the report      Value
 Rg1_m1      g1            g1_m1         m1_gate_mohm              584 mohm
 Rvss_m1     VSS           vss_m1        vss_path_mohm             55.1 mohm
 Rs2_m1      s2            s2_m1         m1_drain_mohm             53.8 mohm
-Rvcas_m2    VCAS          vcas_m2       m2_gate_mohm              393 mohm
-Rs2_m2      s2            s2_m2         m2_source_mohm            40.9 mohm
-Rrfout_m2   RFOUT         rfout_m2      rfout_path_mohm           41.6 mohm
+Rvcas_m2    VCAS          vcas_m2       m2_gate_mohm              433 mohm
+Rs2_m2      s2            s2_m2         m2_source_mohm            43.9 mohm
+Rrfout_m2   RFOUT         rfout_m2      rfout_path_mohm           44.9 mohm
 ==========  ============  ============  ========================  =========
 
 G1 and S2 keep their names on the driver's side and on the plate, so benches that read
@@ -150,50 +165,51 @@ Results
 -------
 
 Every figure below comes from the extracted core with its resistance in series, on commit
-9e7afd4. ``signoff run signoff/navec_core.toml -j 1`` (1 min 48 s) gave SIGNOFF PASS: DRC (the
-kit's KLayout deck and Magic's full rules), LVS, the capacitance extraction, every row at every
-corner and the layout fault tests/faults/short_end_cap.patch. The layout is 175.8 x 131.7 um
-(23,160 um2), and Magic finds 4,252 fF of wiring capacitance.
+bcf13b6. ``signoff run signoff/navec_core.toml -j 1`` (1 min 19 s of wall time) gave SIGNOFF
+PASS: DRC (the kit's KLayout deck and Magic's full rules), LVS, the capacitance extraction, every
+row at every corner and the layout fault tests/faults/short_end_cap.patch. The layout is 185.8 x
+120.7 um (22,422 um2), and Magic finds 4,064 fF of wiring capacitance.
 
 The core bench (tb/core.sp) drives DIN with 40 ps edges, low for 43% of each period, through
 32 ohm. VCAS comes from 0.97 VDRV through the divider's upper leg and 56 MIM units, VDRV through
-the board's bondwire and navec_decap, and RFOUT drives the network of tb/board.sp. The figure is
-the fundamental over the last 20 periods of 25 ns. The second column is the 1800 um core without
-resistance, from the same command on 2026-12-23. The row core_pout (at least 15 dBm) is met at
-every corner, worst 16.31 dBm at ss_cold.
+the board's bondwire and navec_decap, and RFOUT drives the network of tb/board.sp (14 ohm, X/R
+-0.15). The figure is the fundamental over the last 20 periods of 25 ns. The second column is the
+6400 um core with its resistance, from the same command on commit 9e7afd4, whose board network was
+set for 16 ohm. The row core_pout (at least 15 dBm) is met at every corner, worst 16.14 dBm at
+ss_cold, which is 0.17 dB below the 6400 um core.
 
-=========  =========================  ======================
-Corner     core.pout_dbm, extracted   Before (1800 um, no R)
-=========  =========================  ======================
-tt         17.55 dBm                  17.52 dBm
-ss_hot     16.58 dBm                  16.53 dBm
-ss_cold    16.31 dBm                  16.33 dBm
-ff_hot     17.88 dBm                  17.83 dBm
-ff_cold    18.07 dBm                  18.08 dBm
-=========  =========================  ======================
+=========  =========================  =========================
+Corner     core.pout_dbm, extracted   Before (6400 um, 9e7afd4)
+=========  =========================  =========================
+tt         17.44 dBm                  17.55 dBm
+ss_hot     16.31 dBm                  16.58 dBm
+ss_cold    16.14 dBm                  16.31 dBm
+ff_hot     17.81 dBm                  17.88 dBm
+ff_cold    18.07 dBm                  18.07 dBm
+=========  =========================  =========================
 
-The stack bench (``signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1`` on commit
-4f7907d, whose core is that of 9e7afd4) gives the following. Its search of DIN's low time steps by
-the secant since commit 2708ec9, so it settles at ss_cold too (see "Switch peak current in the
-stack bench").
+The stack bench gives the following on commit bcf13b6, from
+``signoff sim signoff/navec.toml stack --corner C --samples 0 -j 1 --out build/stack_C``.
+Its search of DIN's low time steps by the secant since commit 2708ec9, so it settles at ss_cold
+too (see "Switch peak current in the stack bench").
 
 =========  ==========  ===========  ==========  ===========
 Corner     Peak (mA)   M1 drop (V)  isat ratio  Coss / Cp
 =========  ==========  ===========  ==========  ===========
-tt         134.0       0.0636       2.62        0.869
-ss_hot     89.4        0.0557       2.35        0.855
-ss_cold    112.9       0.0537       2.08        0.855
-ff_hot     157.7       0.0871       2.78        0.884
-ff_cold    172.9       0.0583       3.29        0.883
+tt         143.0       0.0680       2.16        0.679
+ss_hot     93.7        0.0585       1.98        0.653
+ss_cold    119.1       0.0568       1.73        0.652
+ff_hot     167.7       0.0928       2.32        0.708
+ff_cold    183.4       0.0619       2.72        0.706
 =========  ==========  ===========  ==========  ===========
 
 The rows stack_drop (at most 0.1 V), stack_isat (at least 1.3) and stack_coss (at most 0.9) are
-met at every corner. The drop is closest to its limit at ff_hot, where the peak current is
-highest. ``signoff run signoff/navec_core.toml`` on the same commit gives SIGNOFF PASS, with
-core_pout 16.31 dBm at worst (ss_cold).
+met at every corner. The drop is closest to its limit at ff_hot (0.0928 V) and the isat ratio at
+ss_cold (1.73). On the 6400 um core and its 16 ohm load (the same command on commit 4f7907d) the
+peak was 134.0 mA at tt, the isat ratio 2.08 at worst and Coss / Cp 0.855 to 0.884.
 
 The whole circuit's figures on this core, with the thin-oxide blocks on navec_rail's VDRVI, are
-in the README's results table, each with its run.
+in the README's results table and the datasheet, each with its run.
 
 Current density
 ---------------
@@ -202,7 +218,9 @@ The script also computes the current density on each side of M1 and M2 (printed 
 ``--report``) for a switch current of 60 mA DC and a peak of 300 mA, and holds it against the
 kit's electromigration limits at Tj = 90 C from its technology LEF (DC average, and RMS for the
 peak, which the peak bounds from above). The current is taken as shared evenly between cuts, and
-between the stripes' layers by their conductance. The worst figures are these.
+between the stripes' layers by their conductance. The worst figures, from
+``python3 layout/navec_core.py --report`` on commit bcf13b6, are these. They are all M1's, which
+this core shares with the 6400 um one.
 
 ===========  =================  ============  =================  ===========
 Layer        At 60 mA DC        DC limit      At 300 mA peak     RMS limit
@@ -222,16 +240,16 @@ networks are not computed.
 Merged netlist
 --------------
 
-Magic's netlist has every finger as its own device (1,174 of them), and the core bench takes
-about 5 minutes a corner on it. layout/merge_extracted.py reads build/extracted/navec_core.spice
-and writes build/extracted/navec_core_merged.spice, in which each set of exactly parallel fingers
-(same model, the same nets with drain and source in either order, the same sizes) is one finger
-with m equal to their count, and then adds the series resistors above. Capacitors and every other
-element are copied unchanged, and a line that the script cannot read stops it with its line
-number. The configuration names the merged netlist as the cell's ``extracted``, through the
-variable ``extracted``, so sign-off checks it against the schematic and against Magic's
-capacitance and simulates it. ``make`` extracts with ``-D extracted=``, which gives Magic's own
-netlist, and then merges.
+Magic's netlist has every finger as its own device (1,062 of them from ``make extracted`` on
+commit bcf13b6), and the core bench took about 5 minutes a corner on the 1800 um core's. layout/merge_extracted.py
+reads build/extracted/navec_core.spice and writes build/extracted/navec_core_merged.spice, in which
+each set of exactly parallel fingers (same model, the same nets with drain and source in either
+order, the same sizes) is one finger with m equal to their count, and then adds the series
+resistors above. Capacitors and every other element are copied unchanged, and a line that the
+script cannot read stops it with its line number. The configuration names the merged netlist as
+the cell's ``extracted``, through the variable ``extracted``, so sign-off checks it against the
+schematic and against Magic's capacitance and simulates it. ``make`` extracts with
+``-D extracted=``, which gives Magic's own netlist, and then merges.
 
 The fingers are merged with m rather than with summed nf, because the kit's body resistors do
 not scale with nf (see the note on the body resistance of merged fingers). On the 1800 um core

@@ -38,7 +38,7 @@ navec_core configuration (M2's gate 450 mohm, S2 path 110 mohm, RFOUT path 45 mo
 #   M2 and MIM pair (each)           Cp at tt    stack_coss      Resistance (mohm)             Result
                                                  x_ff_hot_low
 ==  ===============================  ==========  ==============  ============================  =================
-0   6400 um (640 x 10 um), 30x20 um  4.65 pF     0.964           393 gate, 95 S2, 41.6 RFOUT   committed core
+0   6400 um (640 x 10 um), 30x20 um  4.65 pF     0.964           393 gate, 95 S2, 41.6 RFOUT   former core
 1   4480 um (448 x 10 um), 40x40 um  4.83 pF     0.882           474 gate, 101 S2, 48.9 RFOUT  gate and RFOUT
                                                                                                budgets missed
 2   4480 um (640 x 7 um), 40x40 um   not run     not run         352 gate, 113 S2, 58.7 RFOUT  S2 and RFOUT
@@ -49,7 +49,7 @@ navec_core configuration (M2's gate 450 mohm, S2 path 110 mohm, RFOUT path 45 mo
                                                                                                lower at tt
 ==  ===============================  ==========  ==============  ============================  =================
 
-Attempt 1 was simulated on the committed core's merged netlist with M2's multiplier and the MIM
+Attempt 1 was simulated on the 6400 um core's merged netlist with M2's multiplier and the MIM
 units edited, so its wiring is that of the 6400 um core. The contacts to M2's diffusion set the
 path resistances, and their number follows M2's width, so no finger shape holds the RFOUT path
 within 45 mohm below about 5200 um (attempt 2 shortened the fingers and lost the stripes' width).
@@ -67,7 +67,7 @@ datasheet's record. Attempt 1 gave 17.11 dBm and 29.54% at tt and 17.21 dBm and 
 Every row of the pa bench other than the gate edges stays met in attempts 3 and 4, and pdc at tt
 falls slightly. The loss is the detuning of a larger Cp on the load that was chosen for 4.65 pF.
 
-The switch has room for a lower load. On the committed core the stack bench reads a peak switch
+The switch has room for a lower load. On the 6400 um core the stack bench reads a peak switch
 current of 89.4 mA at ss_hot against M2's saturation current of 210 mA (row stack_isat, ratio 2.35
 against 1.3) and a drop across M1 of 55.7 mV (row stack_drop, against 0.1 V), and at ss_cold a
 ratio of 2.08 and a drop of 53.7 mV. Attempt 4 reads ratios of 2.51 at ss_hot and 2.07 at ss_cold,
@@ -147,10 +147,10 @@ only, so their verdicts at the other corners come from ``--corner`` and judge no
 took 352 to 378 s of CPU and each stack run 18 to 21 s, as the operating system counts them.
 
 Row stack_coss is now met everywhere, at 0.8957 at x_ff_hot_low and 0.7825 at x_ss_cold_lowpa. PAE
-rises by 1.5 points at tt and 2.2 points at ff_hot against the committed core, falls by 1.2 points
+rises by 1.5 points at tt and 2.2 points at ff_hot against the 6400 um core, falls by 1.2 points
 at ss_cold, and reads 28.56% at x_ss_hot_highdrv against 27.11%. Rows pout, pae, h2, duty,
 vcas_ripple and duty_trim_room are met at every corner run, and pdc at tt is 168.4 mW against
-170 mW. Rows gate_rise and gate_fall miss as on the committed core, except gate_fall at ff_cold
+170 mW. Rows gate_rise and gate_fall miss as on the 6400 um core, except gate_fall at ff_cold
 (59.48 ps against 60 ps).
 
 Not every row of the stack bench stays met. Row stack_isat misses at ss_cold (1.163) and ss_hot
@@ -169,16 +169,50 @@ ff_hot   154.7 mA  2.511       0.0854 V
 M2's saturation current and Cp read the same on both loads, so the misses come from the load and
 not from the narrower M2.
 
-Decision
---------
+Attempt 6
+---------
 
-The core keeps M2 at 6400 um and the 30 x 20 um MIM units. Meeting stack_coss at VDDPA 0.6 V costs
-about 2 points of PAE at full power at tt, 1 point at ff_hot, where PAE has the least margin of the
-sign-off corners, and 3.8 points at ss_cold in attempt 3. The crossing x_ss_hot_highdrv already reads
-27.11% (see "Crossing runs"). The low-supply case itself works. Pout follows the
-(VDD - Vk)^2 law within 0.144 dB at tt over the whole VDDPA range (ctrl bench at tt on commit
-5292adb), and the model rows are met at every corner. The case stays listed in
-signoff/pending under the crossings. To mend it without the PAE loss, redraw the core as in attempt 4
-and then move the load to the larger Cp with ``make loadpull``, since the Class-E load for a Cp 8%
-larger is about 8% lower in resistance. That redraw reruns every row. Attempt 5 meets stack_coss at 0.6 V this way but misses
-stack_isat at ss_cold and ss_hot and stack_drop at ff_hot (see "Attempt 5").
+Attempt 6 is the same core on a load between the two, R = 14 ohm and X/R = -0.15, where the
+switch's peak current falls back within M2's knee and M1's drop budget. The defaults of tb/board.sp
+become lfeed 0.8364 nH, lser 2.077 nH and cshunt 1.507 pF (commit b5d7a6a). The figures below come
+from the commands of attempt 5 on commit b5d7a6a, on the schematic blocks with the extracted core.
+
+================  =========  =========  ==========  ========  ========  =========
+Corner            Peak       isat       isat_ratio  M1 drop   Cp        coss_frac
+================  =========  =========  ==========  ========  ========  =========
+tt                143.0 mA   309.3 mA   2.162       0.0680 V  5.02 pF   0.6788
+ss_cold           119.1 mA   206.5 mA   1.734       0.0568 V  5.19 pF   0.6520
+ss_hot            93.7 mA    185.5 mA   1.979       0.0585 V  5.20 pF   0.6529
+ff_hot            167.7 mA   388.6 mA   2.317       0.0928 V  4.88 pF   0.7075
+ff_cold           183.4 mA   498.4 mA   2.717       0.0619 V  4.85 pF   0.7057
+x_ff_hot_low      43.5 mA    236.6 mA   5.443       0.0260 V  13.69 pF  0.8957
+x_ss_cold_lowpa   34.4 mA    206.5 mA   6.006       0.0159 V  8.30 pF   0.7825
+================  =========  =========  ==========  ========  ========  =========
+
+Rows stack_isat, stack_coss and stack_drop are met at every corner of this table.
+
+================  =========  ======  ========  =========  ==========  ======
+Corner            Pout       PAE     pdc       H2         Drain peak  Duty
+================  =========  ======  ========  =========  ==========  ======
+tt                17.38 dBm  30.58%  158.3 mW  -39.9 dBc  4.08 V      0.4268
+ff_hot            17.44 dBm  28.34%  173.6 mW  -38.6 dBc  4.14 V      0.4195
+ss_cold           16.52 dBm  31.61%  122.0 mW  -44.3 dBc  3.82 V      0.4375
+ss_hot            16.08 dBm  27.71%  123.4 mW  -46.0 dBc  3.70 V      0.4311
+ff_cold           17.97 dBm  32.12%  175.3 mW  -37.4 dBc  4.33 V      0.4232
+x_ss_hot_highdrv  17.05 dBm  26.56%  167.2 mW  -40.4 dBc  3.95 V      0.4381
+================  =========  ======  ========  =========  ==========  ======
+
+Rows pout, pae, h2, duty, vcas_ripple and duty_trim_room are met at every corner run, and pdc at
+tt is 158.3 mW against 170 mW. Against the 6400 um core, PAE moves by -0.3 points at tt, +0.5 at
+ff_hot, -1.3 at ss_cold and -1.7 at ss_hot, and the worst output power falls from 16.35 to
+16.08 dBm (ss_hot). The gate edges at ss_cold read 116.1 and 91.3 ps against 116.7 and 91.6 ps.
+
+Fix
+---
+
+The core is redrawn as attempt 6: M2 at 5280 um as 528 fingers of 10 um, 40 x 40 um MIM units, and
+the board load at 14 ohm and X/R -0.15. Every row was rerun on it, and the datasheet's record
+names each run. Row stack_coss is met at VDDPA 0.6 V at both low-supply crossings, at 0.896 at
+x_ff_hot_low, where its margin is least. Attempts 3 to 5 show the trade. A larger MIM pair detunes
+the 16 ohm load, and the 10 ohm load that suits the larger Cp raises the switch's peak beyond M2's
+knee at the slow corners and M1's drop budget at ff_hot.
