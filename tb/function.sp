@@ -9,6 +9,10 @@ Ven ensrc 0 pwl(0 0 20n 0 20.1n {vdd})
 Vdrv vdrvsrc 0 {vdd}
 Vpa vddpa 0 {vddpa}
 
+* Shunt every node by 1 Tohm. Without it the run at tt stops at EN's edge on a singular matrix at
+* the internal collector node of navec_rail's pnp pair.
+.option rshunt=1e12
+
 Xpa rfin rfout en vdrv vss navec
 Xboard rfin rfout en vdrv vss rfsrc ensrc vdrvsrc vddpa out board
 
