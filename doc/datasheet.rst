@@ -41,9 +41,9 @@ Temperature                 -40 to 85 C
 ==========================  ==============================================================
 
 Every figure of this datasheet is simulated with the board network of the benches: a feed
-inductor of 0.956 nH, four drain bondwires of 1 nH in parallel, a series resonator of 10 pF and
-2.12 nH, a trap at twice the carrier (2 nH and 0.833 pF to ground) and a 1.27 pF shunt capacitor at
-the 50 ohm load. Each of these parts has a Q of 20 at 1.95 GHz. If your network differs, the
+inductor of 0.836 nH, four drain bondwires of 1 nH in parallel, a series resonator of 10 pF and
+2.08 nH, a trap at twice the carrier (2 nH and 0.833 pF to ground) and a 1.51 pF shunt capacitor at
+the 50 ohm load. The network presents 14 ohm with X/R = -0.15 to the drain. Each of these parts has a Q of 20 at 1.95 GHz. If your network differs, the
 output power and PAE will differ too. The load-pull below shows how they move with the load.
 
 The corners are those of the specification's configuration. VDDPA is 1.8 V at every corner unless
@@ -65,15 +65,15 @@ Setting the output power
 You set the output power with VDDPA alone, and keep VDRV, EN and the RF input as they are. The
 output power follows a square law in the supply, (VDDPA - Vk)^2, since the switch's drain swings
 in proportion to VDDPA. VDDPA must never exceed 1.8 V, because M2's drain peaks at about 2.3
-times VDDPA (4.14 V at 1.8 V and tt) and the stress rows check every device's rating with VDDPA
+times VDDPA (4.08 V at 1.8 V and tt) and the stress rows check every device's rating with VDDPA
 at 1.8 V.
 
 The table below comes from the ctrl bench on transistors at tt, which steps VDDPA from 0.6 to
 1.8 V in 0.2 V steps of 40 ns with the RF running and reads each step's last ten periods. Over that
-range the output power spans 10.2 dB and stays within 0.14 dB of the fitted law, with Vk = 0.065 V
+range the output power spans 9.98 dB and stays within 0.14 dB of the fitted law, with Vk = 0.045 V
 (rows ctrl_span and ctrl_fit). PAE counts the VDRV power and the available input power, which stay
-nearly the same at every step, so PAE falls with the output power. At 0.6 V the output power (7.3 dBm) is below the 8 dBm available input, so PAE is negative
-there.
+nearly the same at every step, so PAE falls with the output power. At 0.6 V the output power
+(7.4 dBm) is below the 8 dBm available input, so PAE is negative there.
 
 .. include:: datasheet_supply.rst
 
@@ -96,22 +96,14 @@ limit. Source says what the figure was simulated on:
   "any".
 - "model" is the Python model of the Class-E stage.
 
-Run names the bench, the corner and the commit of the run in the record. The record was made in
-two parts.
-
-- Most runs were made on commits c053776 to f3c9c0a, which differ only in the datasheet's own
-  files, so they simulate the circuits, benches and configuration of commit c053776.
-- The trim loop's 9/16 reference was then drawn on wider poly units (commit f4ebdaa), and the trim
-  bench was given a longer window. The trim, trimpair and model runs at every corner, and the pa
-  run at ss_cold and the function run at tt, were made on commits f4ebdaa to 6747317, which
-  simulate the circuits and benches of f4ebdaa. "6747317+modified" marks runs that started while
-  the README and Makefile had uncommitted edits, which no bench reads.
-
-The wider reference keeps its ratio of 9/16, so it moves no figure without mismatch. The pa run at
-ss_cold and the function run at tt gave the same figures on both commits within the last printed
-digit (16.701 dBm, 32.909% and a duty of 0.4361 at ss_cold, 17.484 dBm at tt). The model bench
-on f4ebdaa gave the transistors' Pout of the earlier model runs on commit 5fb667f at every corner
-within 0.001 dB.
+Run names the bench, the corner and the commit of the run in the record. The record was made on
+2026-12-25 on the redrawn core (M2 at 5280 um, 40 x 40 um MIM units, the board load at 14 ohm), on
+commits bcf13b6 to e9bde8b. These differ in the documents, in a load-pull script's text and in the
+function bench alone, so every other bench simulates the circuits, benches and configuration of
+bcf13b6. The function runs at every corner were made again on b20e1c8 and e9bde8b, after the run
+at tt had stopped on a singular matrix at EN's edge, and that bench now shunts every node by
+1 Tohm (see "Function bench stopped at the enable edge"). No run of the record is marked
+"+modified".
 
 A row reads "not run" where the record holds no run of its bench at that corner. gate_rise and
 gate_fall miss and stand in signoff/pending as out of reach, with three recorded attempts on the
@@ -136,7 +128,7 @@ each sample. Simulated gives one simulation's transient length. It is the deck's
 the sum of its transients where a deck runs several (rail_ramp runs four, stack six), or the
 length that a command bench prints for its own transients (stress and trim). CPU s is the CPU
 time of the run and of every simulator it started, user and system together, from the operating
-system. Wall s is its elapsed time while up to three runs and other work shared the machine's
+system. Wall s is its elapsed time while up to six runs and other work shared the machine's
 eight cores, one simulator thread each. The stress bench runs two of its transients at once, so
 its CPU time exceeds its wall time. Rows missed counts the rows that missed at their own
 corners. A run moves every row of its bench to its corner, so signoff sim may exit 1 for a row that
@@ -158,15 +150,16 @@ Curves
 
    Drain (RFOUT) and gate (G1) against VSS over the last four periods at full power, VDDPA 1.8 V,
    drawn by doc/datasheet.py from the waveforms that the pa run at tt in the record saves
-   (schematic blocks with the extracted core). The drain peaks at 4.14 V, and G1's duty is 0.426.
+   (schematic blocks with the extracted core). The drain peaks at 4.08 V, and G1's duty is 0.427.
 
 .. figure:: loadpull.png
 
    Load-pull of the switch core, from ``make loadpull`` (tb/loadpull.py) on the schematic of
-   navec_core at tt on commit 1ddaff0, before M1 grew to 2160 um, and not from the record. The
-   sweep on the drawn core's extracted netlist is a table in "Load-pull of the drawn core"
-   (``python3 tb/loadpull.py --drawn`` on commit e3ac89f). It ran on the 1800 um core and was not
-   rerun on the 2160 um core.
+   navec_core at tt on commit 1ddaff0, before M1 grew to 2160 um and M2 was redrawn, and not from
+   the record. The sweep on the present core's extracted netlist is a table in "Load-pull of the
+   drawn core" (``python3 tb/loadpull.py --drawn`` on commit b5d7a6a). Its best point in the duty
+   window is 10 ohm, and the board keeps 14 ohm (17.60 dBm and 30.8% there), since 10 ohm raises
+   the switch's peak current beyond M2's knee at the slow corners.
 
 .. figure:: navec_core.png
 
@@ -183,9 +176,9 @@ Curves
 What signoff says
 -----------------
 
-``signoff run signoff/navec_core.toml --release`` on commits 9836d91 and 1b8f673 gives SIGNOFF
-PASS for the drawn core. DRC, LVS, extraction, the lock, the planted layout fault and the core's rows pass (its
-output power, at least 16.31 dBm at ss_cold, and the five resistances of its geometry), and LEF,
+``signoff run signoff/navec_core.toml --release`` on commit e9bde8b gives SIGNOFF PASS for the
+redrawn core. DRC, LVS, extraction, the lock, the planted layout fault and the core's rows pass (its
+output power, at least 16.14 dBm at ss_cold, and the five resistances of its geometry), and LEF,
 the rebuilt views and the goals do not apply. Its notes say that antenna rules are not run, that
 density rules run only on cells that ask for them, and that mismatch is not simulated on the core.
 

@@ -242,7 +242,7 @@ otherwise.
      - Every bench reads a gate or a drain against VSS or the device's own source, with
        thresholds as fractions of VDRVI less VSS. The duty and the gate edges are read by the pa
        bench over its last eight periods, where VCAS has settled. The gate-edge attempts are
-       recorded anew against these figures (see "Gate edges on the drawn core"). The duty trim now senses a replica of the last stage, and the duty stays within 0.419 to 0.436 at every corner. The edges at ss_cold are 116.7 and 91.6 ps, so rows gate_rise and gate_fall stay in signoff/pending.
+       recorded anew against these figures (see "Gate edges on the drawn core"). The duty trim now senses a replica of the last stage, and the duty stays within 0.420 to 0.437 at every corner on the redrawn core. The edges at ss_cold are 116.1 and 91.3 ps, so rows gate_rise and gate_fall stay in signoff/pending as out of reach.
      - rows duty, gate_rise and gate_fall (pa bench), duty_trim_mismatch (trimpair bench)
    * - R7
      - serious

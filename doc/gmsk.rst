@@ -3,7 +3,7 @@ GMSK record
 
 This record shows the spectrum of a GMSK carrier at the output of the Class-E model while VDDPA
 ramps from 0.6 to 1.8 V, and in steady state at 1.8 V. You make it with ``make gmsk``, which runs
-outside CI in about 3.5 minutes on one thread, most of it in the model bench. It fits the model
+outside CI in about 4.5 minutes on one thread, most of it in the model bench. It fits the model
 at tt with this command, and then runs ``python3 model/gmsk.py`` on the model's supply sweep,
 which prints the table below and writes build/gmsk/gmsk.png. ::
 
@@ -12,8 +12,8 @@ which prints the table below and writes build/gmsk/gmsk.png. ::
 doc/gmsk.png is a copy of that picture.
 
 Every figure here comes from the model, fitted to the extracted core with the schematic blocks
-at tt, from ``make gmsk`` on commit 4587511. The model's Pout at VDDPA 1.8 V was 17.61 dBm in that
-run, 0.17 dB above the transistors.
+at tt, from ``make gmsk`` on commit 41cc9a9. The model's Pout at VDDPA 1.8 V was 17.50 dBm in that
+run, 0.12 dB above the transistors (17.38 dBm).
 
 Signal and supply
 -----------------
@@ -24,7 +24,7 @@ so each sample takes the steady state at its own VDDPA. The supply sweep (model_
 to 1.8 V in 0.1 V steps) gives the output power and the output phase at each supply, and a
 monotone cubic (Fritsch and Carlson) interpolates both. The output envelope is
 sqrt(2 x 50 ohm x Pout(VDDPA)) in amplitude, and the GMSK phase plus the phase of the sweep at
-that VDDPA in phase. Over the ramp the output rises by 10.4 dB and its phase turns by 27.5 deg.
+that VDDPA in phase. Over the ramp the output rises by 10.4 dB and its phase turns by 27.3 deg.
 
 =========================== ==========================================================
 Item                        Value
@@ -57,7 +57,7 @@ figures on the whole steady record less 64 symbols at each end. At each offset t
 two sides is reported.
 
 The mask is that of "Radio transmission and reception" (3GPP TS 45.005), section 4.2.1, for GMSK
-from a mobile station, in the table's lowest power row, which covers 17.6 dBm. It stands at
+from a mobile station, in the table's lowest power row, which covers 17.5 dBm. It stands at
 +0.5 dB out to 100 kHz, -30 dB at 200 kHz, -33 dB at 250 kHz and -60 dB from 400 to 1200 kHz,
 with straight lines between. These levels were written from that table as it is usually quoted,
 and were not checked against the standard's own text, which was not at hand. It is drawn for
@@ -72,8 +72,8 @@ Results
 Offset           During the ramp   Steady at 1.8 V   Mask
 ================ ================= ================= =========
 200 kHz          -34.9 dB          -35.8 dB          -30 dB
-400 kHz          -70.9 dB          -71.4 dB          -60 dB
-600 kHz          -99.3 dB          -110.6 dB         -60 dB
+400 kHz          -71.0 dB          -71.4 dB          -60 dB
+600 kHz          -99.4 dB          -110.6 dB         -60 dB
 ================ ================= ================= =========
 
 .. image:: gmsk.png
@@ -84,9 +84,9 @@ first ramp cycle, with the gate shaded.
 
 In steady state the model has a fixed supply and no memory, and GMSK has a constant envelope,
 so the steady figures are those of the modulation itself. At 600 kHz the steady reading is set by
-the filter's own skirt on the main lobe (a pure carrier reads -118.9 dB there). The ramp adds
-0.9 dB at 200 kHz, 0.5 dB at 400 kHz and 11.3 dB at 600 kHz, and every figure stays at least
-4.9 dB below the mask.
+the filter's own skirt on the main lobe (a pure carrier reads -118.9 dB there). Taken from the
+unrounded readings, the ramp adds 0.8 dB at 200 kHz, 0.5 dB at 400 kHz and 11.2 dB at 600 kHz,
+and every figure stays at least 4.9 dB below the mask.
 
 Ramp length
 -----------
@@ -97,10 +97,10 @@ same sweep and commit with N = 1, 2 and 4 (steady figures as above).
 ============ ============ ============ ============
 Ramp         200 kHz      400 kHz      600 kHz
 ============ ============ ============ ============
-1 symbol     -21.7 dB     -40.2 dB     -56.1 dB
-2 symbols    -25.8 dB     -58.9 dB     -71.7 dB
-4 symbols    -31.8 dB     -69.1 dB     -86.1 dB
-8 symbols    -34.9 dB     -70.9 dB     -99.3 dB
+1 symbol     -21.9 dB     -40.6 dB     -55.8 dB
+2 symbols    -26.0 dB     -58.8 dB     -71.9 dB
+4 symbols    -31.9 dB     -69.2 dB     -86.3 dB
+8 symbols    -34.9 dB     -71.0 dB     -99.4 dB
 ============ ============ ============ ============
 
 A ramp of 2 symbols (7.4 us) breaks the mask at 200 and 400 kHz, and a ramp of 1 symbol breaks

@@ -35,7 +35,7 @@ Newton steps solve for the samples. Each supply of a sweep starts from the last 
 
 Supply ripple enters as AM and PM. The bench steps VDDPA by 20 mV about 1.79 V and gives the
 change of the output's amplitude in dB/V and of its phase in deg/V. A ripple of amplitude a then
-puts each sideband at |m/2 + j b/2| of the carrier, with m the AM index and b the PM index in
+puts each sideband at the magnitude of m/2 + j b/2 of the carrier, with m the AM index and b the PM index in
 radians, which the bench prints for a 10 mV ripple.
 
 Where each parameter comes from
@@ -67,46 +67,53 @@ Results
 -------
 
 These figures come from `signoff sim signoff/navec.toml model --corner C --samples 0 -j 1` at
-each corner on commit 5fb667f (the model's code as merged). The model is fitted to the extracted
-core with the schematic blocks. The transistors' column is the whole circuit at VDDPA 1.8 V in the
-same run, and it matches the pa bench's Pout (17.48 dBm at tt, 16.35 dBm at ss_hot). The
-datasheet's record reran the bench at every corner on commit f4ebdaa, whose trim reference is
-drawn on wider units, and every figure of this table came out the same within 0.001.
+each corner, run by ``make record`` for the datasheet. All five runs are on commit e9bde8b with
+no "+modified" mark. That commit differs from 41cc9a9, the redrawn core with the board load at
+14 ohm, only in documents and in the function bench's deck (tb/function.sp), and ``make gmsk`` on
+41cc9a9 gave the same figures at tt to the last digit printed. The model is fitted to the
+extracted core with the schematic blocks. The transistors' column is the whole circuit at VDDPA
+1.8 V in the same run, and it matches the pa bench's Pout in the same record (17.38 dBm at tt on
+commit bcf13b6, 16.075 dBm at ss_hot on commit 7c73b23, neither of which differs from e9bde8b in
+the circuit or in the pa and model benches).
 
-======== ============ ========= ========== ========== ========= ======== ======== =========
-Corner   Transistors  Model     Pout error Span       Law error Vk       AM       PM
-======== ============ ========= ========== ========== ========= ======== ======== =========
-tt       17.480 dBm   17.622    0.142 dB   10.64 dB   0.161 dB  0.100 V  4.73     18.1
-ss_hot   16.347 dBm   16.709    0.362 dB   10.43 dB   0.246 dB  0.081 V  4.48     22.7
-ss_cold  16.701 dBm   17.035    0.333 dB   9.69 dB    0.172 dB  0.011 V  4.50     17.8
-ff_hot   17.487 dBm   17.585    0.098 dB   11.44 dB   0.134 dB  0.169 V  4.91     19.5
-ff_cold  17.970 dBm   18.015    0.045 dB   11.00 dB   0.132 dB  0.131 V  4.86     16.8
-======== ============ ========= ========== ========== ========= ======== ======== =========
+======== =========== ========= ========== ========== ========= ========= ====== ======
+Corner   Transistors Model     Pout error Span       Law error Vk        AM     PM
+======== =========== ========= ========== ========== ========= ========= ====== ======
+tt       17.38 dBm   17.50 dBm 0.1245 dB  10.36 dB   0.1575 dB 0.0755 V  4.69   16.7
+ss_hot   16.08 dBm   16.44 dBm 0.3661 dB  10.10 dB   0.2426 dB 0.0509 V  4.37   20.5
+ss_cold  16.52 dBm   16.83 dBm 0.3129 dB  9.51 dB    0.1627 dB -0.0068 V 4.41   15.8
+ff_hot   17.44 dBm   17.53 dBm 0.0848 dB  11.10 dB   0.1349 dB 0.1416 V  4.86   19.0
+ff_cold  17.97 dBm   17.99 dBm 0.0193 dB  10.73 dB   0.1193 dB 0.1085 V  4.84   15.9
+======== =========== ========= ========== ========== ========= ========= ====== ======
 
-AM is in dB/V and PM in deg/V near full power. The specification's rows hold the Pout error
-within 1 dB (model_pout), the span from 0.6 to 1.8 V at 8 dB or more (model_ctrl_span) and the
-law error within 1 dB (model_ctrl_fit). All three are met at every corner, and the Pout error
-is within 0.37 dB. A 10 mV ripple on VDDPA near full power puts spurs at -49.6 to -50.4 dBc.
+AM is in dB/V and PM in deg/V near full power. The Pout error, the law error and Vk are given
+to the four places that the bench prints. The specification's rows hold the Pout error within
+1 dB (model_pout), the span from 0.6 to 1.8 V at 8 dB or more (model_ctrl_span) and the law
+error within 1 dB (model_ctrl_fit). All three are met at every corner, and the Pout error is
+within 0.37 dB. A 10 mV ripple on VDDPA near full power puts spurs at -49.8 to -50.8 dBc.
 
 The parameters that the bench fitted at G1's level in the same runs follow.
 
-======== ======== ======= ========= ========= ======== ======== ======== ============
-Corner   G1 level Duty    Rise      Fall      VCAS     Ron      Isat     Cp at 1.8 V
-======== ======== ======= ========= ========= ======== ======== ======== ============
-tt       1.758 V  0.426   88.8 ps   75.6 ps   1.742 V  1.23 ohm 0.405 A  4.65 pF
-ss_hot   1.571 V  0.430   110.4 ps  104.5 ps  1.564 V  1.78 ohm 0.249 A  4.71 pF
-ss_cold  1.579 V  0.436   116.7 ps  91.5 ps   1.566 V  1.30 ohm 0.279 A  4.70 pF
-ff_hot   1.746 V  0.419   89.5 ps   80.1 ps   1.918 V  1.30 ohm 0.487 A  4.63 pF
-ff_cold  1.748 V  0.423   82.5 ps   58.6 ps   1.920 V  0.87 ohm 0.621 A  4.59 pF
-======== ======== ======= ========= ========= ======== ======== ======== ============
+======== ======== ====== ========= ========= ======== ======== ======== ============
+Corner   G1 level Duty   Rise      Fall      VCAS     Ron      Isat     Cp at 1.8 V
+======== ======== ====== ========= ========= ======== ======== ======== ============
+tt       1.758 V  0.4268 88.5 ps   75.8 ps   1.741 V  1.38 ohm 0.3574 A 5.02 pF
+ss_hot   1.571 V  0.4311 110.2 ps  104.3 ps  1.564 V  2.01 ohm 0.2204 A 5.20 pF
+ss_cold  1.579 V  0.4375 116.1 ps  91.3 ps   1.566 V  1.46 ohm 0.2470 A 5.19 pF
+ff_hot   1.746 V  0.4195 89.5 ps   80.7 ps   1.918 V  1.45 ohm 0.4355 A 4.88 pF
+ff_cold  1.748 V  0.4231 81.8 ps   58.9 ps   1.919 V  0.97 ohm 0.5475 A 4.85 pF
+======== ======== ====== ========= ========= ======== ======== ======== ============
 
 Ron is the slope of the switch's I-V below 0.1 V on the drain, M1 and M2 together, so it holds
 the start of the knee and reads above the on-resistance of M1 alone. The knee fit stays within
-6.2% of the largest current at every gate level.
+6.2% of the largest current at every gate level (6.16% at tt, the worst corner).
 
-Each run took 370 to 410 s of CPU for the whole circuit, 4 to 5 s for the core and under 1 s for
-the board, as the bench prints them. At tt the fit and the sweep took about 2 s more, from the
-times of the run's files.
+As the bench prints them, the whole circuit took 250 to 274 s of CPU in each run, the board
+under 1 s, and the core 3 s at four corners and 149 s at ff_cold. At ff_cold the core's log shows
+that dynamic gmin stepping failed and true gmin stepping completed 82 times. The fit, the sweep
+and the ripple step took under 0.2 s more at every corner, from the times of the run's files.
+The record's runs.csv gives 261 to 431 s of CPU for each whole run, signoff's own steps
+included.
 
 The planted fault that moves the model
 --------------------------------------

@@ -46,50 +46,52 @@ wire loads, with the off-core network of tb/board.sp. The thin-oxide blocks run 
 VDRVI. VDDPA is 1.8 V and the input is 8 dBm available unless a row says otherwise.
 
 Every figure of the whole circuit below comes from `signoff sim signoff/navec.toml BENCH --corner C
---samples N -j 1` at each corner on commit e89b22d (2026-12-24), the drawn core's merged netlist with
-the schematic blocks, with N = 0 except for the mismatch rows. The trim loop's 9/16 reference was
-then drawn on wider poly units (commit f4ebdaa), which keeps its ratio. On that commit the pa bench
-at ss_cold, the function bench at tt and the model bench at every corner gave the same figures
-within their last printed digit, and the datasheet's rows and runs name each run. Over its 10 mismatch samples at tt the
-output power is at least 17.45 dBm. Over 30 samples the VDDPA current with no drive is at most
-1.44 nA at tt, and the first inverter's resting output is at least 0.9947 of VDRVI at tt
-and ss_cold.
+--samples N -j 1` at each corner in the datasheet's record (`make record`, 2026-12-25), the drawn
+core's merged netlist with the schematic blocks, with N = 0 except for the mismatch rows. The
+record's runs were made on commits bcf13b6 to e9bde8b, which simulate the same circuits. The
+function bench's runs are on b20e1c8 and later, since that bench now shunts every node by 1 Tohm
+(see "Function bench stopped at the enable edge"). The datasheet's rows and runs name each run.
+Over its 10 mismatch samples at tt the output power is at least 17.35 dBm. Over 30 samples the
+VDDPA current with no drive is at most 1.22 nA at tt, and the first inverter's resting output is
+at least 0.9947 of VDRVI at tt and ss_cold.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| Output power | at least 15 dBm | 17.48 dBm | 16.35 dBm at ss_hot | met |
-| PAE, driver supply and input counted | at least 25% | 30.8% | 27.9% at ff_hot | met |
-| Second harmonic | at most -30 dBc | -38.7 dBc | -36.5 dBc at ff_cold | met |
-| Total DC power at tt | at most 170 mW | 161.0 mW | | met |
-| Switch-on with RF running (function) | at least 15 dBm | 17.48 dBm | 16.30 dBm at ss_hot | met |
-| Supply-control span, VDDPA 0.6 to 1.8 V | at least 8 dB | 10.19 dB | | met |
-| Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.144 dB | | met |
-| VDDPA current, EN low | at most 20 uA | 1.4 nA | 11.4 nA at ff_hot | met |
-| VDDPA current, enabled with no drive | at most 20 uA | 1.4 nA | 11.4 nA at ff_hot | met |
-| Voltage stress margin, every device and sequence | at least 0 V | +0.035 V | +0.026 V at ff_cold | met |
+| Output power | at least 15 dBm | 17.38 dBm | 16.07 dBm at ss_hot | met |
+| PAE, driver supply and input counted | at least 25% | 30.6% | 27.7% at ss_hot | met |
+| Second harmonic | at most -30 dBc | -39.9 dBc | -37.4 dBc at ff_cold | met |
+| Total DC power at tt | at most 170 mW | 158.3 mW | | met |
+| Switch-on with RF running (function) | at least 15 dBm | 17.38 dBm | 16.02 dBm at ss_hot | met |
+| Supply-control span, VDDPA 0.6 to 1.8 V | at least 8 dB | 9.98 dB | | met |
+| Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.133 dB | | met |
+| VDDPA current, EN low | at most 20 uA | 1.2 nA | 10.8 nA at ff_hot | met |
+| VDDPA current, enabled with no drive | at most 20 uA | 1.2 nA | 10.7 nA at ff_hot | met |
+| Voltage stress margin, every device and sequence | at least 0 V | +0.035 V | +0.025 V at ff_cold | met |
 | Least phase margin (input stage, replica and navec_rail) | at least 45 deg | 55.8 deg | 50.3 deg at ff_cold | met |
-| Duty trim loop phase margin (trim bench on commit f4ebdaa) | at least 45 deg | 87.46 deg | 73.21 deg at ss_cold | met |
-| Start-up, enable to settled biases | at most 1000 ns | 294.6 ns | 382.5 ns at ss_hot | met |
-| Core alone into the board network (`signoff run signoff/navec_core.toml`, commit 4f7907d) | at least 15 dBm | | 16.31 dBm at ss_cold | met |
+| Duty trim loop phase margin | at least 45 deg | 87.36 deg | 73.46 deg at ss_cold | met |
+| Start-up, enable to settled biases | at most 1000 ns | 290.7 ns | 378.4 ns at ss_hot | met |
+| Core alone into the board network (navec_core configuration) | at least 15 dBm | 17.44 dBm | 16.14 dBm at ss_cold | met |
 | Peak VDRVI over 30 mismatch samples | at most 1.84 V | | 1.831 V at ff_hot | met |
 | Peak VDRVI over VDRV ramps of 1 to 100 us | at most 1.84 V | | 1.758 V at ff_cold | met |
-| Stretch: Pout at tt | at least 18 dBm | 17.48 dBm | | missed |
-| Stretch: PAE at tt | at least 40% | 30.8% | | missed, not expected |
-| Model Pout against the transistors at VDDPA 1.8 V (model bench, commit 5fb667f) | at most 1 dB | 0.142 dB | 0.362 dB at ss_hot | met |
-| Model span, VDDPA 0.6 to 1.8 V (model) | at least 8 dB | 10.64 dB | 9.69 dB at ss_cold | met |
-| Model fit to the (VDDPA - Vk)^2 law (model) | at most 1 dB | 0.161 dB | 0.246 dB at ss_hot | met |
+| Stretch: Pout at tt | at least 18 dBm | 17.38 dBm | | missed |
+| Stretch: PAE at tt | at least 40% | 30.6% | | missed, not expected |
+| Model Pout against the transistors at VDDPA 1.8 V (model) | at most 1 dB | 0.125 dB | 0.366 dB at ss_hot | met |
+| Model span, VDDPA 0.6 to 1.8 V (model) | at least 8 dB | 10.36 dB | 9.51 dB at ss_cold | met |
+| Model fit to the (VDDPA - Vk)^2 law (model) | at most 1 dB | 0.158 dB | 0.243 dB at ss_hot | met |
 
-The worst output power fell from 16.66 to 16.35 dBm and the worst PAE from 30.5% to 27.9% once
-the core's resistance was simulated, M1 grew to 2160 um to hold its drop, and the rail took the
-thin-oxide blocks. The stress margin is least at ff_cold (+0.026 V, the driver's XN1 with VDS at
-1.924 V when the RF returns after EN) and at ff_hot (+0.029 V), where the rail holds VDRVI near
-1.76 V with VDRV at 1.98 V. At tt it is +0.035 V (the input stage's XH). The cascode M2 keeps at
-least 1.77 V of margin over every RF stop at eight phases of the cycle, every gap and every EN-low
-pulse. The stress bench also steps VDDPA down and up by 0.2 V within 2 ns with the RF running.
+The redrawn core (M2 at 5280 um, 40 x 40 um MIM units, board load 14 ohm) moved the worst output
+power from 16.35 to 16.07 dBm and the worst PAE from 27.9% (ff_hot) to 27.7% (ss_hot) against the
+6400 um core's record, and lowered pdc at tt from 161.0 to 158.3 mW. The stress margin is least at
+ff_cold (+0.025 V, the driver's XN1 with VDS at 1.925 V at EN's rise) and at ff_hot (+0.029 V, the
+same device when the RF returns after a 3 ns gap), where the rail holds VDRVI near 1.76 V with
+VDRV at 1.98 V. At tt it is +0.035 V (the input stage's XH). The cascode M2 keeps at least 1.93 V
+of margin over every RF stop at eight phases of the cycle, every gap and every EN-low pulse. The
+stress bench also steps VDDPA down and up by 0.2 V within 2 ns with the RF running.
 
 navec_rail runs whether EN is high or low, so it draws from VDRV while EN is low. Only the VDDPA
 current is limited in idle. The figures come from the rail bench (`signoff sim signoff/navec.toml
-rail --corner C --samples 0 -j 1`, commit e89b22d).
+rail --corner C --samples 0 -j 1`) in the datasheet's record. The rail bench holds no switch core, so
+the redraw left these figures as they were.
 
 | Corner | VDRV current, EN low | VDRVI sag at RF start | Recovery within 50 mV |
 |---|---|---|---|
@@ -101,47 +103,51 @@ rail --corner C --samples 0 -j 1`, commit e89b22d).
 
 The project's own rows hold the block budgets and the cases found in review. The switch duty is held
 by a trim loop that senses a 1/40 replica of the core's last stage and M1's gate. It stays within
-0.419 to 0.436 at every corner, with the loop's trim voltage inside its range at every corner, so
+0.420 to 0.437 at every corner, with the loop's trim voltage inside its range at every corner, so
 the loop has authority at ss_cold too (see "Switch duty across corners"). The stack bench takes the
-switch's peak at the drain pin with G1's duty trimmed to 0.43. M2's knee current is at least 2.08
-times that peak (ss_cold) and M1's drop at most 0.0871 V (ff_hot), against 1.3 and 0.1 V. The
+switch's peak at the drain pin with G1's duty trimmed to 0.43. M2's knee current is at least 1.73
+times that peak (ss_cold) and M1's drop at most 0.0928 V (ff_hot), against 1.3 and 0.1 V. The
 core's gate and current-path resistances, computed from its geometry, are within their budgets.
 
 These rows miss and stand in signoff/pending:
 
-- gate_rise and gate_fall at ss_cold (116.7 and 91.6 ps against 60 ps). Within pdc at tt they are
-  out of reach. Three attempts on the present core ("Gate edges, attempt 8", "9" and "10") and seven
-  on earlier cores are recorded, with the analysis in "Gate edges on the drawn core", section
-  "Attempts on the 2160 um core". Both rows name the three records in their out_of_reach key.
+- gate_rise and gate_fall at ss_cold (116.1 and 91.3 ps against 60 ps). Within pdc at tt
+  they are out of reach. Three attempts on the present M1 and last stage ("Gate edges, attempt 8",
+  "9" and "10") and seven on earlier cores are recorded, with the analysis in "Gate edges on the
+  drawn core", section "Attempts on the 2160 um core". Both rows name the three records in their
+  out_of_reach key. The redraw of M2 left G1's load as it was, and moved these edges by under 1 ps.
 
-One crossing case is listed there too. At VDDPA 0.6 V, M2 and the drain wiring are 0.964 of Cp at
-x_ff_hot_low against 0.9 (row stack_coss), because M2 conducts with its drain below VCAS less its
-threshold. A narrower M2 with larger MIM units meets it, but costs about 2 points of PAE at tt on
-the present load, so the core keeps its sizes (see "M2's share of Cp at VDDPA 0.6 V" and "Crossing
-runs").
+The same gate edges miss at the crossings of the ranges, and signoff/pending lists them there too
+("Crossing runs"). Every other row that the crossings judge is met.
+
+M2 is 5280 um with 40 x 40 um MIM units, and the board load is 14 ohm. At VDDPA 0.6 V M2 conducts
+with its drain below VCAS less its threshold, so the drain sees M2's gate. The 6400 um core put
+M2 and the drain wiring at 0.964 of Cp at x_ff_hot_low against 0.9 (row stack_coss), and the
+redrawn core reads 0.896 there. The larger Cp needs a lower load, and 14 ohm keeps the switch's
+peak within M2's knee and M1's drop budget, where 10 ohm did not (see "M2's share of Cp at VDDPA
+0.6 V", attempts 5 and 6).
 
 The trim loop's own offset moves the duty by -0.00583 to +0.00370 over 30 samples at ss_cold
-against 0.008 (row duty_trim_mismatch, trimpair bench on commit f4ebdaa), since the loop's 9/16
+against 0.008 (row duty_trim_mismatch, trimpair bench in the record), since the loop's 9/16
 reference is drawn on wider poly units (see "Trim pair area and the duty's spread"). The trim
-loop's phase margin is 73.2 deg at worst, at ss_cold (row trim_margin, trim bench on commit
-f4ebdaa).
+loop's phase margin is 73.46 deg at worst, at ss_cold (row trim_margin, trim bench in the record).
 
-The load-pull was rerun on the drawn core's extracted netlist ("Load-pull of the drawn core", from
-`python3 tb/loadpull.py --drawn` on commit e3ac89f). The network of tb/board.sp (16 ohm, X/R -0.15)
-gives 17.7 dBm, 33.9% and -38.2 dBc at a duty of 0.426 there, while the best point in the duty
-window (12 ohm, X/R 0) gives 18.1 dBm, 37.0% and -36.0 dBc. The network is kept, since the lower
-load raises the switch's peak current. That load-pull ran on the 1800 um core and was not rerun on
-the 2160 um core.
+The load-pull was rerun on the redrawn core's extracted netlist ("Load-pull of the drawn core",
+from `python3 tb/loadpull.py --drawn` on commit b5d7a6a). The network of tb/board.sp (14 ohm, X/R
+-0.15) gives 17.60 dBm, 30.8% and -38.8 dBc there, while the best point in the duty window
+(10 ohm, X/R -0.15) gives 17.92 dBm, 32.6% and -36.1 dBc. The network is kept at 14 ohm, since
+10 ohm raises the switch's peak current beyond M2's knee at ss_cold and ss_hot and M1's drop
+beyond 0.1 V at ff_hot.
 
 ### Runs
 
 Each figure comes from one bench, and each RF bench is one transient of the whole circuit at one
 corner. The datasheet ("navec datasheet", section "Runs") lists every run of its record with its
 simulated length and its CPU time from the operating system. The longest are the pa bench at tt
-with its 10 mismatch samples (76 CPU-minutes), the stress bench (23 to 29 CPU-minutes a corner),
-the trim bench (20 to 25 CPU-minutes a corner, 3680 ns of the whole circuit with nine tones) and
-the rail bench with 30 samples at the fast corners (about 24 CPU-minutes each). The model bench
-takes about 7 CPU-minutes a corner, most of it in its 560 ns run of the whole circuit.
+with its 10 mismatch samples (50 CPU-minutes), the stress bench (17 to 18 CPU-minutes a corner),
+the rail bench with 30 samples at the fast corners (about 18 CPU-minutes each) and the trim bench
+(12 to 15 CPU-minutes a corner, 3680 ns of the whole circuit with nine tones). The model bench
+takes 4.4 to 7.2 CPU-minutes a corner, most of it in its 560 ns run of the whole circuit.
 
 ## Commands
 
@@ -156,10 +162,10 @@ every failing item is on the pending list, signoff/pending, which `make test` pr
 | `make run` | Simulates the whole circuit at tt with no mismatch samples, the pa, function and ctrl benches at once on one thread each, prints when each starts and finishes, and then prints their results table (441 s on commit 6747317). It exits 1 when a row misses, which at tt includes gate_rise and gate_fall. The corners, the mismatch samples, the stress sequences and the block benches are left to `make test` |
 | `make test` | Runs the tests of the measurement code and the merge, draws and extracts the core, then runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make crossings` | Runs each block's shortest bench, and the pa bench for the duty and gate edges, at the crossings of the ranges in tb/crossings.toml and writes doc/crossings.rst (outside CI) |
-| `make record` | Runs every bench of both configurations at each corner that its rows are judged at, with the configuration's mismatch samples, three runs at once on one thread each, and appends each run's CPU time to build/record/runs.csv (431 CPU-minutes for 70 runs, outside CI; the runs table of doc/datasheet.rst gives each) |
+| `make record` | Runs every bench of both configurations at each corner that its rows are judged at, with the configuration's mismatch samples, three runs at once on one thread each, and appends each run's CPU time to build/record/runs.csv (357 CPU-minutes for 75 runs on 2026-12-25, outside CI; the runs table of doc/datasheet.rst gives each) |
 | `make datasheet` | Writes the generated tables and plots of doc/datasheet.rst from that record, with no simulation |
 | `make loadpull` | Sweeps the load, Cp and the duty of the switch core's schematic at tt and writes doc/loadpull.rst and doc/loadpull.png (about 25 minutes on 3 threads), then sweeps the load and the duty of the drawn core's extracted netlist and writes doc/loadpull_drawn.rst (about 10 minutes on 2 threads) |
-| `make gmsk` | Fits the model at tt with its bench, then runs a GMSK carrier through a VDDPA ramp on it and prints the spectral regrowth at 200, 400 and 600 kHz, recorded in doc/gmsk.rst (about 3.5 minutes, outside CI) |
+| `make gmsk` | Fits the model at tt with its bench, then runs a GMSK carrier through a VDDPA ramp on it and prints the spectral regrowth at 200, 400 and 600 kHz, recorded in doc/gmsk.rst (about 4.5 minutes, outside CI) |
 
 CI runs `.ci/run`, which installs the packages that these commands use and then calls `make test`.
 
@@ -179,13 +185,14 @@ are in "Class-E model", and its GMSK record in "GMSK record".
 
 ## Release check
 
-`signoff run signoff/navec_core.toml --release` ends SIGNOFF PASS (commit 1b8f673): the core's
-DRC, LVS, extraction, its row at every corner and its layout fault. `signoff run
-signoff/navec.toml --release` was not run on its own, since it is the whole run of about 75
-minutes, so its verdict is not known. The plain run in CI ends SIGNOFF OPEN because gate_rise and
-gate_fall miss. Both carry an out_of_reach key with their three records, and `signoff help spec`
-says that such a row may stand at a release. The crossing case in signoff/pending is the project's
-own key, not a row of the configuration.
+`signoff run signoff/navec_core.toml --release` ends SIGNOFF PASS on the redrawn core (commit
+e9bde8b): the core's DRC, LVS, extraction, its row at every corner, its resistances and its
+layout fault. `signoff run signoff/navec.toml --release` was not run on its own, since it is the
+whole run of about an hour, so its verdict is not known. The plain run in CI ends SIGNOFF OPEN
+because gate_rise and gate_fall miss. Both carry an out_of_reach key with their three records,
+and `signoff help spec` says that such a row may stand at a release. The crossings row of
+signoff/pending is the project's own key, not a row of the configuration, and lists the same gate
+edges at the crossing corners.
 
 navec has no clocked logic, so the logic checks, the logic bench and the logic fault of the
 specification do not apply to it.
