@@ -182,7 +182,9 @@ output power, at least 16.14 dBm at ss_cold, and the five resistances of its geo
 the rebuilt views and the goals do not apply. Its notes say that antenna rules are not run, that
 density rules run only on cells that ask for them, and that mismatch is not simulated on the core.
 
-``signoff run signoff/navec.toml --release`` was not run, since it is the whole run of about 75
-minutes, so its verdict is not known. The plain ``signoff run`` that CI makes ends SIGNOFF OPEN
-while gate_rise and gate_fall miss. Both carry an out_of_reach key with their three records, which
-``signoff help spec`` says may stand at a release.
+``signoff run signoff/navec.toml --release -j 7`` on commit e3f4cde ends SIGNOFF OPEN, so the
+whole circuit is not signed off. The lock, both planted circuit faults and 42 of the 44 spec items
+pass. The two open items are gate_rise (116.12 ps) and gate_fall (91.29 ps) at ss_cold against
+60 ps. Both carry an out_of_reach key with their three records, which ``signoff help spec`` says
+may stand at a release, and the release run reports them as open. The plain ``signoff run`` that
+CI makes ends SIGNOFF OPEN for the same two rows.

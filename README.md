@@ -187,12 +187,15 @@ are in "Class-E model", and its GMSK record in "GMSK record".
 
 `signoff run signoff/navec_core.toml --release` ends SIGNOFF PASS on the redrawn core (commit
 e9bde8b): the core's DRC, LVS, extraction, its row at every corner, its resistances and its
-layout fault. `signoff run signoff/navec.toml --release` was not run on its own, since it is the
-whole run of about an hour, so its verdict is not known. The plain run in CI ends SIGNOFF OPEN
-because gate_rise and gate_fall miss. Both carry an out_of_reach key with their three records,
-and `signoff help spec` says that such a row may stand at a release. The crossings row of
-signoff/pending is the project's own key, not a row of the configuration, and lists the same gate
-edges at the crossing corners.
+layout fault. `signoff run signoff/navec.toml --release -j 7` on commit e3f4cde, in a fresh clone with an
+empty HOME, ends SIGNOFF OPEN (48 minutes, 347 CPU-minutes). The lock and both planted circuit
+faults pass, and 42 of the 44 spec items pass. The two open items are gate_rise (116.12 ps) and
+gate_fall (91.29 ps) at ss_cold against 60 ps, which carry an out_of_reach key with their three
+records and stand on signoff/pending. `signoff help spec` says that such a row may stand at a
+release, and the release run reports them as open rather than failed, so navec is not signed off
+until the edges are met. The plain run in CI ends SIGNOFF OPEN for the same two rows. The
+crossings row of signoff/pending is the project's own key, not a row of the configuration, and
+lists the same gate edges at the crossing corners.
 
 navec has no clocked logic, so the logic checks, the logic bench and the logic fault of the
 specification do not apply to it.
