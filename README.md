@@ -90,8 +90,8 @@ stress bench also steps VDDPA down and up by 0.2 V within 2 ns with the RF runni
 
 navec_rail runs whether EN is high or low, so it draws from VDRV while EN is low. Only the VDDPA
 current is limited in idle. The figures come from the rail bench (`signoff sim signoff/navec.toml
-rail --corner C --samples 0 -j 1`) in the datasheet's record. The rail bench holds no switch core, so
-the redraw left these figures as they were.
+rail --corner C --samples 0 -j 1`) in the datasheet's record, on the schematic blocks. The rail
+bench holds no switch core, so the redraw left these figures as they were.
 
 | Corner | VDRV current, EN low | VDRVI sag at RF start | Recovery within 50 mV |
 |---|---|---|---|
@@ -106,7 +106,8 @@ by a trim loop that senses a 1/40 replica of the core's last stage and M1's gate
 0.420 to 0.437 at every corner, with the loop's trim voltage inside its range at every corner, so
 the loop has authority at ss_cold too (see "Switch duty across corners"). The stack bench takes the
 switch's peak at the drain pin with G1's duty trimmed to 0.43. M2's knee current is at least 1.73
-times that peak (ss_cold) and M1's drop at most 0.0928 V (ff_hot), against 1.3 and 0.1 V. The
+times that peak (ss_cold) and M1's drop at most 0.0928 V (ff_hot), against 1.3 and 0.1 V (stack
+bench in the record, extracted core). The
 core's gate and current-path resistances, computed from its geometry, are within their budgets.
 
 These rows miss and stand in signoff/pending:
@@ -118,12 +119,15 @@ These rows miss and stand in signoff/pending:
   out_of_reach key. The redraw of M2 left G1's load as it was, and moved these edges by under 1 ps.
 
 The same gate edges miss at the crossings of the ranges, and signoff/pending lists them there too
-("Crossing runs"). Every other row that the crossings judge is met.
+("Crossing runs"). Every other row that the crossings judge is met. The two stretch rows, Pout and
+PAE at tt, miss as the table shows. signoff notes them and does not gate them, and
+signoff/pending lists them under its own key.
 
 M2 is 5280 um with 40 x 40 um MIM units, and the board load is 14 ohm. At VDDPA 0.6 V M2 conducts
 with its drain below VCAS less its threshold, so the drain sees M2's gate. The 6400 um core put
 M2 and the drain wiring at 0.964 of Cp at x_ff_hot_low against 0.9 (row stack_coss), and the
-redrawn core reads 0.896 there. The larger Cp needs a lower load, and 14 ohm keeps the switch's
+redrawn core reads 0.896 there (stack bench on the extracted core, "Crossing runs" on commit
+7c73b23). The larger Cp needs a lower load, and 14 ohm keeps the switch's
 peak within M2's knee and M1's drop budget, where 10 ohm did not (see "M2's share of Cp at VDDPA
 0.6 V", attempts 5 and 6).
 
@@ -159,7 +163,7 @@ every failing item is on the pending list, signoff/pending, which `make test` pr
 |---|---|
 | `make` | Draws the switch core into build/gds/navec_core.gds with layout/navec_core.py, extracts it with `signoff extract`, and merges its parallel fingers into build/extracted/navec_core_merged.spice, the netlist that every row simulates (about 20 s) |
 | `make layout-png` | Redraws doc/navec_core.png from that GDS |
-| `make run` | Simulates the whole circuit at tt with no mismatch samples, the pa, function and ctrl benches at once on one thread each, prints when each starts and finishes, and then prints their results table (441 s on commit 6747317). It exits 1 when a row misses, which at tt includes gate_rise and gate_fall. The corners, the mismatch samples, the stress sequences and the block benches are left to `make test` |
+| `make run` | Simulates the whole circuit at tt with no mismatch samples, the pa, function and ctrl benches at once on one thread each, prints when each starts and finishes, and then prints their results table (441 s on commit 6747317, the 6400 um core). It exits 1 when a row misses, which at tt includes gate_rise and gate_fall. The corners, the mismatch samples, the stress sequences and the block benches are left to `make test` |
 | `make test` | Runs the tests of the measurement code and the merge, draws and extracts the core, then runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make crossings` | Runs each block's shortest bench, and the pa bench for the duty and gate edges, at the crossings of the ranges in tb/crossings.toml and writes doc/crossings.rst (outside CI) |
 | `make record` | Runs every bench of both configurations at each corner that its rows are judged at, with the configuration's mismatch samples, three runs at once on one thread each, and appends each run's CPU time to build/record/runs.csv (357 CPU-minutes for 75 runs on 2026-12-25, outside CI; the runs table of doc/datasheet.rst gives each) |
