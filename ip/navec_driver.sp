@@ -46,8 +46,11 @@ XCB VB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XRS IN p VSS sky130_fd_pr__res_high_po_1p41 L=1.5
 XCS p VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* coupling capacitor, about 0.2 pF against 40 fF on g1
-XCC p g1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* coupling capacitor, about 0.8 pF against 40 fF on g1, so that g1 takes about 95% of p's swing: slow,
+* cold and at VDRV 1.62 V with low res and cap, the first inverter's pulse is then just long enough at
+* 7 dBm available, and at 0.2 pF (83%) the drive dropped out in bursts at 8 dBm. The load on p barely
+* grows, since g1's 40 fF sets the series capacitance; XRB into it has a time constant near 40 ns.
+XCC p g1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * rest-off bias: replica trip vm, divided to vb, fed to g1 through 50 kohm
 Xrestbias vm vm vb ENI ENB VDRVI VSS navec_driver_restbias

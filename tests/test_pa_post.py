@@ -55,3 +55,27 @@ def test_gate_that_never_switches_is_left_out(capsys):
     t, g1, rail = gate_record(lambda k: 0.42)
     found = figures(capsys, (t, 0.3 * g1, rail))
     assert not found
+
+
+def carrier_record(gain_at):
+    """The load's voltage over the last 300 ns before 560 ns, a 1.95 GHz sine of amplitude 8 V times gain_at(t)."""
+    t = np.linspace(259e-9, 560e-9, 301 * 400 + 1)
+    return t, 8.0 * gain_at(t) * np.sin(2 * np.pi * F0 * t)
+
+
+def test_steady_carrier_has_no_dip(capsys):
+    t, out = carrier_record(lambda t: np.ones_like(t))
+    assert pa_post.carrier_dip(t, out, t[-1]) < 0.01
+
+
+def test_carrier_that_drops_out_in_bursts_shows_its_dip(capsys):
+    # 12 ns of carrier, then 8 ns at a hundredth of it (-40 dB), over and over
+    t, out = carrier_record(lambda t: np.where((t % 20e-9) < 12e-9, 1.0, 0.01))
+    assert pa_post.carrier_dip(t, out, t[-1]) > 35
+
+
+def test_one_weak_period_in_the_window_is_caught(capsys):
+    # two periods 2 dB down, 100 ns before the end, so that one whole period of the reading falls in them
+    weak = 560e-9 - 100e-9
+    t, out = carrier_record(lambda t: np.where(abs(t - weak) < 1 / F0, 10 ** (-2 / 20), 1.0))
+    assert 1.0 < pa_post.carrier_dip(t, out, t[-1]) < 2.5
