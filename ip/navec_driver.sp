@@ -52,6 +52,12 @@ XCS p VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * grows, since g1's 40 fF sets the series capacitance; XRB into it has a time constant near 40 ns.
 XCC p g1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
+* hold g1 at VSS while disabled: as EN falls, the input stage's output rises and then falls to VSS,
+* and through the larger XCC that fall drove g1 about 0.17 V below VSS, which put the first inverter's
+* p-channel Vgs over the thin-oxide rating at tt; 4 um holds g1 within about 0.1 V of VSS
+XCLG g1 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * rest-off bias: replica trip vm, divided to vb, fed to g1 through 50 kohm
 Xrestbias vm vm vb ENI ENB VDRVI VSS navec_driver_restbias
 XRB vb g1 VSS sky130_fd_pr__res_high_po_0p35 L=50
