@@ -3,7 +3,7 @@
 * first inverter, shared by the signal path and its replica
 .subckt navec_driver_stage IN OUT VDRVI VSS
 
-* 6 um n: fast enough at ss_cold with 0.5 V of overdrive; trip mismatch well below the 170 mV rest offset
+* 6 um n: fast enough at ss_cold with 0.5 V of overdrive; trip mismatch well below the 135 mV rest offset
 XP OUT IN VDRVI VDRVI sky130_fd_pr__pfet_01v8 L=0.15 W=13.2 nf=2
 + ad=1.914 as=3.828 pd=13.78 ps=27.56
 XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
@@ -11,14 +11,19 @@ XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2
 
 .ends navec_driver_stage
 
-* rest-off divider, k = 3/4 of the replica's trip voltage
+* rest-off divider, k = 4/5 of the replica's trip voltage
+* The offset below the trip sets how long g1 stays above it in each cycle. At ss, -40 C and VDRV 1.62 V
+* with low res and cap, a quarter of the trip (k = 3/4) left the first inverter's pulse shorter than the
+* trim's target, and the drive dropped out in bursts; a fifth holds the carrier there down to 7 dBm
+* available, and still leaves about 135 mV of rest offset at ss_cold.
 .subckt navec_driver_divider VM VB VSS
 
-* four matched 40 kohm units, one above VB and three below; 5 uA barely loads the replica
+* five matched 40 kohm units, one above VB and four below; 4 uA barely loads the replica
 XR1 VM VB VSS sky130_fd_pr__res_high_po_0p35 L=39
 XR2 VB D1 VSS sky130_fd_pr__res_high_po_0p35 L=39
 XR3 D1 D2 VSS sky130_fd_pr__res_high_po_0p35 L=39
-XR4 D2 VSS VSS sky130_fd_pr__res_high_po_0p35 L=39
+XR4 D2 D3 VSS sky130_fd_pr__res_high_po_0p35 L=39
+XR5 D3 VSS VSS sky130_fd_pr__res_high_po_0p35 L=39
 
 .ends navec_driver_divider
 
@@ -46,17 +51,8 @@ XCB VB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XRS IN p VSS sky130_fd_pr__res_high_po_1p41 L=1.5
 XCS p VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* coupling capacitor, about 0.8 pF against 40 fF on g1, so that g1 takes about 95% of p's swing: slow,
-* cold and at VDRV 1.62 V with low res and cap, the first inverter's pulse is then just long enough at
-* 7 dBm available, and at 0.2 pF (83%) the drive dropped out in bursts at 8 dBm. The load on p barely
-* grows, since g1's 40 fF sets the series capacitance; XRB into it has a time constant near 40 ns.
-XCC p g1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
-
-* hold g1 at VSS while disabled: as EN falls, the input stage's output rises and then falls to VSS,
-* and through the larger XCC that fall drove g1 about 0.17 V below VSS, which put the first inverter's
-* p-channel Vgs over the thin-oxide rating at tt; 4 um holds g1 within about 0.1 V of VSS
-XCLG g1 ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* coupling capacitor, about 0.2 pF against 40 fF on g1
+XCC p g1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * rest-off bias: replica trip vm, divided to vb, fed to g1 through 50 kohm
 Xrestbias vm vm vb ENI ENB VDRVI VSS navec_driver_restbias

@@ -110,7 +110,7 @@ Iinj7 0 rf7 DC 0 AC {iac}
 * load of vb: the bias resistor into a copy of the first inverter, with the coupling capacitor to AC ground
 XRB rvb rg1 0 sky130_fd_pr__res_high_po_0p35 L=50
 Xfirst rg1 rs1 VDRV 0 navec_driver_stage
-XCG1 rg1 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+CG1 rg1 0 0.2p
 
 .control
 echo "stab: operating point"
