@@ -29,3 +29,13 @@ for a node that the matrix cannot hold. On a scratch copy of commit 83901d5 the 
 gave 17.3824 dBm. An enable edge of 200 ps in place of 100 ps, without the shunt, also ran and
 gave 17.3823 dBm, so the two remedies agree within 0.001 dB. The function runs of the
 datasheet's record at every corner were made again with the shunt.
+
+The stop came back
+------------------
+
+Once the driver's rest bias moved to a fifth below its trip (commit 7f96186), the function run at
+tt of the datasheet's record stopped again, with the shunt, at 20.1 ns: "Timestep too small" with
+a step of 2.5e-24 s, on node en, the top of EN's 100 ps edge. A copy of that run with EN rising in
+200 ps instead passed the edge and ran to 60 ns, the length that was tried. The bench now raises
+EN in 200 ps, an edge that a CMOS output gives, and keeps the shunt. The function runs of the
+datasheet's record at every corner were made again with the 200 ps edge.

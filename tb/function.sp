@@ -3,9 +3,11 @@
 .include $ROOT/ip/navec.sp
 .include $ROOT/tb/board.sp
 
-* RF from the start, enable rises at 20 ns with 100 ps edges
+* RF from the start, enable rises at 20 ns in 200 ps, a CMOS output's edge
+* At 100 ps the run at tt stopped at the top of EN's edge on too small a time step, with the shunt
+* below too, once the driver's rest bias moved to a fifth below its trip.
 Vrf rfsrc 0 sin(0 1.589 1.95e9)
-Ven ensrc 0 pwl(0 0 20n 0 20.1n {vdd})
+Ven ensrc 0 pwl(0 0 20n 0 20.2n {vdd})
 Vdrv vdrvsrc 0 {vdd}
 Vpa vddpa 0 {vddpa}
 
