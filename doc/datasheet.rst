@@ -65,12 +65,12 @@ Setting the output power
 You set the output power with VDDPA alone, and keep VDRV, EN and the RF input as they are. The
 output power follows a square law in the supply, (VDDPA - Vk)^2, since the switch's drain swings
 in proportion to VDDPA. VDDPA must never exceed 1.8 V, because M2's drain peaks at about 2.3
-times VDDPA (4.08 V at 1.8 V and tt) and the stress rows check every device's rating with VDDPA
+times VDDPA (4.09 V at 1.8 V and tt) and the stress rows check every device's rating with VDDPA
 at 1.8 V.
 
 The table below comes from the ctrl bench on transistors at tt, which steps VDDPA from 0.6 to
 1.8 V in 0.2 V steps of 40 ns with the RF running and reads each step's last ten periods. Over that
-range the output power spans 9.98 dB and stays within 0.14 dB of the fitted law, with Vk = 0.045 V
+range the output power spans 9.96 dB and stays within 0.14 dB of the fitted law, with Vk = 0.044 V
 (rows ctrl_span and ctrl_fit). PAE counts the VDRV power and the available input power, which stay
 nearly the same at every step, so PAE falls with the output power. At 0.6 V the output power
 (7.4 dBm) is below the 8 dBm available input, so PAE is negative there.
@@ -97,13 +97,14 @@ limit. Source says what the figure was simulated on:
 - "model" is the Python model of the Class-E stage.
 
 Run names the bench, the corner and the commit of the run in the record. The record was made on
-2026-12-25 on the redrawn core (M2 at 5280 um, 40 x 40 um MIM units, the board load at 14 ohm), on
-commits bcf13b6 to e9bde8b. These differ in the documents, in a load-pull script's text and in the
-function bench alone, so every other bench simulates the circuits, benches and configuration of
-bcf13b6. The function runs at every corner were made again on b20e1c8 and e9bde8b, after the run
-at tt had stopped on a singular matrix at EN's edge, and that bench now shunts every node by
-1 Tohm (see "Function bench stopped at the enable edge"). No run of the record is marked
-"+modified".
+2026-12-25 on commits 7f96186 and 6bd7f34: the redrawn core (M2 at 5280 um, 40 x 40 um MIM units,
+the board load at 14 ohm) with the driver's rest bias a fifth below its trip (see "Drive dropout
+at a slow, cold crossing"). The two commits differ only in the function bench's enable edge,
+200 ps on 6bd7f34 in place of 100 ps (see "Function bench stopped at the enable edge"), so every
+other bench simulates the same circuits on both, and the function runs at every corner are on
+6bd7f34. The rail runs at ff_hot and ff_cold are on dead6a3, which differs from 7f96186 only in
+the driver and the stab bench, neither of which the rail bench holds. No run of the record is
+marked "+modified".
 
 A row reads "not run" where the record holds no run of its bench at that corner. gate_rise and
 gate_fall miss and stand in signoff/pending as out of reach, with three recorded attempts on the
@@ -128,7 +129,7 @@ each sample. Simulated gives one simulation's transient length. It is the deck's
 the sum of its transients where a deck runs several (rail_ramp runs four, stack six), or the
 length that a command bench prints for its own transients (stress and trim). CPU s is the CPU
 time of the run and of every simulator it started, user and system together, from the operating
-system. Wall s is its elapsed time while up to six runs and other work shared the machine's
+system. Wall s is its elapsed time while up to ten runs and other work shared the machine's
 eight cores, one simulator thread each. The stress bench runs two of its transients at once, so
 its CPU time exceeds its wall time. Rows missed counts the rows that missed at their own
 corners. A run moves every row of its bench to its corner, so signoff sim may exit 1 for a row that
@@ -150,7 +151,7 @@ Curves
 
    Drain (RFOUT) and gate (G1) against VSS over the last four periods at full power, VDDPA 1.8 V,
    drawn by doc/datasheet.py from the waveforms that the pa run at tt in the record saves
-   (schematic blocks with the extracted core). The drain peaks at 4.08 V, and G1's duty is 0.427.
+   (schematic blocks with the extracted core). The drain peaks at 4.09 V, and G1's duty is 0.427.
 
 .. figure:: loadpull.png
 
@@ -177,14 +178,16 @@ What signoff says
 -----------------
 
 ``signoff run signoff/navec_core.toml --release`` on commit e9bde8b gives SIGNOFF PASS for the
-redrawn core. DRC, LVS, extraction, the lock, the planted layout fault and the core's rows pass (its
+redrawn core, whose layout, netlist, benches and configuration have not changed since. DRC, LVS, extraction, the lock, the planted layout fault and the core's rows pass (its
 output power, at least 16.14 dBm at ss_cold, and the five resistances of its geometry), and LEF,
 the rebuilt views and the goals do not apply. Its notes say that antenna rules are not run, that
 density rules run only on cells that ask for them, and that mismatch is not simulated on the core.
 
-``signoff run signoff/navec.toml --release -j 7`` on commit e3f4cde ends SIGNOFF OPEN, so the
-whole circuit is not signed off. The lock, both planted circuit faults and 42 of the 44 spec items
-pass. The two open items are gate_rise (116.12 ps) and gate_fall (91.29 ps) at ss_cold against
-60 ps. Both carry an out_of_reach key with their three records, which ``signoff help spec`` says
-may stand at a release, and the release run reports them as open. The plain ``signoff run`` that
-CI makes ends SIGNOFF OPEN for the same two rows.
+The whole circuit is not signed off. ``signoff run signoff/navec.toml --release -j 7`` was last
+run on commit e3f4cde, before the driver's rest bias moved to a fifth below its trip, and ended
+SIGNOFF OPEN: the lock, both planted circuit faults and 42 of the 44 spec items passed, and the two
+open items were gate_rise (116.12 ps) and gate_fall (91.29 ps) at ss_cold against 60 ps. Both
+carry an out_of_reach key with their three records, which ``signoff help spec`` says may stand at
+a release, and the release run reports them as open. The release run was not made again on the
+present circuit. In the present record the same two rows are the only rows of the specification
+that miss (116.0 ps and 91.35 ps), besides the two stretch rows, which gate nothing.

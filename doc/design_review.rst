@@ -242,7 +242,7 @@ otherwise.
      - Every bench reads a gate or a drain against VSS or the device's own source, with
        thresholds as fractions of VDRVI less VSS. The duty and the gate edges are read by the pa
        bench over its last eight periods, where VCAS has settled. The gate-edge attempts are
-       recorded anew against these figures (see "Gate edges on the drawn core"). The duty trim now senses a replica of the last stage, and the duty stays within 0.420 to 0.437 at every corner on the redrawn core. The edges at ss_cold are 116.1 and 91.3 ps, so rows gate_rise and gate_fall stay in signoff/pending as out of reach.
+       recorded anew against these figures (see "Gate edges on the drawn core"). The duty trim now senses a replica of the last stage, and the duty stays within 0.4195 to 0.4375 at every corner on the redrawn core. The edges at ss_cold are 116.0 and 91.35 ps, so rows gate_rise and gate_fall stay in signoff/pending as out of reach.
      - rows duty, gate_rise and gate_fall (pa bench), duty_trim_mismatch (trimpair bench)
    * - R7
      - serious
@@ -280,3 +280,6 @@ The lesser cases of the same review:
   (see "Current density").
 - The stack bench's search of DIN's low time did not settle at ss_cold once the last stage grew,
   and now steps by the secant (see "Switch peak current in the stack bench").
+- At ss, -40 C, VDRV 1.62 V and low passives, which no crossing ran, the drive dropped out. The
+  rest bias is now a fifth below the trip, and carrier_steady holds each period ("Drive dropout at
+  a slow, cold crossing").

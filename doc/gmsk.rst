@@ -12,8 +12,8 @@ which prints the table below and writes build/gmsk/gmsk.png. ::
 doc/gmsk.png is a copy of that picture.
 
 Every figure here comes from the model, fitted to the extracted core with the schematic blocks
-at tt, from ``make gmsk`` on commit 41cc9a9. The model's Pout at VDDPA 1.8 V was 17.50 dBm in that
-run, 0.12 dB above the transistors (17.38 dBm).
+at tt, from ``make gmsk`` on commit 7f96186. The model's Pout at VDDPA 1.8 V was 17.51 dBm in that
+run, 0.12 dB above the transistors (17.39 dBm).
 
 Signal and supply
 -----------------
@@ -24,7 +24,7 @@ so each sample takes the steady state at its own VDDPA. The supply sweep (model_
 to 1.8 V in 0.1 V steps) gives the output power and the output phase at each supply, and a
 monotone cubic (Fritsch and Carlson) interpolates both. The output envelope is
 sqrt(2 x 50 ohm x Pout(VDDPA)) in amplitude, and the GMSK phase plus the phase of the sweep at
-that VDDPA in phase. Over the ramp the output rises by 10.4 dB and its phase turns by 27.3 deg.
+that VDDPA in phase. Over the ramp the output rises by 10.4 dB and its phase turns by 27.2 deg.
 
 =========================== ==========================================================
 Item                        Value
