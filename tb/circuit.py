@@ -18,8 +18,8 @@ class RunError(Exception):
     pass
 
 
-def circuit_lines(title, header, netlist, vddpa="{vddpa}"):
-    """Title, includes and the whole circuit on its board, with both supplies (VDDPA as given)."""
+def circuit_lines(title, header, netlist, vddpa="{vddpa}", vdrv="{vdd}"):
+    """Title, includes and the whole circuit on its board, with both supplies (each as given)."""
     return [
         title,
         f".include {header}",
@@ -29,7 +29,7 @@ def circuit_lines(title, header, netlist, vddpa="{vddpa}"):
         "",
         "Xpa RFIN RFOUT EN VDRV VSS navec",
         "Xboard RFIN RFOUT EN VDRV VSS RFSRC ENSRC VDRVSRC VDDPA OUT board",
-        "VDRV VDRVSRC 0 {vdd}",
+        f"VDRV VDRVSRC 0 {vdrv}",
         f"VPA VDDPA 0 {vddpa}",
     ]
 

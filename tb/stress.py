@@ -199,6 +199,37 @@ def checks_of(devices, ratings):
     return checks
 
 
+def whole_circuit_checks():
+    """Every rated device of the whole circuit in $SIGNOFF_NETLIST, and its checks."""
+    ratings = read_ratings()
+    cells = read_subcircuits([os.environ["SIGNOFF_NETLIST"]])
+    top = read_subcircuits([ROOT / "ip" / "navec.sp"])
+    if "navec" not in top:
+        raise StressError("ip/navec.sp defines no subcircuit navec")
+    missing = sorted({instance_parts(words)[1] for words in top["navec"].elements if words[0].startswith("x")} - set(cells))
+    if missing:
+        raise StressError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}; list every block in the bench's cell key")
+    cells["navec"] = top["navec"]
+    devices, unjudged = [], []
+    flatten(cells, "navec", "xpa.", ["rfin", "rfout", "en", "vdrv", "vss"], ratings, devices, unjudged)
+    if not devices:
+        raise StressError("no rated device found")
+    checks = checks_of(devices, ratings)
+    print(f"# {len(devices)} rated devices, {len(checks)} checks; {len(unjudged)} resistors and wire estimates have no rating", flush=True)
+    return devices, checks
+
+
+def difference(plus, minus):
+    """ngspice's expression for the voltage from minus to plus, either of which may be ground."""
+    if plus == minus:
+        return "0 * time"
+    if minus == "0":
+        return f"v({plus})"
+    if plus == "0":
+        return f"-v({minus})"
+    return f"v({plus}) - v({minus})"
+
+
 # sequences
 
 @dataclass
@@ -301,10 +332,7 @@ def deck(run, checks):
     for index, (_, start, end) in enumerate(windows):
         lines.append(f"let w{index} = (time ge {start:.6g}) * (time le {end:.6g})")
     for number, (_, _, plus, minus, _) in enumerate(checks):
-        difference = f"v({plus})" if minus == "0" else f"-v({minus})" if plus == "0" else f"v({plus}) - v({minus})"
-        if plus == minus:
-            difference = "0 * time"
-        lines.append(f"let d = abs({difference})")
+        lines.append(f"let d = abs({difference(plus, minus)})")
         for index in range(len(windows)):
             lines.append(f"let p{number}_{index} = vecmax(d * w{index})")
             lines.append(f"echo \"@peak {number} {index} $&p{number}_{index}\"")
@@ -343,22 +371,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     print(f"# stress at corner {os.environ['SIGNOFF_CORNER']}", flush=True)
 
-    # read the devices of the whole circuit
-    ratings = read_ratings()
-    cells = read_subcircuits([os.environ["SIGNOFF_NETLIST"]])
-    top = read_subcircuits([ROOT / "ip" / "navec.sp"])
-    if "navec" not in top:
-        raise StressError("ip/navec.sp defines no subcircuit navec")
-    missing = sorted({instance_parts(words)[1] for words in top["navec"].elements if words[0].startswith("x")} - set(cells))
-    if missing:
-        raise StressError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}; list every block in the bench's cell key")
-    cells["navec"] = top["navec"]
-    devices, unjudged = [], []
-    flatten(cells, "navec", "xpa.", ["rfin", "rfout", "en", "vdrv", "vss"], ratings, devices, unjudged)
-    if not devices:
-        raise StressError("no rated device found")
-    checks = checks_of(devices, ratings)
-    print(f"# {len(devices)} rated devices, {len(checks)} checks; {len(unjudged)} resistors and wire estimates have no rating", flush=True)
+    devices, checks = whole_circuit_checks()
 
     # simulate the sequences, two at a time
     peaks, total = {}, 0.0
