@@ -97,14 +97,13 @@ limit. Source says what the figure was simulated on:
 - "model" is the Python model of the Class-E stage.
 
 Run names the bench, the corner and the commit of the run in the record. The record was made on
-2026-12-25 on commits 7f96186 and 6bd7f34: the redrawn core (M2 at 5280 um, 40 x 40 um MIM units,
-the board load at 14 ohm) with the driver's rest bias a fifth below its trip (see "Drive dropout
-at a slow, cold crossing"). The two commits differ only in the function bench's enable edge,
-200 ps on 6bd7f34 in place of 100 ps (see "Function bench stopped at the enable edge"), so every
-other bench simulates the same circuits on both, and the function runs at every corner are on
-6bd7f34. The rail runs at ff_hot and ff_cold are on dead6a3, which differs from 7f96186 only in
-the driver and the stab bench, neither of which the rail bench holds. No run of the record is
-marked "+modified".
+2026-12-25. Every bench that holds navec_rail ran on commit 320f420: the redrawn core (M2 at
+5280 um, 40 x 40 um MIM units, the board load at 14 ohm), the driver's rest bias a fifth below its
+trip (see "Drive dropout at a slow, cold crossing") and the rail's shunt tail at 120/2 um (see
+"Thin oxide in the rail over a VDRV ramp"). The benches without the rail (bias, stack and trimpair)
+and the core's configuration ran on commit 6bd7f34, where the circuits that they simulate are the
+same. No run of the record is marked "+modified". The commits after 320f420 change only documents
+and the comments of tb/ramp_stress.py.
 
 A row reads "not run" where the record holds no run of its bench at that corner. gate_rise and
 gate_fall miss and stand in signoff/pending as out of reach, with three recorded attempts on the
@@ -184,7 +183,8 @@ the rebuilt views and the goals do not apply. Its notes say that antenna rules a
 density rules run only on cells that ask for them, and that mismatch is not simulated on the core.
 
 The whole circuit is not signed off. ``signoff run signoff/navec.toml --release -j 7`` was last
-run on commit e3f4cde, before the driver's rest bias moved to a fifth below its trip, and ended
+run on commit e3f4cde, before the driver's rest bias moved to a fifth below its trip and before the
+rail's shunt tail shrank, and ended
 SIGNOFF OPEN: the lock, both planted circuit faults and 42 of the 44 spec items passed, and the two
 open items were gate_rise (116.12 ps) and gate_fall (91.29 ps) at ss_cold against 60 ps. Both
 carry an out_of_reach key with their three records, which ``signoff help spec`` says may stand at

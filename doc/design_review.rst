@@ -252,7 +252,7 @@ otherwise.
        follows an identical filter, so neither can run ahead of the other. The rail runs whether
        EN is high or low, which removes the EN start-up transient, and its set point falls with
        VDRV. The peak over VDRV ramps of 1, 5 and 100 us and a late EN is 1.758 V, and over 30
-       mismatch samples 1.831 V at ff_hot and 1.828 V at ff_cold (see "Local rail").
+       mismatch samples 1.832 V at ff_hot and 1.828 V at ff_cold (see "Local rail").
      - rows rail_ramp and rail_mismatch at ff_hot and ff_cold; rows stress and stress_restart
        at every corner
 
@@ -283,3 +283,6 @@ The lesser cases of the same review:
 - At ss, -40 C, VDRV 1.62 V and low passives, which no crossing ran, the drive dropped out. The
   rest bias is now a fifth below the trip, and carrier_steady holds each period ("Drive dropout at
   a slow, cold crossing").
+- No bench read stress over VDRV ramps. At ff_cold the shunt pair's floating source gave XHA2
+  2.009 V. Its tail now carries a quarter of the charge, and stress_ramp covers it ("Thin oxide in
+  the rail over a VDRV ramp").

@@ -67,19 +67,17 @@ Results
 -------
 
 These figures come from `signoff sim signoff/navec.toml model --corner C --samples 0 -j 1` at
-each corner, run by ``make record`` for the datasheet. All five runs are on commit 6bd7f34 with
-no "+modified" mark. That commit differs from 7f96186 only in the function bench's deck, and
-``make gmsk`` on 7f96186 gave the same figures at tt to the last digit printed. The model is
-fitted to the extracted core with the schematic blocks. The transistors' column is the whole
-circuit at VDDPA 1.8 V in the same run, and it matches the pa bench's Pout in the same record
-(17.39 dBm at tt, 16.06 dBm at ss_hot, both on commit 7f96186).
+each corner, run by ``make record`` for the datasheet. All five runs are on commit 320f420 with
+no "+modified" mark. The model is fitted to the extracted core with the schematic blocks. The
+transistors' column is the whole circuit at VDDPA 1.8 V in the same run, and it matches the pa
+bench's Pout in the same record (17.39 dBm at tt, 16.06 dBm at ss_hot, both on commit 320f420).
 
 ======== =========== ========= ========== ========== ========= ========= ====== ======
 Corner   Transistors Model     Pout error Span       Law error Vk        AM     PM
 ======== =========== ========= ========== ========== ========= ========= ====== ======
-tt       17.39 dBm   17.51 dBm 0.1198 dB  10.36 dB   0.1575 dB 0.0755 V  4.69   16.7
-ss_hot   16.06 dBm   16.43 dBm 0.3640 dB  10.10 dB   0.2433 dB 0.0510 V  4.37   20.5
-ss_cold  16.52 dBm   16.83 dBm 0.3154 dB  9.50 dB    0.1626 dB -0.0070 V 4.41   15.8
+tt       17.39 dBm   17.51 dBm 0.1198 dB  10.36 dB   0.1575 dB 0.0755 V  4.69   16.6
+ss_hot   16.06 dBm   16.43 dBm 0.3638 dB  10.10 dB   0.2433 dB 0.0510 V  4.37   20.5
+ss_cold  16.52 dBm   16.83 dBm 0.3153 dB  9.50 dB    0.1626 dB -0.0070 V 4.41   15.8
 ff_hot   17.45 dBm   17.53 dBm 0.0820 dB  11.10 dB   0.1349 dB 0.1416 V  4.86   19.0
 ff_cold  17.97 dBm   17.99 dBm 0.0190 dB  10.73 dB   0.1193 dB 0.1085 V  4.84   15.9
 ======== =========== ========= ========== ========== ========= ========= ====== ======
@@ -95,10 +93,10 @@ The parameters that the bench fitted at G1's level in the same runs follow.
 ======== ======== ====== ========= ========= ======== ======== ======== ============
 Corner   G1 level Duty   Rise      Fall      VCAS     Ron      Isat     Cp at 1.8 V
 ======== ======== ====== ========= ========= ======== ======== ======== ============
-tt       1.758 V  0.4268 88.5 ps   75.9 ps   1.741 V  1.38 ohm 0.3575 A 5.02 pF
-ss_hot   1.571 V  0.4295 110.3 ps  104.4 ps  1.564 V  2.01 ohm 0.2206 A 5.20 pF
+tt       1.758 V  0.4269 88.5 ps   75.9 ps   1.741 V  1.38 ohm 0.3575 A 5.02 pF
+ss_hot   1.572 V  0.4294 110.3 ps  104.4 ps  1.564 V  2.01 ohm 0.2206 A 5.20 pF
 ss_cold  1.579 V  0.4375 116.0 ps  91.3 ps   1.565 V  1.46 ohm 0.2468 A 5.19 pF
-ff_hot   1.746 V  0.4195 89.5 ps   80.7 ps   1.918 V  1.45 ohm 0.4355 A 4.88 pF
+ff_hot   1.746 V  0.4195 89.4 ps   80.7 ps   1.918 V  1.45 ohm 0.4355 A 4.88 pF
 ff_cold  1.748 V  0.4232 81.8 ps   58.9 ps   1.919 V  0.97 ohm 0.5476 A 4.85 pF
 ======== ======== ====== ========= ========= ======== ======== ======== ============
 
@@ -106,10 +104,10 @@ Ron is the slope of the switch's I-V below 0.1 V on the drain, M1 and M2 togethe
 the start of the knee and reads above the on-resistance of M1 alone. The knee fit stays within
 6.2% of the largest current at every gate level (6.16% at tt, the worst corner).
 
-As the bench prints them, the whole circuit took 361 to 416 s of CPU in each run, the board
-under 1 s, and the core 5 to 6 s at four corners and 175 s at ff_cold. At ff_cold the core's log
+As the bench prints them, the whole circuit took 320 to 348 s of CPU in each run, the board
+under 1 s, and the core 4 to 8 s at four corners and 139 s at ff_cold. At ff_cold the core's log
 shows that dynamic gmin stepping failed and true gmin stepping completed. The record's runs.csv
-gives 421 to 549 s of CPU for each whole run, signoff's own steps included, with up to nine other
+gives 341 to 469 s of CPU for each whole run, signoff's own steps included, with up to nine other
 runs sharing the machine's eight cores.
 
 The planted fault that moves the model

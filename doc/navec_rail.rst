@@ -105,12 +105,19 @@ integrator node PIZ, discharges the integrator while the shunt conducts, so that
 takes the load back after a load stop. With EN low and no load, the pass device's least current
 exceeds what VDRVI draws, so the shunt holds VDRVI at its threshold.
 
+The pair's tail XHT is 120/2 um, where the other tails are L = 4 um like their diode XTN. It turns
+on at the reference's start, while VDRVI is still low and the pair carries nothing, so its channel
+charge goes into the floating common source HC. At 240/4 um that charge lifted HC to about 2.1 V
+at ff_cold and put 2.009 V across XHA2's gate, and at 120/2 um HC peaks near 1.0 V (see "Thin
+oxide in the rail over a VDRV ramp").
+
 Results
 -------
 
-Every figure comes from the schematic. The rail, stab and rail_ramp figures come from commit
-4cc8a86, which holds the undershoot boost and the 6 nF of decoupling. The whole-circuit figures come
-from earlier versions of the rail, named in "Whole circuit".
+Every figure comes from the schematic. The rail, rail_ramp, stab, ramp_stress and whole-circuit
+figures come from the datasheet's record, on commit 320f420 unless a figure names another, and the
+figures at the two crossings with VDRV at 1.98 V from ``signoff sim tb/crossings.toml BENCH
+--corner C --samples 0 -j 1`` on the same commit.
 
 Block bench
 ~~~~~~~~~~~
@@ -127,13 +134,13 @@ Corner              VDRVI, EN  Quiet      VDRVI at    VDRV less  Peak VDRVI  VDR
                     low        VDRVI      load        VDRVI                  current,    current,
                                                                              EN low      EN high
 ==================  =========  =========  ==========  =========  ==========  ==========  ==========
-tt                  1.797 V    1.793 V    1.766 V     34.1 mV    1.797 V     2.34 mA     2.33 mA
-ss_hot              1.617 V    1.612 V    1.577 V     42.6 mV    1.617 V     1.88 mA     1.87 mA
-ss_cold             1.618 V    1.613 V    1.583 V     37.3 mV    1.618 V     1.77 mA     1.77 mA
-ff_hot              1.758 V    1.711 V    1.737 V     regulates  1.800 V     2.87 mA     3.13 mA
-ff_cold             1.759 V    1.722 V    1.736 V     regulates  1.802 V     2.35 mA     3.57 mA
-x_ss_hot_highdrv    1.764 V    1.707 V    1.732 V     regulates  1.814 V     2.00 mA     3.48 mA
-x_ss_cold_highdrv   1.757 V    1.741 V    1.728 V     regulates  1.812 V     1.85 mA     2.69 mA
+tt                  1.797 V    1.793 V    1.766 V     34.0 mV    1.797 V     2.30 mA     2.30 mA
+ss_hot              1.617 V    1.612 V    1.578 V     42.4 mV    1.617 V     1.78 mA     1.78 mA
+ss_cold             1.618 V    1.613 V    1.583 V     37.3 mV    1.618 V     1.76 mA     1.75 mA
+ff_hot              1.758 V    1.706 V    1.736 V     regulates  1.801 V     2.77 mA     2.95 mA
+ff_cold             1.758 V    1.722 V    1.735 V     regulates  1.801 V     2.44 mA     3.57 mA
+x_ss_hot_highdrv    1.764 V    1.712 V    1.733 V     regulates  1.817 V     1.87 mA     3.75 mA
+x_ss_cold_highdrv   1.757 V    1.742 V    1.727 V     regulates  1.812 V     1.83 mA     2.66 mA
 ==================  =========  =========  ==========  =========  ==========  ==========  ==========
 
 VDRVI with EN low is averaged from 5 to 18 ns, the quiet level from 350 to 395 ns (EN high, no RF)
@@ -141,9 +148,9 @@ and the loaded level from 650 to 700 ns. The VDRV currents are the rail's own (t
 is taken off) with no RF, with EN low from 5 to 18 ns and with EN high from 350 to 395 ns, and
 include the shunt. The row rail_dropout is met at tt, ss_hot and ss_cold. At ff and at the two
 crossings the peak comes from the load stop at 700 ns. With VDRV at 1.98 V the quiet level is still
-15 to 56 mV under the level with EN low, because the 3 mA step at EN is too small for the boost and
+14 to 53 mV under the level with EN low, because the 3 mA step at EN is too small for the boost and
 the error amplifier alone takes microseconds to return. For the same reason the boost still
-conducts at 350 to 395 ns at some corners, which accounts for much of the 0.3 to 1.5 mA between
+conducts at 350 to 395 ns at some corners, which accounts for much of the 0.2 to 1.9 mA between
 the two VDRV currents there.
 
 The RF start
@@ -161,17 +168,17 @@ Corner              Lowest      Sag         Recovery    Lowest VDRVI,  Sag, earl
 tt                  1.765 V     28.1 mV     0 ns        1.764 V        28.8 mV        1.797 V
 ss_hot              1.577 V     35.0 mV     0 ns        1.576 V        36.2 mV        1.617 V
 ss_cold             1.582 V     30.9 mV     0 ns        1.582 V        31.4 mV        1.618 V
-ff_hot              1.630 V     80.9 mV     56.1 ns     1.514 V        199.5 mV       1.802 V
-ff_cold             1.657 V     65.1 mV     43.0 ns     1.574 V        157.6 mV       1.805 V
-x_ss_hot_highdrv    1.632 V     75.7 mV     55.2 ns     1.481 V        203.8 mV       1.815 V
-x_ss_cold_highdrv   1.657 V     83.8 mV     54.1 ns     1.552 V        165.1 mV       1.815 V
+ff_hot              1.626 V     80.2 mV     54.2 ns     1.514 V        199.5 mV       1.802 V
+ff_cold             1.651 V     70.7 mV     45.9 ns     1.574 V        157.6 mV       1.805 V
+x_ss_hot_highdrv    1.633 V     79.1 mV     58.3 ns     1.481 V        203.8 mV       1.815 V
+x_ss_cold_highdrv   1.654 V     88.0 mV     55.8 ns     1.552 V        165.1 mV       1.815 V
 ==================  ==========  ==========  ==========  =============  =============  =============
 
 The earlier rail is that of commit 2708ec9, from the same bench and corners, where VDRVI was still
 60 to 100 mV under its quiet level 300 ns after the RF start. Its lowest VDRVI is taken over both
 bursts. At tt and ss the rail sits in dropout, and the sag is the drop under the RF's load.
-Measured from the level with EN low rather than the quiet level, the lowest VDRVI at ff is 129 mV
-(ff_hot) and 102 mV (ff_cold) down, and at the crossings 132 and 99 mV. The peak after the load
+Measured from the level with EN low rather than the quiet level, the lowest VDRVI at ff is 132 mV
+(ff_hot) and 107 mV (ff_cold) down, and at the crossings 132 and 102 mV. The peak after the load
 stop no longer rises, even though the stop now comes with VDRVI near its set point rather than
 60 to 100 mV under it, because the decoupling grew from 4 to 6 nF (see "Local rail RF start").
 
@@ -185,7 +192,7 @@ VDRV ramps
 ``signoff sim signoff/navec.toml rail_ramp --corner C --samples 0 -j 1`` runs tb/rail_ramp.sp: the
 same rail, decoupling, bondwire and 3 mA of static load, with VDRV ramped from 0 over 1, 5 and
 100 us with EN high, and over 1 us with EN rising 1 us after VDRV. Each case runs 150 us past its
-ramp with a step of at most 50 or 100 ns, since nothing switches. It takes about 4.5 s of CPU time.
+ramp with a step of at most 50 or 100 ns, since nothing switches. It takes about 5.5 s of CPU time.
 Row rail_ramp holds the highest VDRVI of the four cases to 1.84 V at ff_hot and ff_cold.
 
 =========  ==========  ==========  ==========  ==========  ==========
@@ -197,40 +204,66 @@ ff_cold    1.7575 V    1.7575 V    1.7575 V    1.7575 V    1.459 V
 =========  ==========  ==========  ==========  ==========  ==========
 
 In every case VDRVI rises to its final level without overshoot, and after the 1 us ramp it reaches
-98% of that level 60.1 us (ff_hot) and 58.8 us (ff_cold) later, because of the soft start. These
-figures come from commit 4cc8a86. Without the boost (commit 53f0621) the peaks were 1.7571 to
-1.7576 V, and the first boost, rectified on VDRV's side, took VDRVI to 1.974 V (see "Local rail RF
-start").
+98% of that level 60.1 us (ff_hot) and 58.8 us (ff_cold) later, because of the soft start.
+Without the boost (commit 53f0621) the peaks were 1.7571 to 1.7576 V, and the first boost,
+rectified on VDRV's side, took VDRVI to 1.974 V (see "Local rail RF start").
+
+Power-up stress
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/navec.toml ramp_stress --corner C --samples 0 -j 1`` runs tb/ramp_stress.py:
+the whole circuit on its board with the extracted core, no RF and EN tied to VDRV through the
+board's enable line, with VDRV ramped from 0 at the board source over 30 and 100 us and held for
+50 us more, with a step of at most 2 ns. It holds every rated device's Vds, Vgs and Vgd to its
+rating over the whole run, as the stress bench does over its RF and enable sequences, and takes
+about 2 minutes of CPU time a corner. Row stress_ramp asks a margin of at least 0 V at every
+corner.
+
+==========  ==========  ==========  ======================================  ================
+Corner      30 us       100 us      Worst device                            Shunt pair's
+                                                                            largest Vgs
+==========  ==========  ==========  ======================================  ================
+tt          +0.239 V    +0.164 V    XSH Vds (VDRVI), 1.786 V                0.868 V (XHA2)
+ss_hot      +0.355 V    +0.333 V    XSH Vds (VDRVI), 1.617 V                0.815 V (XHA2)
+ss_cold     +0.388 V    +0.333 V    XSH Vds (VDRVI), 1.617 V                0.961 V (XHA2)
+ff_hot      +0.237 V    +0.199 V    XSH Vds (VDRVI), 1.751 V                0.791 V (XHA2)
+ff_cold     +0.224 V    +0.199 V    XSH Vds (VDRVI), 1.751 V                0.938 V (XHA2)
+==========  ==========  ==========  ======================================  ================
+
+At every corner the least margin is the shunt's Vds, which is VDRVI near its final level. With the
+tail XHT at 240/4 um the same bench gave -0.059 V at ff_cold, XHA2's Vgs at 2.009 V as the tail
+turned on (see "Thin oxide in the rail over a VDRV ramp").
 
 Mismatch
 ~~~~~~~~
 
-``signoff sim signoff/navec.toml rail --corner C --samples 30 -j 1`` (row rail_mismatch) on commit
-4cc8a86 gave:
+``signoff sim signoff/navec.toml rail --corner C --samples 30 -j 1`` (row rail_mismatch) gave:
 
 =========  ==================  ===========  ==================  ==================
 Corner     Peak VDRVI          Worst        REFF, one standard  VDRV current, EN
                                             deviation           low
 =========  ==================  ===========  ==================  ==================
-ff_hot     1.763 to 1.833 V    sample 22    6.3 mV              2.22 to 4.81 mA
-ff_cold    1.767 to 1.830 V    sample 22    5.5 mV              2.23 to 3.79 mA
+ff_hot     1.766 to 1.832 V    sample 22    6.3 mV              2.17 to 4.72 mA
+ff_cold    1.767 to 1.828 V    sample 22    5.5 mV              2.31 to 3.89 mA
 =========  ==================  ===========  ==================  ==================
 
-Row rail_mismatch is met at both corners, by 7.2 mV at ff_hot and 10.2 mV at ff_cold, where the
-rail without the boost and with 4 nF left 4.8 and 6.7 mV. XRX raises the reference's share of the
+Row rail_mismatch is met at both corners, by 8.0 mV at ff_hot and 12.3 mV at ff_cold. That margin
+is no larger than the move between two draws of the same seeds. With one more instance in the
+rail's core, which re-draws the devices that follow it, sample 22 read 1.841 V at ff_hot (see
+"Thin oxide in the rail over a VDRV ramp"). XRX raises the reference's share of the
 set point to about 2.15 times REFF, so one standard deviation of REFF moves the set point by about
 13 mV. The peak spreads less than the level with EN low, because the shunt's threshold moves with
 REFF and the peak comes from the shunt. In the samples with the highest VDRV current the shunt
 holds VDRVI with EN low.
 
 The same samples spread the RF start's figures more than the nominal rows show. The sag is 73 to
-132 mV at ff_hot and 64 to 117 mV at ff_cold, and the recovery 51 to 112 ns and 36 to 93 ns. Rows
+136 mV at ff_hot and 64 to 120 mV at ff_cold, and the recovery 51 to 111 ns and 40 to 95 ns. Rows
 rail_rf_sag and rail_rf_recovery hold the nominal figures only.
 
 Loop stability
 ~~~~~~~~~~~~~~
 
-``signoff sim signoff/navec.toml stab --corner C --samples 0 -j 1`` (tb/stab.sp) at commit 4cc8a86
+``signoff sim signoff/navec.toml stab --corner C --samples 0 -j 1`` (tb/stab.sp)
 breaks the rail's loop at FB (double injection) in seven copies of the rail, each with navec_decap.
 Three run at VDRV 1.98 V with the full (71 ohm, about 25 mA), light (593 ohm, about 3 mA) and
 RF-start (50 ohm, about 35 mA) load, and four at full load from 1.9 V down into dropout. A case at
@@ -242,23 +275,25 @@ tb/crossings.toml stab --corner C --samples 0 -j 1``). The bench takes 25 to 45 
 Corner              1.98 V,   1.98 V,   1.98 V,   1.90 V,    1.86 V,    1.80 V,   1.62 V,
                     full      light     RF start  full       full       full      full
 ==================  ========  ========  ========  =========  =========  ========  ========
-tt                  69.9      55.8      79.7      107.1      106.6      dropout   dropout
-ss_hot              74.0      59.8      88.8      105.9      107.9      dropout   dropout
-ss_cold             63.1      50.4      68.5      112.0      102.8      dropout   dropout
-ff_hot              70.6      69.6      80.7      107.6      106.5      dropout   dropout
-ff_cold             64.8      50.3      71.8      109.7      102.3      dropout   dropout
-x_ss_hot_highdrv    74.0      59.8      88.8      105.9      107.9      dropout   dropout
-x_ss_cold_highdrv   63.1      50.4      68.5      112.0      102.8      dropout   dropout
+tt                  69.9      55.4      79.6      107.1      106.6      dropout   dropout
+ss_hot              73.7      58.4      88.7      106.0      108.0      dropout   dropout
+ss_cold             63.0      50.3      68.5      112.0      102.8      dropout   dropout
+ff_hot              71.0      69.0      80.5      107.3      106.4      dropout   dropout
+ff_cold             64.8      50.6      71.9      109.9      102.3      dropout   dropout
+x_ss_hot_highdrv    73.7      58.4      88.7      106.0      108.0      dropout   dropout
+x_ss_cold_highdrv   63.0      50.3      68.5      112.0      102.8      dropout   dropout
 ==================  ========  ========  ========  =========  =========  ========  ========
 
 Each figure is the phase margin in deg at the only 0 dB crossing. In dropout the gain at DC is
--24 to -57 dB, and at 1.86 V it is 11.6 to 21.0 dB. The row stability's least margin over every
-loop is 55.8 deg at tt, 59.8 deg at ss_hot, 50.4 deg at ss_cold, 69.6 deg at ff_hot and 50.3 deg at
-ff_cold, and 59.8 and 50.4 deg at the two crossings, each set by the rail at light load. The rails
+-23 to -57 dB, and at 1.86 V it is 11.6 to 21.0 dB. The row stability's least margin over every
+loop is 55.4 deg at tt, 58.4 deg at ss_hot, 50.3 deg at ss_cold, 69.0 deg at ff_hot and 50.6 deg at
+ff_cold, and 58.4 and 50.3 deg at the two crossings, each set by the rail at light load. The rails
 run from their own ideal 1.98 V source in every corner, so the two ss corners differ from ss_hot and
 ss_cold only in the input and replica loops. The boost is off at every one of these operating
 points, so the margins fell from those of commit 53f0621 (52.1 deg at ss_cold, 53.3 deg at ff_cold,
 59.1 deg at tt) only through the larger decoupling, which lowers the output pole at light load.
+The shrunk tail XHT moved them by 1.2 deg at most (ss_hot, 59.6 deg before, in the datasheet's
+record on commit 6bd7f34).
 
 The bench sets .nodeset values for each rail's REF, REFS, REFF, REFSF and VDRVI, because Newton
 alone does not converge and ngspice's transient fallback can stop before the rails' soft start has
@@ -269,65 +304,51 @@ transient fallback's VDRVI near 0.84 V.
 Whole circuit
 ~~~~~~~~~~~~~
 
-Each run is ``signoff sim signoff/navec.toml BENCH --corner C --samples 0 -j J`` (J is 2 for
-stress, 1 otherwise) with the drawn core's merged netlist, at commit d7124f9 for stress at ff_cold
-and at commit a7f00d0 for the others. The rail's netlist is the same as at commit c9decc9 in both.
+Each run is ``signoff sim signoff/navec.toml BENCH --corner C --samples 0 -j 1`` in the datasheet's
+record, with the drawn core's merged netlist.
 
-=======  ========  ===========================================================================
-Bench    Corner    Result
-=======  ========  ===========================================================================
-stress   ff_cold   margin_v +0.024 V (steady +0.138 V, restart +0.024 V), worst
-                   xpa.xdriver.xnk3, Vgs 1.926 V in en_low_30ns
-stress   ff_hot    margin_v +0.063 V (steady +0.178 V, restart +0.063 V), worst
-                   xpa.xdriver.xnk3, Vgs 1.887 V in en_low_30ns
-pa       tt        Pout 17.62 dBm, PAE 33.5%, pdc 153.7 mW, VDRV current 25.9 mA
-pa       ff_hot    Pout 17.65 dBm, PAE 30.4%, pdc 170.6 mW, VDRV current 27.3 mA
-startup  ss_cold   settle_ns 363.2 (VCAS), settle_vdrvi_ns 18.8, vdrvi_droop_pct 2.2
-=======  ========  ===========================================================================
+=========  ========  ========================================================================
+Bench      Corner    Result
+=========  ========  ========================================================================
+stress     ff_cold   margin_v +0.0067 V (restart +0.0149 V), worst xpa.xdriver.xn1, Vds
+                     1.943 V in en_rise
+stress     ff_hot    margin_v +0.0197 V, worst xpa.xdriver.xn1, Vds 1.930 V in rf_gap_3ns
+pa         tt        PA_TT
+pa         ff_hot    PA_FFHOT
+function   ff_hot    pout_dbm 17.433, drvok_ns 30.12, pout_settle_ns 94.36
+startup    ss_cold   settle_ns 359.6 (VCAS), settle_vdrvi_ns 52.5, vdrvi_droop_pct 2.58
+=========  ========  ========================================================================
 
-With the first boost (rectified on VDRV's side) and 6 nF, ``signoff sim signoff/navec.toml function
---corner ff_hot --samples 0 -j 1`` on commit 11c1992 (extracted core) gave pout_dbm 17.709, drvok_ns
-30.11 and pout_settle_ns 92.82, and row function is met. It was not run again with the kept boost
-of commit 4cc8a86, whose threshold is somewhat higher. There EN rises at 20 ns with the RF already running, so the driver's
-current steps from nothing to its full value, a larger step than the rail bench's. VDRVI falls from
-1.758 V to 1.613 V at 95 ns, is more than 100 mV under its level with EN low from 75 to 111 ns, and
-stays within 50 mV of it from 120 ns on, with VDRVI read from the function bench's own record. The
-stress, pa, ctrl and startup benches were not run with the boost, so the figures in the table above
-are from the rail of commit c9decc9.
-
-Rows stress and stress_restart are met at ff_hot and ff_cold, where the rail of commit 4c7c93d gave
-+0.043 and -0.008 V. The cases in which EN rises (en_rise +0.046 V and rf_after_en +0.046 V at
-ff_cold) no longer see a start-up of the rail, and the thin-oxide devices of the rail itself are
-not the worst anywhere. The operating point of the stress decks converges by gmin stepping with the
-rail regulating (VDRVI 1.759 V with EN low at ff_cold). pdc is held to 170 mW at tt only. At ff_hot
-PAE is 30.4% against 30.5% with the rail of commit 4c7c93d, whose VDRVI sat about 60 mV higher.
+In the function bench EN rises at 20 ns with the RF already running, so the driver's current steps
+from nothing to its full value, a larger step than the rail bench's. Rows stress and
+stress_restart are met at every corner, and no device of the rail is the worst of any stress
+sequence at any corner. The operating point of the stress decks converges by gmin stepping with
+the rail regulating. pdc is held to 170 mW at tt only.
 
 Open items
 ----------
 
 - Steps too small to reach the boost's threshold still recover at the error amplifier's pace. After
-  the 3 mA step at EN, VDRVI at ff is still 37 to 48 mV under its level with EN low 330 ns later
-  (56 mV at x_ss_hot_highdrv). A threshold closer to the set point needs an offset that does not
+  the 3 mA step at EN, VDRVI at ff is still 36 to 52 mV under its level with EN low 330 ns later
+  (53 mV at x_ss_hot_highdrv). A threshold closer to the set point needs an offset that does not
   move with temperature, for example a tap of the FB divider compared by a pair of its own, since a
   nominal ratio of 1.4 already left the boost on at rest at ff_hot.
 - When EN rises with the RF already running, the driver's current steps from nothing to its full
-  value. In the function bench at ff_hot, with the first boost, VDRVI then fell 145 mV under its
-  level with EN low, and was back within 50 mV 100 ns after EN (see "Whole circuit"). No block
-  bench holds that case.
+  value. Only the function bench holds that case, and it reads the output power, not VDRVI. With
+  the first boost, VDRVI fell 145 mV under its level with EN low there at ff_hot, and was back
+  within 50 mV 100 ns after EN.
 - An RF start soon after a load stop finds the integrator discharged by XHK. In the rail bench at
   ff_hot with the first boost, the second burst, 100 ns after the stop, took VDRVI from 1.781 V to
   1.688 V and needed 166 ns to come back within 50 mV of that higher level.
-- The rail draws 1.77 to 2.87 mA from VDRV with EN low at the corners, mostly the pass device's
+- The rail draws 1.76 to 2.77 mA from VDRV with EN low at the corners, mostly the pass device's
   least current, which the shunt burns while nothing loads VDRVI. The boost's copies add 80 to
   120 uA to it, and in dropout the boost conducts as well.
-- Over mismatch the RF start's sag reaches 132 mV and its recovery 112 ns at ff_hot (see
+- Over mismatch the RF start's sag reaches 136 mV and its recovery 111 ns at ff_hot (see
   "Mismatch"), because the boost's threshold moves with the shunt pair's offset.
-- The decoupling takes 0.78 mm2 of thin-oxide gate, and the least phase margin, 50.3 deg at ff_cold
+- The peak VDRVI over mismatch keeps 8.0 mV of margin at ff_hot, no more than the move between two
+  draws of the same 30 seeds (see "Mismatch").
+- The decoupling takes 0.78 mm2 of thin-oxide gate, and the least phase margin, 50.3 deg at ss_cold
   with a light load, fell by 2 to 4 deg with it.
 - Through XRX the set point carries REFF about 2.15 times, and it moves against VDRV by about
   0.44 V per V, so VDRV's own ripple below the loop's bandwidth reaches VDRVI at about 0.44 of its
   size.
-- The benches pa, stress, ctrl, startup, idle, trim, bias and crossings were not run with the
-  boost, nor function with the kept one, so the thin-oxide stress margin at ff with the boost is
-  not measured. VDRVI with EN low and its peak at ff are no higher than without the boost (1.758 V
-  and 1.800 V at ff_hot, against 1.758 V and 1.802 V), so the rail leaves thin oxide the same room.

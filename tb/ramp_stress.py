@@ -1,9 +1,4 @@
-# navec stress over VDRV power-up ramps
-#
-# The whole circuit on its board, with no RF and EN tied to VDRV through the board's enable line, while
-# VDRV rises linearly from 0 at the board source. Every rated device's Vds, Vgs and Vgd (and every
-# capacitor's voltage) is held to its rating in tb/ratings.toml over the whole run, as the stress bench
-# holds them over its RF and enable sequences.
+# navec stress over VDRV ramps
 
 import concurrent.futures
 import os
@@ -32,6 +27,7 @@ def name_of(ramp):
 
 
 def deck(ramp, checks):
+    """The whole circuit with no RF and EN tied to VDRV, which rises from 0 at the board source."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     stop = ramp + HOLD
     nodes = sorted({node for _, _, plus, minus, _ in checks for node in (plus, minus) if node != "0"})

@@ -47,13 +47,14 @@ VDRVI. VDDPA is 1.8 V and the input is 8 dBm available unless a row says otherwi
 
 Every figure of the whole circuit below comes from `signoff sim signoff/navec.toml BENCH --corner C
 --samples N -j 1` at each corner in the datasheet's record (`make record`, 2026-12-25), the drawn
-core's merged netlist with the schematic blocks, with N = 0 except for the mismatch rows. The
-record's runs were made on commits 7f96186 and 6bd7f34, which simulate the same circuits and
-differ only in the function bench's 200 ps enable edge (see "Function bench stopped at the enable
-edge"); the rail bench's runs at the fast corners are on dead6a3, whose rail is the same. The
-datasheet's rows and runs name each run. Over its 10 mismatch samples at tt the output power is at
-least 17.35 dBm. Over 30 samples the VDDPA current with no drive is at most 1.22 nA at tt, and the
-first inverter's resting output is at least 0.9868 of VDRVI at tt and ss_cold.
+core's merged netlist with the schematic blocks, with N = 0 except for the mismatch rows. Every
+bench that holds navec_rail ran on commit 320f420, and the bias, stack and trimpair benches and the
+core's own configuration, which do not hold the rail, on commit 6bd7f34, where the circuits that
+they simulate are the same. The commits after 320f420 change only documents and the comments of
+tb/ramp_stress.py. The datasheet's rows and runs name each run. Over its 10 mismatch samples at tt
+the output power is at least 17.35 dBm. Over 30 samples the VDDPA current with no drive is at most
+1.22 nA at tt, and the first inverter's resting output is at least 0.9868 of VDRVI at tt and
+ss_cold.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -66,12 +67,13 @@ first inverter's resting output is at least 0.9868 of VDRVI at tt and ss_cold.
 | Fit to the (VDDPA - Vk)^2 law | at most 1 dB | 0.133 dB | | met |
 | VDDPA current, EN low | at most 20 uA | 1.2 nA | 10.8 nA at ff_hot | met |
 | VDDPA current, enabled with no drive | at most 20 uA | 1.2 nA | 10.7 nA at ff_hot | met |
-| Voltage stress margin, every device and sequence | at least 0 V | +0.035 V | +0.006 V at ff_cold | met |
-| Least phase margin (input stage, replica and navec_rail) | at least 45 deg | 55.8 deg | 50.3 deg at ff_cold | met |
-| Duty trim loop phase margin | at least 45 deg | 87.40 deg | 78.12 deg at ss_hot | met |
-| Start-up, enable to settled biases | at most 1000 ns | 290.9 ns | 378.5 ns at ss_hot | met |
+| Voltage stress margin, every device and sequence | at least 0 V | +0.035 V | +0.007 V at ff_cold | met |
+| Voltage stress margin over VDRV ramps of 30 and 100 us, every device | at least 0 V | +0.164 V | +0.164 V at tt | met |
+| Least phase margin (input stage, replica and navec_rail) | at least 45 deg | 55.4 deg | 50.3 deg at ss_cold | met |
+| Duty trim loop phase margin | at least 45 deg | 87.38 deg | 78.14 deg at ss_hot | met |
+| Start-up, enable to settled biases | at most 1000 ns | 290.8 ns | 378.5 ns at ss_hot | met |
 | Core alone into the board network (navec_core configuration) | at least 15 dBm | 17.44 dBm | 16.14 dBm at ss_cold | met |
-| Peak VDRVI over 30 mismatch samples | at most 1.84 V | | 1.831 V at ff_hot | met |
+| Peak VDRVI over 30 mismatch samples | at most 1.84 V | | 1.832 V at ff_hot | met |
 | Peak VDRVI over VDRV ramps of 1 to 100 us | at most 1.84 V | | 1.758 V at ff_cold | met |
 | Stretch: Pout at tt | at least 18 dBm | 17.39 dBm | | missed |
 | Stretch: PAE at tt | at least 40% | 30.6% | | missed, not expected |
@@ -79,26 +81,37 @@ first inverter's resting output is at least 0.9868 of VDRVI at tt and ss_cold.
 | Model span, VDDPA 0.6 to 1.8 V (model) | at least 8 dB | 10.36 dB | 9.50 dB at ss_cold | met |
 | Model fit to the (VDDPA - Vk)^2 law (model) | at most 1 dB | 0.158 dB | 0.243 dB at ss_hot | met |
 
-The stress margin is least at ff_cold (+0.006 V, the driver's XN1 with VDS at 1.944 V when the RF
-arrives after EN) and at ff_hot (+0.022 V, the same device when the RF returns after a 3 ns gap),
-where the rail holds VDRVI near 1.76 V with VDRV at 1.98 V. At tt it is +0.035 V (the input
-stage's XH). The ff_cold margin is thin: it was +0.025 V before the driver's rest bias moved to a
-fifth below its trip (see "Drive dropout at a slow, cold crossing"). The cascode M2 keeps at least
-1.89 V of margin over every RF stop at eight phases of the cycle, every gap and every EN-low pulse.
-The stress bench also steps VDDPA down and up by 0.2 V within 2 ns with the RF running.
+The stress margin is least at ff_cold (+0.0067 V, the driver's XN1 with VDS at 1.943 V as EN rises,
+and +0.0068 V when the RF arrives after EN) and at ff_hot (+0.020 V, the same device when the RF
+returns after a 3 ns gap), where the rail holds VDRVI near 1.76 V with VDRV at 1.98 V. At tt it is
++0.035 V (the input stage's XH). The ff_cold margin is thin: it was +0.025 V before the driver's
+rest bias moved to a fifth below its trip (see "Drive dropout at a slow, cold crossing"). The
+cascode M2 keeps at least 1.89 V of margin over every RF stop at eight phases of the cycle, every
+gap and every EN-low pulse. The stress bench also steps VDDPA down and up by 0.2 V within 2 ns with
+the RF running.
+
+The ramp_stress bench holds every device to its rating while VDRV comes up from 0 over 30 and
+100 us with EN tied to it and no RF (row stress_ramp, every corner). Its least margin is the local
+rail's shunt at VDRVI, +0.164 V at tt, and the thin-oxide pair of the rail's shunt amplifier sees at
+most 0.961 V (ss_cold). With that pair's tail at 240/4 um it saw 2.009 V at ff_cold as the tail
+turned on (see "Thin oxide in the rail over a VDRV ramp").
 
 navec_rail runs whether EN is high or low, so it draws from VDRV while EN is low. Only the VDDPA
 current is limited in idle. The figures come from the rail bench (`signoff sim signoff/navec.toml
-rail --corner C --samples 0 -j 1`) in the datasheet's record, on the schematic blocks. The rail
-bench holds no switch core, so the redraw left these figures as they were.
+rail --corner C --samples 0 -j 1`) in the datasheet's record, on the schematic blocks.
 
 | Corner | VDRV current, EN low | VDRVI sag at RF start | Recovery within 50 mV |
 |---|---|---|---|
-| tt | 2.34 mA | 28.2 mV, in dropout | 0 ns |
-| ss_hot | 1.88 mA | 35.0 mV, in dropout | 0 ns |
-| ss_cold | 1.77 mA | 30.9 mV, in dropout | 0 ns |
-| ff_hot | 2.84 mA | 81.9 mV | 55.3 ns |
-| ff_cold | 2.35 mA | 68.2 mV | 44.3 ns |
+| tt | 2.30 mA | 28.1 mV, in dropout | 0 ns |
+| ss_hot | 1.78 mA | 35.0 mV, in dropout | 0 ns |
+| ss_cold | 1.76 mA | 30.9 mV, in dropout | 0 ns |
+| ff_hot | 2.77 mA | 80.2 mV | 54.2 ns |
+| ff_cold | 2.44 mA | 70.7 mV | 45.9 ns |
+
+The peak VDRVI over 30 mismatch samples keeps 8.0 mV of margin at ff_hot. That is no more than the
+move between two draws of the same seeds: with one more instance in the rail's core, which re-draws
+the devices after it, the worst sample read 1.841 V (see "Thin oxide in the rail over a VDRV
+ramp").
 
 The project's own rows hold the block budgets and the cases found in review. The switch duty is held
 by a trim loop that senses a 1/40 replica of the core's last stage and M1's gate. It stays within
@@ -118,13 +131,16 @@ These rows miss and stand in signoff/pending:
   out_of_reach key. The redraw of M2 left G1's load as it was, and moved these edges by under 1 ps.
 
 The same gate edges miss at the crossings of the ranges, and signoff/pending lists them there too
-("Crossing runs"). Every other row that the crossings judge is met, at x_ss_cold_lowrc too (ss,
--40 C, VDRV 1.62 V, low res and cap), where the drive into M1 once dropped out in bursts: the pa
-bench there reads 16.57 dBm, and row carrier_steady holds every period of the last 300 ns within
-1 dB of their median at every corner and crossing (0.43 dB at ss_hot at worst, where VCAS is
-still settling until about 500 ns). The two stretch rows, Pout and
-PAE at tt, miss as the table shows. signoff notes them and does not gate them, and
-signoff/pending lists them under its own key.
+("Crossing runs", `make crossings` on commit 7f96186, before the rail's shunt tail shrank to
+120/2 um). Every other row that those runs judge is met, at x_ss_cold_lowrc too (ss, -40 C,
+VDRV 1.62 V, low res and cap), where the drive into M1 once dropped out in bursts: the pa bench
+there reads 16.57 dBm, and row carrier_steady holds every period of the last 300 ns within 1 dB of
+their median at every corner and crossing (0.43 dB at ss_hot at worst, where VCAS is still
+settling until about 500 ns). On commit 320f420 the stab bench was run again at all seven crossings
+and the rail bench at the two with VDRV at 1.98 V, and their rows are met there, with 47.2 deg of
+phase margin at least (x_ss_cold_lowrc). The other crossing runs were not made again. The two
+stretch rows, Pout and PAE at tt, miss as the table shows. signoff notes them and does not gate
+them, and signoff/pending lists them under its own key.
 
 M2 is 5280 um with 40 x 40 um MIM units, and the board load is 14 ohm. At VDDPA 0.6 V M2 conducts
 with its drain below VCAS less its threshold, so the drain sees M2's gate. The 6400 um core put
@@ -137,7 +153,7 @@ peak within M2's knee and M1's drop budget, where 10 ohm did not (see "M2's shar
 The trim loop's own offset moves the duty by -0.00583 to +0.00370 over 30 samples at ss_cold
 against 0.008 (row duty_trim_mismatch, trimpair bench in the record), since the loop's 9/16
 reference is drawn on wider poly units (see "Trim pair area and the duty's spread"). The trim
-loop's phase margin is 78.12 deg at worst, at ss_hot (row trim_margin, trim bench in the record).
+loop's phase margin is 78.14 deg at worst, at ss_hot (row trim_margin, trim bench in the record).
 
 The load-pull was rerun on the redrawn core's extracted netlist ("Load-pull of the drawn core",
 from `python3 tb/loadpull.py --drawn` on commit b5d7a6a). The network of tb/board.sp (14 ohm, X/R
@@ -151,12 +167,12 @@ beyond 0.1 V at ff_hot.
 Each figure comes from one bench, and each RF bench is one transient of the whole circuit at one
 corner. The datasheet ("navec datasheet", section "Runs") lists every run of its record with its
 simulated length and its CPU time from the operating system. The longest are the pa bench at tt
-with its 10 mismatch samples (72 CPU-minutes), the stress bench (23 to 27 CPU-minutes a corner),
-the rail bench with 30 samples at the fast corners (about 25 CPU-minutes each) and the trim bench
-(18 to 22 CPU-minutes a corner, 3680 ns of the whole circuit with nine tones). The model bench
-takes 7.0 to 9.1 CPU-minutes a corner, most of it in its 560 ns run of the whole circuit. These
-times were taken with up to ten runs sharing the machine's eight cores, and the same runs took
-about 70% of them in the previous record, with up to six.
+with its 10 mismatch samples (69 CPU-minutes), the stress bench (23 to 27 CPU-minutes a corner),
+the rail bench with 30 samples at the fast corners (about 26 CPU-minutes each) and the trim bench
+(18 to 21 CPU-minutes a corner, 3680 ns of the whole circuit with nine tones). The model bench
+takes 5.7 to 7.8 CPU-minutes a corner, most of it in its 560 ns run of the whole circuit, and the
+ramp_stress bench about 2.2 CPU-minutes a corner. These times were taken with up to ten
+simulations sharing the machine's eight cores.
 
 ## Commands
 
@@ -171,7 +187,7 @@ every failing item is on the pending list, signoff/pending, which `make test` pr
 | `make run` | Simulates the whole circuit at tt with no mismatch samples, the pa, function and ctrl benches at once on one thread each, prints when each starts and finishes, and then prints their results table (441 s on commit 6747317, the 6400 um core). It exits 1 when a row misses, which at tt includes gate_rise and gate_fall. The corners, the mismatch samples, the stress sequences and the block benches are left to `make test` |
 | `make test` | Runs the tests of the measurement code and the merge, draws and extracts the core, then runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make crossings` | Runs each block's shortest bench, and the pa bench for the duty and gate edges, at the crossings of the ranges in tb/crossings.toml and writes doc/crossings.rst (outside CI) |
-| `make record` | Runs every bench of both configurations at each corner that its rows are judged at, with the configuration's mismatch samples, three runs at once on one thread each, and appends each run's CPU time to build/record/runs.csv (513 CPU-minutes for 75 runs on 2026-12-25 with up to ten runs at once, outside CI; the runs table of doc/datasheet.rst gives each) |
+| `make record` | Runs every bench of both configurations at each corner that its rows are judged at, with the configuration's mismatch samples, three runs at once on one thread each, and appends each run's CPU time to build/record/runs.csv (520 CPU-minutes for 80 runs on 2026-12-25 with up to ten simulations at once, outside CI; the runs table of doc/datasheet.rst gives each) |
 | `make datasheet` | Writes the generated tables and plots of doc/datasheet.rst from that record, with no simulation |
 | `make loadpull` | Sweeps the load, Cp and the duty of the switch core's schematic at tt and writes doc/loadpull.rst and doc/loadpull.png (about 25 minutes on 3 threads), then sweeps the load and the duty of the drawn core's extracted netlist and writes doc/loadpull_drawn.rst (about 10 minutes on 2 threads) |
 | `make gmsk` | Fits the model at tt with its bench, then runs a GMSK carrier through a VDDPA ramp on it and prints the spectral regrowth at 200, 400 and 600 kHz, recorded in doc/gmsk.rst (about 4.5 minutes, outside CI) |
@@ -199,7 +215,8 @@ e9bde8b): the core's DRC, LVS, extraction, its row at every corner, its resistan
 layout fault. The core, its benches and its configuration have not changed since.
 
 The whole circuit is not signed off. `signoff run signoff/navec.toml --release -j 7` was last run on
-commit e3f4cde, before the driver's rest bias moved to a fifth below its trip, in a fresh clone with
+commit e3f4cde, before the driver's rest bias moved to a fifth below its trip and before the rail's
+shunt tail shrank, in a fresh clone with
 an empty HOME, and ended SIGNOFF OPEN (48 minutes, 347 CPU-minutes). The lock and both planted
 circuit faults passed, and 42 of the 44 spec items passed. The two open items were gate_rise
 (116.12 ps) and gate_fall (91.29 ps) at ss_cold against 60 ps, which carry an out_of_reach key with
