@@ -57,10 +57,11 @@ XHT             HC at the tail's    XHA2 Vgs       XHA1 Vgs
 ==============  ==================  =============  =============
 
 With the smaller tails the pair's largest Vgs comes later, about 42 us in, where REFSF has risen to
-0.93 V through its soft start while HC is still near VSS and VDRVI near 0.42 V. 120/2 um is the
-smaller change to the tail's current of the two, since the 8/4 um diode XTN sets it, and leaves
-XHA2 about 1 V under its rating at the spike. HC still floats while the pair is off, but the tail
-can no longer lift it far.
+0.93 V through its soft start while HC is still near VSS and VDRVI near 0.42 V. 120/2 um keeps
+the tail nearer its 8/4 um diode XTN, and on the rail bench's sample 22 at ff_hot it moved the
+peak VDRVI by 0.6 mV, where 60/1 um moved it by 4.4 mV (see the table below). It leaves XHA2 about
+1 V under its rating at the spike. HC still floats while the pair is off, but the tail can no
+longer lift it far.
 
 Attempt with a capacitor on HC
 ------------------------------
@@ -87,9 +88,10 @@ XHT 120/2 um, no capacitor                        1.8320 V
 XHT 60/1 um, no capacitor                         1.8270 V
 ================================================  ============
 
-Any instance added to the rail's core re-draws the mismatch of the devices that follow it in the
-netlist, whatever it is. Placed after XHT, XCHC re-drew the shunt's mirrors, and the same seeds
-then gave other samples. The shrunk tail adds no instance, so the samples' draws are those of
+The four instances at the same place give the same peak to the last digit printed, the dummy
+that carries nothing included, so an instance added to the rail's core re-draws the mismatch of
+the devices that follow it in the netlist. Placed after XHT, XCHC re-drew those after it, the
+shunt's mirrors among them, and the same seeds then gave other samples. The shrunk tail adds no instance, so the samples' draws are those of
 the circuit before.
 
 The row's margin at ff_hot (about 8 mV) is no larger than the move from one draw of the same

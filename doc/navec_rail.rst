@@ -313,8 +313,8 @@ Bench      Corner    Result
 stress     ff_cold   margin_v +0.0067 V (restart +0.0149 V), worst xpa.xdriver.xn1, Vds
                      1.943 V in en_rise
 stress     ff_hot    margin_v +0.0197 V, worst xpa.xdriver.xn1, Vds 1.930 V in rf_gap_3ns
-pa         tt        PA_TT
-pa         ff_hot    PA_FFHOT
+pa         tt        Pout 17.39 dBm, PAE 30.6%, pdc 158.2 mW, VDRV current 29.3 mA
+pa         ff_hot    Pout 17.45 dBm, PAE 28.4%, pdc 173.4 mW, VDRV current 31.1 mA
 function   ff_hot    pout_dbm 17.433, drvok_ns 30.12, pout_settle_ns 94.36
 startup    ss_cold   settle_ns 359.6 (VCAS), settle_vdrvi_ns 52.5, vdrvi_droop_pct 2.58
 =========  ========  ========================================================================
@@ -322,8 +322,7 @@ startup    ss_cold   settle_ns 359.6 (VCAS), settle_vdrvi_ns 52.5, vdrvi_droop_p
 In the function bench EN rises at 20 ns with the RF already running, so the driver's current steps
 from nothing to its full value, a larger step than the rail bench's. Rows stress and
 stress_restart are met at every corner, and no device of the rail is the worst of any stress
-sequence at any corner. The operating point of the stress decks converges by gmin stepping with
-the rail regulating. pdc is held to 170 mW at tt only.
+sequence at any corner. pdc is held to 170 mW at tt only.
 
 Open items
 ----------
