@@ -286,3 +286,6 @@ The lesser cases of the same review:
 - No bench read stress over VDRV ramps. At ff_cold the shunt pair's floating source gave XHA2
   2.009 V. Its tail now carries a quarter of the charge, and stress_ramp covers it ("Thin oxide in
   the rail over a VDRV ramp").
+- The stab bench loads the rail by 3 to 35 mA. With EN low or no drive, broken at FB, its margin
+  falls below 45 deg at ff_cold; a load step settles. No bench runs these states ("Loop
+  stability").

@@ -287,13 +287,23 @@ x_ss_cold_highdrv   63.0      50.3      68.5      112.0      102.8      dropout 
 Each figure is the phase margin in deg at the only 0 dB crossing. In dropout the gain at DC is
 -23 to -57 dB, and at 1.86 V it is 11.6 to 21.0 dB. The row stability's least margin over every
 loop is 55.4 deg at tt, 58.4 deg at ss_hot, 50.3 deg at ss_cold, 69.0 deg at ff_hot and 50.6 deg at
-ff_cold, and 58.4 and 50.3 deg at the two crossings, each set by the rail at light load. The rails
-run from their own ideal 1.98 V source in every corner, so the two ss corners differ from ss_hot and
-ss_cold only in the input and replica loops. The boost is off at every one of these operating
-points, so the margins fell from those of commit 53f0621 (52.1 deg at ss_cold, 53.3 deg at ff_cold,
-59.1 deg at tt) only through the larger decoupling, which lowers the output pole at light load.
-The shrunk tail XHT moved them by 1.2 deg at most (ss_hot, 59.6 deg before, in the datasheet's
-record on commit 6bd7f34).
+ff_cold, and 58.4 and 50.3 deg at the two crossings, each set by the rail at light load, about
+3 mA. The rails run from their own ideal 1.98 V source in every corner, so the two ss corners
+differ from ss_hot and ss_cold only in the input and replica loops. The boost is off at every one
+of these operating points, so the margins fell from those of commit 53f0621 (52.1 deg at ss_cold,
+53.3 deg at ff_cold, 59.1 deg at tt) only through the larger decoupling, which lowers the output
+pole at light load. The shrunk tail XHT moved them by 1.2 deg at most (ss_hot, 59.6 deg before, in
+the datasheet's record on commit 6bd7f34).
+
+With EN low, or enabled without drive, the rail's load is much less than 3 mA, and its phase margin
+falls below 45 deg at ff_cold. The loop stays stable. The stab bench does not run these two states,
+and no run of the project has measured their margin: the figure is the design review's, with the
+loop broken at FB as in the stab bench. In the same review a small load step on VDRVI rang down
+and settled. With EN low the rest of the circuit draws about 21 uA from VDRV and VDRVI together at
+ff_cold: the whole circuit draws 2.457 mA from VDRV in the idle bench's operating point, and the
+rail alone 2.436 mA in the rail bench, both in the datasheet's record on commit 320f420. No run
+measured the load with EN high and no drive, and none has compared the rail bench's 3 mA of static
+load while EN is high with the circuit's.
 
 The bench sets .nodeset values for each rail's REF, REFS, REFF, REFSF and VDRVI, because Newton
 alone does not converge and ngspice's transient fallback can stop before the rails' soft start has
@@ -347,7 +357,7 @@ Open items
 - The peak VDRVI over mismatch keeps 8.0 mV of margin at ff_hot, no more than the move between two
   draws of the same 30 seeds (see "Mismatch").
 - The decoupling takes 0.78 mm2 of thin-oxide gate, and the least phase margin, 50.3 deg at ss_cold
-  with a light load, fell by 2 to 4 deg with it.
+  with a 3 mA load, fell by 2 to 4 deg with it.
 - Through XRX the set point carries REFF about 2.15 times, and it moves against VDRV by about
   0.44 V per V, so VDRV's own ripple below the loop's bandwidth reaches VDRVI at about 0.44 of its
   size.

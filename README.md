@@ -69,7 +69,7 @@ ss_cold.
 | VDDPA current, enabled with no drive | at most 20 uA | 1.2 nA | 10.7 nA at ff_hot | met |
 | Voltage stress margin, every device and sequence | at least 0 V | +0.035 V | +0.007 V at ff_cold | met |
 | Voltage stress margin over VDRV ramps of 30 and 100 us, every device | at least 0 V | +0.164 V | +0.164 V at tt | met |
-| Least phase margin (input stage, replica and navec_rail) | at least 45 deg | 55.4 deg | 50.3 deg at ss_cold | met |
+| Least phase margin (input stage, replica, and navec_rail loaded by 3 to 35 mA) | at least 45 deg | 55.4 deg | 50.3 deg at ss_cold | met |
 | Duty trim loop phase margin | at least 45 deg | 87.38 deg | 78.14 deg at ss_hot | met |
 | Start-up, enable to settled biases | at most 1000 ns | 290.8 ns | 378.5 ns at ss_hot | met |
 | Core alone into the board network (navec_core configuration) | at least 15 dBm | 17.44 dBm | 16.14 dBm at ss_cold | met |
@@ -80,6 +80,11 @@ ss_cold.
 | Model Pout against the transistors at VDDPA 1.8 V (model) | at most 1 dB | 0.120 dB | 0.364 dB at ss_hot | met |
 | Model span, VDDPA 0.6 to 1.8 V (model) | at least 8 dB | 10.36 dB | 9.50 dB at ss_cold | met |
 | Model fit to the (VDDPA - Vk)^2 law (model) | at most 1 dB | 0.158 dB | 0.243 dB at ss_hot | met |
+
+With EN low, or enabled without drive, the rail's load is much less than 3 mA, and its phase margin
+falls below 45 deg at ff_cold. The loop stays stable. No bench of the project runs these two
+states: the figure is the design review's, with the rail's loop broken at FB as in the stab bench
+(see "Loop stability" under "Local rail").
 
 The stress margin is least at ff_cold (+0.0067 V, the driver's XN1 with VDS at 1.943 V as EN rises,
 and +0.0068 V when the RF arrives after EN) and at ff_hot (+0.020 V, the same device when the RF
