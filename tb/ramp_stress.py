@@ -13,8 +13,9 @@ from model.measure import worst  # noqa: E402
 from tb.circuit import RunError, circuit_lines, run_ngspice  # noqa: E402
 from tb.stress import StressError, difference, whole_circuit_checks  # noqa: E402
 
-# Ramps of 30 and 100 us: the reference starts with VDRV near 1.44 V, tens of us in, while the local
-# rail's filters still hold VDRVI low. Each run goes on for the rail's soft start, about 50 us.
+# Ramps of 30 and 100 us: the reference starts tens of us in, with VDRV near 1.75 V on the 30 us
+# ramp and near 1.44 V on the 100 us one, while the local rail's filters still hold VDRVI low. Each
+# run goes on for the rail's soft start, about 50 us.
 RAMPS = [30e-6, 100e-6]
 HOLD = 50e-6
 # a step of 2 ns gives a 0.1 us spike fifty points; with 20 ns the solver stepped over most of one
