@@ -97,13 +97,13 @@ limit. Source says what the figure was simulated on:
 - "model" is the Python model of the Class-E stage.
 
 Run names the bench, the corner and the commit of the run in the record. The record was made on
-2026-12-25. Every bench that holds navec_rail ran on commit 320f420: the redrawn core (M2 at
-5280 um, 40 x 40 um MIM units, the board load at 14 ohm), the driver's rest bias a fifth below its
-trip (see "Drive dropout at a slow, cold crossing") and the rail's shunt tail at 120/2 um (see
-"Thin oxide in the rail over a VDRV ramp"). The benches without the rail (bias, stack and trimpair)
-and the core's configuration ran on commit 6bd7f34, where the circuits that they simulate are the
-same. No run of the record is marked "+modified". The commits after 320f420 change only documents
-and the comments of tb/ramp_stress.py.
+2026-12-25. Every bench that holds navec_rail ran on commit 320f420: the redrawn core (M2 at 5280
+um, 40 x 40 um MIM units, the board load at 14 ohm), the driver's rest bias a fifth below its trip
+(see "Drive dropout at a slow, cold crossing") and the rail's shunt tail at 120/2 um (see "Thin
+oxide in the rail over a VDRV ramp"). The bias and stack benches and the core's configuration, which
+do not hold the rail, ran on commit 6bd7f34, and the trimpair bench on commit 7f96186, where the
+circuits that they simulate are the same. No run of the record is marked "+modified". The commits
+after 320f420 change only documents and the comments of tb/ramp_stress.py.
 
 A row reads "not run" where the record holds no run of its bench at that corner. gate_rise and
 gate_fall miss and stand in signoff/pending as out of reach, with three recorded attempts on the

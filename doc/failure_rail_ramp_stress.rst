@@ -91,8 +91,8 @@ XHT 60/1 um, no capacitor                         1.8270 V
 The four instances at the same place give the same peak to the last digit printed, the dummy
 that carries nothing included, so an instance added to the rail's core re-draws the mismatch of
 the devices that follow it in the netlist. Placed after XHT, XCHC re-drew those after it, the
-shunt's mirrors among them, and the same seeds then gave other samples. The shrunk tail adds no instance, so the samples' draws are those of
-the circuit before.
+shunt's mirrors among them, and the same seeds then gave other samples. The shrunk tail adds no
+instance, so the samples' draws are those of the circuit before.
 
 The row's margin at ff_hot (about 8 mV) is no larger than the move from one draw of the same
 30 seeds to another, so the peak over mismatch is marginal against 1.84 V. That stays open (see

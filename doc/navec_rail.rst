@@ -230,9 +230,7 @@ ff_hot      +0.237 V    +0.199 V    XSH Vds (VDRVI), 1.751 V                0.79
 ff_cold     +0.224 V    +0.199 V    XSH Vds (VDRVI), 1.751 V                0.938 V (XHA2)
 ==========  ==========  ==========  ======================================  ================
 
-At every corner the least margin is the shunt's Vds, which is VDRVI near its final level. With the
-tail XHT at 240/4 um the same bench gave -0.059 V at ff_cold, XHA2's Vgs at 2.009 V as the tail
-turned on (see "Thin oxide in the rail over a VDRV ramp").
+At every corner the least margin is the shunt's Vds, which is VDRVI near its final level.
 
 Mismatch
 ~~~~~~~~
@@ -315,24 +313,23 @@ Whole circuit
 ~~~~~~~~~~~~~
 
 Each run is ``signoff sim signoff/navec.toml BENCH --corner C --samples 0 -j 1`` in the datasheet's
-record, with the drawn core's merged netlist.
+record, with the drawn core's merged netlist. The datasheet's rows give these runs' stress margins,
+output power, PAE, DC power and start-up times. What the runs show of the rail is:
 
 =========  ========  ========================================================================
 Bench      Corner    Result
 =========  ========  ========================================================================
-stress     ff_cold   margin_v +0.0067 V (restart +0.0149 V), worst xpa.xdriver.xn1, Vds
-                     1.943 V in en_rise
-stress     ff_hot    margin_v +0.0197 V, worst xpa.xdriver.xn1, Vds 1.930 V in rf_gap_3ns
-pa         tt        Pout 17.39 dBm, PAE 30.6%, pdc 158.2 mW, VDRV current 29.3 mA
-pa         ff_hot    Pout 17.45 dBm, PAE 28.4%, pdc 173.4 mW, VDRV current 31.1 mA
-function   ff_hot    pout_dbm 17.433, drvok_ns 30.12, pout_settle_ns 94.36
-startup    ss_cold   settle_ns 359.6 (VCAS), settle_vdrvi_ns 52.5, vdrvi_droop_pct 2.58
+stress     ff_cold   worst device xpa.xdriver.xn1, Vds 1.943 V in en_rise, outside the rail
+stress     ff_hot    worst device xpa.xdriver.xn1, Vds 1.930 V in rf_gap_3ns, outside the rail
+pa         tt        VDRV current 29.3 mA
+pa         ff_hot    VDRV current 31.1 mA
+function   ff_hot    drvok_ns 30.12
+startup    ss_cold   settle_vdrvi_ns 52.5, vdrvi_droop_pct 2.58
 =========  ========  ========================================================================
 
 In the function bench EN rises at 20 ns with the RF already running, so the driver's current steps
-from nothing to its full value, a larger step than the rail bench's. Rows stress and
-stress_restart are met at every corner, and no device of the rail is the worst of any stress
-sequence at any corner. pdc is held to 170 mW at tt only.
+from nothing to its full value, a larger step than the rail bench's. No device of the rail is the
+worst of any stress sequence at any corner.
 
 Open items
 ----------

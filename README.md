@@ -48,13 +48,13 @@ VDRVI. VDDPA is 1.8 V and the input is 8 dBm available unless a row says otherwi
 Every figure of the whole circuit below comes from `signoff sim signoff/navec.toml BENCH --corner C
 --samples N -j 1` at each corner in the datasheet's record (`make record`, 2026-12-25), the drawn
 core's merged netlist with the schematic blocks, with N = 0 except for the mismatch rows. Every
-bench that holds navec_rail ran on commit 320f420, and the bias, stack and trimpair benches and the
-core's own configuration, which do not hold the rail, on commit 6bd7f34, where the circuits that
-they simulate are the same. The commits after 320f420 change only documents and the comments of
-tb/ramp_stress.py. The datasheet's rows and runs name each run. Over its 10 mismatch samples at tt
-the output power is at least 17.35 dBm. Over 30 samples the VDDPA current with no drive is at most
-1.22 nA at tt, and the first inverter's resting output is at least 0.9868 of VDRVI at tt and
-ss_cold.
+bench that holds navec_rail ran on commit 320f420. The bias and stack benches and the core's own
+configuration, which do not hold the rail, ran on commit 6bd7f34, and the trimpair bench on commit
+7f96186, where the circuits that they simulate are the same. The commits after 320f420 change only
+documents and the comments of tb/ramp_stress.py. The datasheet's rows and runs name each run. Over
+its 10 mismatch samples at tt the output power is at least 17.35 dBm. Over 30 samples the VDDPA
+current with no drive is at most 1.22 nA at tt, and the first inverter's resting output is at least
+0.9868 of VDRVI at tt and ss_cold.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
@@ -98,8 +98,8 @@ the RF running.
 The ramp_stress bench holds every device to its rating while VDRV comes up from 0 over 30 and
 100 us with EN tied to it and no RF (row stress_ramp, every corner). Its least margin is the local
 rail's shunt at VDRVI, +0.164 V at tt, and the thin-oxide pair of the rail's shunt amplifier sees at
-most 0.961 V (ss_cold). With that pair's tail at 240/4 um it saw 2.009 V at ff_cold as the tail
-turned on (see "Thin oxide in the rail over a VDRV ramp").
+most 0.961 V (ss_cold). The pair's tail is sized so that its turn-on does not lift the pair's
+common source far (see "Thin oxide in the rail over a VDRV ramp").
 
 navec_rail runs whether EN is high or low, so it draws from VDRV while EN is low. Only the VDDPA
 current is limited in idle. The figures come from the rail bench (`signoff sim signoff/navec.toml
