@@ -114,10 +114,11 @@ oxide in the rail over a VDRV ramp").
 Results
 -------
 
-Every figure comes from the schematic. The rail, rail_ramp, stab, ramp_stress and whole-circuit
-figures come from the datasheet's record, on commit 320f420 unless a figure names another, and the
-figures at the two crossings with VDRV at 1.98 V from ``signoff sim tb/crossings.toml BENCH
---corner C --samples 0 -j 1`` on the same commit.
+Every figure comes from the schematic blocks, and the ramp_stress, idle and whole-circuit figures
+also hold the drawn core's extracted netlist. The rail, rail_ramp, stab, ramp_stress, idle and
+whole-circuit figures come from the datasheet's record, on commit 320f420 unless a figure names
+another, and the figures at the two crossings with VDRV at 1.98 V from ``signoff sim
+tb/crossings.toml BENCH --corner C --samples 0 -j 1`` on the same commit.
 
 Block bench
 ~~~~~~~~~~~
